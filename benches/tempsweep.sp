@@ -1,0 +1,25 @@
+tsense temperature sweep
+.include cells/tsense.spice
+
+* supply through the rail's source impedance
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 10
+Csup vdd 0 100n
+
+X1 vdd 0 vout tsense
+XCload vout 0 cap_cmim w=36.3u l=36.3u
+
+.control
+save v(vout) i(vsup) @q.x1.xcore.xq1.qnpn13g2[ic]
+set wr_singlescale
+set wr_vecnames
+dc temp -20 85 5
+let idd_ua = -i(vsup) * 1e6
+wrdata tempsweep.dat v(vout) idd_ua
+meas dc idd_cold_ua find idd_ua at=-20
+meas dc idd_hot_ua find idd_ua at=85
+let core_ua = @q.x1.xcore.xq1.qnpn13g2[ic] * 1e6
+meas dc core_ua_min min core_ua
+echo "core_ua_min = $&core_ua_min"
+.endc
+.end

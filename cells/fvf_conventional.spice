@@ -1,0 +1,3 @@
+* placeholder
+.subckt fvf_conventional vdd vss in out vg vbn
+.ends fvf_conventional

@@ -1,0 +1,41 @@
+* output branch and source follower
+.subckt out_stage vdd vss in vout vbn
+
+* replica diode, short and wide: deep weak inversion, little gate load
+XMNr in in nr vss sg13_lv_nmos w=20u l=0.5u ng=4
+
+* Rout, ten rppd units like R1's
+XR0 nr r1 vss rppd w=1u l=34u
+XR1 r1 r2 vss rppd w=1u l=34u
+XR2 r2 r3 vss rppd w=1u l=34u
+XR3 r3 r4 vss rppd w=1u l=34u
+XR4 r4 r5 vss rppd w=1u l=34u
+XR5 r5 r6 vss rppd w=1u l=34u
+XR6 r6 r7 vss rppd w=1u l=34u
+XR7 r7 r8 vss rppd w=1u l=34u
+XR8 r8 r9 vss rppd w=1u l=34u
+XR9 r9 vss vss rppd w=1u l=34u
+
+* follower, two units of MNr at the same density and source voltage
+XMNfa nd in vout vss sg13_lv_nmos w=20u l=0.5u ng=4
+XMNfb nd in vout vss sg13_lv_nmos w=20u l=0.5u ng=4
+
+* drain cascode, gate from a ground-referred diode so nd ignores vdd
+XMNfc vdd nk nd vss sg13_lv_nmos w=20u l=0.5u ng=4
+
+* cascode bias: a vbn sink turned by a PMOS mirror into a long diode near its ZTC point
+XMKs pk vbn vss vss sg13_lv_nmos w=2u l=2u
+XMKp pk pk vdd vdd sg13_lv_pmos w=5u l=2u
+XMKq nk pk vdd vdd sg13_lv_pmos w=5u l=2u
+XMKd nk nk vss vss sg13_lv_nmos w=0.15u l=24u
+
+* follower sink, eight vbn units
+XMS1 vout vbn vss vss sg13_lv_nmos w=4u l=2u
+XMS2 vout vbn vss vss sg13_lv_nmos w=4u l=2u
+XMS3 vout vbn vss vss sg13_lv_nmos w=4u l=2u
+XMS4 vout vbn vss vss sg13_lv_nmos w=4u l=2u
+XMS5 vout vbn vss vss sg13_lv_nmos w=4u l=2u
+XMS6 vout vbn vss vss sg13_lv_nmos w=4u l=2u
+XMS7 vout vbn vss vss sg13_lv_nmos w=4u l=2u
+XMS8 vout vbn vss vss sg13_lv_nmos w=4u l=2u
+.ends out_stage

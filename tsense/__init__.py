@@ -1,0 +1,1 @@
+"""On-die temperature sensor helpers."""

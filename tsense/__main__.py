@@ -1,0 +1,3 @@
+from tsense.fit import main
+
+main()

@@ -1,0 +1,133 @@
+"""Two-point fit of the temperature sweep."""
+
+import argparse
+import os
+from pathlib import Path
+
+import numpy as np
+
+COLD_C = -20.0
+HOT_C = 85.0
+ROOM_C = 27.0
+MATCH_C = 1e-6
+DEFAULT_NAME = "tempsweep.dat"
+
+
+class FitError(Exception):
+    pass
+
+
+def read_sweep(path, column="v(vout)"):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise FitError(f"{path}: cannot read the sweep ({error.strerror or error})") from None
+
+    rows = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not rows:
+        raise FitError(f"{path}: empty file")
+
+    # header
+    _, names = rows[0]
+    names = [name.lower() for name in names]
+    if not names[0].startswith("temp"):
+        raise FitError(f"{path}: the first column is {names[0]!r}, not a temperature sweep "
+                       "(write it with wr_singlescale and wr_vecnames)")
+    if column.lower() not in names:
+        raise FitError(f"{path}: no column {column!r} among {' '.join(names)}")
+    index = names.index(column.lower())
+
+    # data rows
+    if len(rows) == 1:
+        raise FitError(f"{path}: header only, no data")
+    table = []
+    numbers = [number for number, _ in rows[1:]]
+    for number, fields in rows[1:]:
+        if len(fields) != len(names):
+            raise FitError(f"{path}:{number}: {len(fields)} fields, the header names {len(names)}")
+        try:
+            table.append([float(field) for field in fields])
+        except ValueError:
+            raise FitError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
+
+    table = np.array(table)
+    temps, volts = table[:, 0], table[:, index]
+    for name, values in ((names[0], temps), (column, volts)):
+        bad = ~np.isfinite(values)
+        if bad.any():
+            raise FitError(f"{path}:{numbers[int(np.argmax(bad))]}: {name} is {values[bad][0]}")
+    return temps, volts
+
+
+def point_at(temps, target):
+    hits = np.flatnonzero(np.abs(temps - target) <= MATCH_C)
+    if hits.size == 0:
+        raise FitError(f"the sweep has no point at {target:g} degC")
+    return hits[0]
+
+
+def fit_error(temps, volts):
+    temps = np.asarray(temps, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    if temps.ndim != 1 or temps.shape != volts.shape:
+        raise FitError(f"temperatures {temps.shape} and voltages {volts.shape} do not pair up")
+    if temps.size < 3:
+        raise FitError(f"{temps.size} points; the fit needs at least three")
+    if not (np.isfinite(temps).all() and np.isfinite(volts).all()):
+        raise FitError("the sweep holds NaN or inf")
+    if np.any(np.diff(np.sort(temps)) <= MATCH_C):
+        raise FitError("the sweep repeats a temperature")
+
+    cold = point_at(temps, COLD_C)
+    hot = point_at(temps, HOT_C)
+    slope = (volts[hot] - volts[cold]) / (temps[hot] - temps[cold])
+    if not slope > 0:
+        raise FitError(f"slope {slope * 1e3:g} mV/degC; the output must rise with temperature")
+
+    line = volts[cold] + slope * (temps - temps[cold])
+    errors = (volts - line) / slope
+    return float(np.max(np.abs(errors))), float(slope), errors
+
+
+def vout_at(temps, volts, temp):
+    order = np.argsort(temps)
+    return float(np.interp(temp, np.asarray(temps)[order], np.asarray(volts)[order]))
+
+
+def sweep_path(argument):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if argument is None and not folder:
+        raise FitError(f"no sweep file given and SIGNOFF_DIR is not set to find {DEFAULT_NAME}")
+    path = Path(argument or DEFAULT_NAME)
+    if folder and not path.is_absolute():
+        path = Path(folder) / path
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tsense.fit",
+                                     description="Two-point fit error of a temperature sweep.")
+    parser.add_argument("file", nargs="?", help=f"sweep data, default {DEFAULT_NAME} in SIGNOFF_DIR")
+    parser.add_argument("--column", default="v(vout)", help="output vector, default v(vout)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        path = sweep_path(arguments.file)
+        temps, volts = read_sweep(path, arguments.column)
+    except FitError as error:
+        raise SystemExit(f"tsense.fit: {error}")
+
+    try:
+        worst, slope, _ = fit_error(temps, volts)
+    except FitError as error:
+        raise SystemExit(f"tsense.fit: {path}: {error}")
+    vout_room = vout_at(temps, volts, ROOM_C)
+
+    print(f"fit_error_c = {worst:.6g}")
+    print(f"slope_mv_per_c = {slope * 1e3:.6g}")
+    print(f"vout_27c_v = {vout_room:.6g}")
+
+
+if __name__ == "__main__":
+    main()
