@@ -27,15 +27,16 @@ XMNfc vdd nk nd vss sg13_lv_nmos w=20u l=0.5u ng=4
 XMKs pk vbn vss vss sg13_lv_nmos w=2u l=2u
 XMKp pk pk vdd vdd sg13_lv_pmos w=5u l=2u
 XMKq nk pk vdd vdd sg13_lv_pmos w=5u l=2u
-XMKd nk nk vss vss sg13_lv_nmos w=0.15u l=24u
+XMKd nk nk nj vss sg13_lv_nmos w=0.15u l=24u
+XMKj nj nj vss vss sg13_lv_nmos w=2u l=2u
 
 * follower sink, eight vbn units
-XMS1 vout vbn vss vss sg13_lv_nmos w=4u l=2u
-XMS2 vout vbn vss vss sg13_lv_nmos w=4u l=2u
-XMS3 vout vbn vss vss sg13_lv_nmos w=4u l=2u
-XMS4 vout vbn vss vss sg13_lv_nmos w=4u l=2u
-XMS5 vout vbn vss vss sg13_lv_nmos w=4u l=2u
-XMS6 vout vbn vss vss sg13_lv_nmos w=4u l=2u
-XMS7 vout vbn vss vss sg13_lv_nmos w=4u l=2u
-XMS8 vout vbn vss vss sg13_lv_nmos w=4u l=2u
+XMS1 vout vbn vss vss sg13_lv_nmos w=8u l=2u
+XMS2 vout vbn vss vss sg13_lv_nmos w=8u l=2u
+XMS3 vout vbn vss vss sg13_lv_nmos w=8u l=2u
+XMS4 vout vbn vss vss sg13_lv_nmos w=8u l=2u
+XMS5 vout vbn vss vss sg13_lv_nmos w=8u l=2u
+XMS6 vout vbn vss vss sg13_lv_nmos w=8u l=2u
+XMS7 vout vbn vss vss sg13_lv_nmos w=8u l=2u
+XMS8 vout vbn vss vss sg13_lv_nmos w=8u l=2u
 .ends out_stage

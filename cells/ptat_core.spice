@@ -29,14 +29,14 @@ XMPca vc vg vdd vdd sg13_lv_pmos w=10u l=2u ng=2
 XMPcb vc vg vdd vdd sg13_lv_pmos w=10u l=2u ng=2
 
 * NMOS diode stack: vbn at the bottom, cascode bias vcn on top
-XMNda vbn vbn vss vss sg13_lv_nmos w=4u l=2u
-XMNdb vbn vbn vss vss sg13_lv_nmos w=4u l=2u
-XMNdca vc vc vbn vss sg13_lv_nmos w=4u l=2u
-XMNdcb vc vc vbn vss sg13_lv_nmos w=4u l=2u
+XMNda vbn vbn vss vss sg13_lv_nmos w=8u l=2u
+XMNdb vbn vbn vss vss sg13_lv_nmos w=8u l=2u
+XMNdca vc vc vbn vss sg13_lv_nmos w=16u l=4u ng=2
+XMNdcb vc vc vbn vss sg13_lv_nmos w=16u l=4u ng=2
 
 * mirror input sink, its drain held at VGS like MNd's
-XMNca nc vbn vss vss sg13_lv_nmos w=4u l=2u
-XMNcb nc vbn vss vss sg13_lv_nmos w=4u l=2u
-XMNcca iptat vc nc vss sg13_lv_nmos w=4u l=2u
-XMNccb iptat vc nc vss sg13_lv_nmos w=4u l=2u
+XMNca nc vbn vss vss sg13_lv_nmos w=8u l=2u
+XMNcb nc vbn vss vss sg13_lv_nmos w=8u l=2u
+XMNcca iptat vc nc vss sg13_lv_nmos w=16u l=4u ng=2
+XMNccb iptat vc nc vss sg13_lv_nmos w=16u l=4u ng=2
 .ends ptat_core
