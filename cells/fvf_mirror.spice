@@ -37,8 +37,9 @@ XMPy2 y2 y2 y1 vdd sg13_lv_pmos w=40u l=2u ng=4
 XMI2 i2 p1 vdd vdd sg13_lv_pmos w=5u l=2u
 XMI2c n5 y2 i2 vdd sg13_lv_pmos w=5u l=2u
 
-* M5 gate bias, about 0.15 V below vdd - VSG1, from a dense PMOS diode
-XMB5 b5 vbn vss vss sg13_lv_nmos w=4u l=2u
-XMPb vb5 vb5 vdd vdd sg13_lv_pmos w=20u l=2u ng=2
-XMB5c vb5 cn b5 vss sg13_lv_nmos w=4u l=2u
+* M5 gate bias from vss: a replica of M5 over a diode that sets the input node,
+* so the input node and MNc's drain stay put when vdd moves
+XMB5p vb5 vg vdd vdd sg13_lv_pmos w=5u l=2u
+XMB5r vb5 vb5 b6 vss sg13_lv_nmos w=2u l=4u
+XMB6 b6 b6 vss vss sg13_lv_nmos w=1u l=4u
 .ends fvf_mirror

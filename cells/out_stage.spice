@@ -1,8 +1,8 @@
 * output branch and source follower
-.subckt out_stage vdd vss in vout vbn
+.subckt out_stage vdd vss in vout vg vbn
 
-* replica diode, short and wide: deep weak inversion, little gate load
-XMNr in in nr vss sg13_lv_nmos w=20u l=0.5u ng=4
+* replica diode, 1 um and wide: deep weak inversion, DIBL kept low, gate load under 1 pF
+XMNr in in nr vss sg13_lv_nmos w=40u l=1u ng=8
 
 * Rout, ten rppd units like R1's
 XR0 nr r1 vss rppd w=1u l=34u
@@ -17,17 +17,16 @@ XR8 r8 r9 vss rppd w=1u l=34u
 XR9 r9 vss vss rppd w=1u l=34u
 
 * follower, two units of MNr at the same density and source voltage
-XMNfa nd in vout vss sg13_lv_nmos w=20u l=0.5u ng=4
-XMNfb nd in vout vss sg13_lv_nmos w=20u l=0.5u ng=4
+XMNfa nd in vout vss sg13_lv_nmos w=40u l=1u ng=8
+XMNfb nd in vout vss sg13_lv_nmos w=40u l=1u ng=8
 
 * drain cascode, gate from a ground-referred diode so nd ignores vdd
-XMNfc vdd nk nd vss sg13_lv_nmos w=20u l=0.5u ng=4
+XMNfc vdd nk nd vss sg13_lv_nmos w=40u l=1u ng=8
 
-* cascode bias: a vbn sink turned by a PMOS mirror into a long diode near its ZTC point
-XMKs pk vbn vss vss sg13_lv_nmos w=2u l=2u
-XMKp pk pk vdd vdd sg13_lv_pmos w=5u l=2u
-XMKq nk pk vdd vdd sg13_lv_pmos w=5u l=2u
-XMKd nk nk nj vss sg13_lv_nmos w=0.15u l=24u
+* cascode bias: a vg copy into a long strong-inversion diode over a weak-inversion one,
+* so the gate sits near 0.9 V with little temperature drift. A PMOS feed keeps vdd out of it.
+XMKq nk vg vdd vdd sg13_lv_pmos w=5u l=2u
+XMKd nk nk nj vss sg13_lv_nmos w=0.5u l=24u
 XMKj nj nj vss vss sg13_lv_nmos w=2u l=2u
 
 * follower sink, eight vbn units

@@ -24,9 +24,10 @@ XQ2h vr vr vss vss npn13G2
 XR1a vb vm vss rppd w=1u l=34u
 XR1b vm vr vss rppd w=1u l=34u
 
-* bias copy, 2 of the 3 uA
-XMPca vc vg vdd vdd sg13_lv_pmos w=10u l=2u ng=2
-XMPcb vc vg vdd vdd sg13_lv_pmos w=10u l=2u ng=2
+* bias copy, 2 of the 3 uA, its drain lifted near vb by XMNdx so its VSD follows MP2's
+XMPca vx vg vdd vdd sg13_lv_pmos w=10u l=2u ng=2
+XMPcb vx vg vdd vdd sg13_lv_pmos w=10u l=2u ng=2
+XMNdx vx vx vc vss sg13_lv_nmos w=16u l=2u ng=2
 
 * NMOS diode stack: vbn at the bottom, cascode bias vcn on top
 XMNda vbn vbn vss vss sg13_lv_nmos w=8u l=2u

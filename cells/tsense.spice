@@ -5,7 +5,7 @@ Xcore vdd vss vg va vb vbn iptat ptat_core
 Xota vdd vss vb va vg vbn ota
 Xstart vdd vss vg vbn startup
 Xmirror vdd vss iptat mout vg vbn fvf_mirror
-Xout vdd vss mout vout vbn out_stage
+Xout vdd vss mout vout vg vbn out_stage
 
 * estimated wire loads between blocks
 Cw_vg vg vss 20f

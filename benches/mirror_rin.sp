@@ -1,0 +1,78 @@
+mirror input resistance, modified FVF against the conventional peer
+
+* supply through the rail's source impedance
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 10
+Csup vdd 0 100n
+
+* modified mirror in its own sensor
+Xcore vdd 0 vg va vb vbn iptat ptat_core
+Xota vdd 0 vb va vg vbn ota
+Xstart vdd 0 vg vbn startup
+Vin min iptat 0
+Xmirror vdd 0 min mout vg vbn fvf_mirror
+Vout mout sin 0
+Xout vdd 0 sin vout vg vbn out_stage
+XCload vout 0 cap_cmim w=36.3u l=36.3u
+Iac 0 min dc 0 ac 1
+
+* conventional peer, biased by a second core
+Xcore_peer vdd 0 vg_peer va_peer vb_peer vbn_peer iptat_peer ptat_core
+Xota_peer vdd 0 vb_peer va_peer vg_peer vbn_peer ota
+Xstart_peer vdd 0 vg_peer vbn_peer startup
+Vin_peer min_peer iptat_peer 0
+Xmirror_peer vdd 0 min_peer mout_peer vg_peer vbn_peer fvf_conventional
+Vout_peer mout_peer sin_peer 0
+Xout_peer vdd 0 sin_peer vout_peer vg_peer vbn_peer out_stage
+XCload_peer vout_peer 0 cap_cmim w=36.3u l=36.3u
+Iac_peer 0 min_peer dc 0 ac 0
+
+.control
+op
+
+* bias of both mirrors
+let vdd_v = v(vdd)
+let iin_ua = i(vin) * 1e6
+let iout_ua = i(vout) * 1e6
+let vin_v = v(min)
+let peer_iin_ua = i(vin_peer) * 1e6
+let peer_iout_ua = i(vout_peer) * 1e6
+let peer_vin_v = v(min_peer)
+echo "iin_ua = $&iin_ua"
+echo "iout_ua = $&iout_ua"
+echo "vin_v = $&vin_v"
+echo "peer_iin_ua = $&peer_iin_ua"
+echo "peer_iout_ua = $&peer_iout_ua"
+echo "peer_vin_v = $&peer_vin_v"
+
+* A mirror counts as running when it takes 1.5 to 3 uA, copies it at two within 5 %
+* and holds its input at least 0.2 V from either rail. A dead core or a mirror
+* stuck off can read a low Rin, so we print no resistance for it.
+let alive = (iin_ua gt 1.5) and (iin_ua lt 3) and (abs(iout_ua / (2 * iin_ua) - 1) lt 0.05) and (vin_v gt 0.2) and (vin_v lt vdd_v - 0.2)
+let peer_alive = (peer_iin_ua gt 1.5) and (peer_iin_ua lt 3) and (abs(peer_iout_ua / (2 * peer_iin_ua) - 1) lt 0.05) and (peer_vin_v gt 0.2) and (peer_vin_v lt vdd_v - 0.2)
+
+* 1 A into each input in turn, so v(in) reads ohms
+ac lin 1 100 100
+alter @iac[acmag] = 0
+alter @iac_peer[acmag] = 1
+ac lin 1 100 100
+setplot op1
+let rin = mag(ac1.v(min))
+let peer_rin = mag(ac2.v(min_peer))
+
+if alive
+  echo "rin_ohm = $&rin"
+else
+  echo "modified mirror is off its bias point, no rin_ohm"
+end
+if peer_alive
+  echo "peer_rin_ohm = $&peer_rin"
+end
+if alive and peer_alive
+  let ratio = peer_rin / rin
+  echo "rin_ratio = $&ratio"
+else
+  echo "a mirror is off its bias point, no rin_ratio"
+end
+.endc
+.end

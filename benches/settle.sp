@@ -1,0 +1,98 @@
+tsense settling into the sampling capacitor
+.include cells/tsense.spice
+.option noinit
+
+* supply through the rail's source impedance
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 10
+Csup vdd 0 100n
+
+X1 vdd 0 vout tsense
+Cwire vout 0 50f
+
+* sampling capacitor, pre-charged through its own switch
+.param vhold=0.6
+Vhold hold 0 {vhold}
+Rhold hold holdr 1k
+XMholdn holdr holdn cap 0 sg13_lv_nmos w=2u l=0.13u
+XMholdp holdr holdp cap vdd sg13_lv_pmos w=4u l=0.13u
+XCsample cap 0 cap_cmim w=36.3u l=36.3u
+
+* load switch onto vout
+XMloadn cap loadn vout 0 sg13_lv_nmos w=2u l=0.13u
+XMloadp cap loadp vout vdd sg13_lv_pmos w=4u l=0.13u
+
+* the hold switch opens 10 ns before the load switch closes, so the capacitor never sees both
+Vholdn holdn 0 PULSE({vdd} 0 0.99u 1n 1n 10u 20u)
+Vholdp holdp 0 PULSE(0 {vdd} 0.99u 1n 1n 10u 20u)
+Vloadn loadn 0 PULSE(0 {vdd} 1u 1n 1n 10u 20u)
+Vloadp loadp 0 PULSE({vdd} 0 1u 1n 1n 10u 20u)
+
+.control
+save v(vout) @q.x1.xcore.xq1.qnpn13g2[ic]
+
+* slope at this corner's supply
+dc temp -20 85 105
+meas dc vout_cold find v(vout) at=-20
+meas dc vout_hot find v(vout) at=85
+meas dc core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
+set sweep = $curplot
+
+* final value, load switch open
+op
+let vout_final = v(vout)
+let core_min = @q.x1.xcore.xq1.qnpn13g2[ic]
+set final = $curplot
+
+* pre-charged 0.3 V above, read 1 us after the middle of the switch edge
+let level = vout_final + 0.3
+alter vhold dc = $&level
+save v(vout) v(cap) @q.x1.xcore.xq1.qnpn13g2[ic]
+tran 0.5n 2.2u 0 2n
+meas tran cap_held find v(cap) at=0.98u
+meas tran vout_settled find v(vout) at=2.0005u
+meas tran core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
+set above = $curplot
+
+* pre-charged 0.3 V below
+let level = {$final}.vout_final - 0.3
+alter vhold dc = $&level
+save v(vout) v(cap) @q.x1.xcore.xq1.qnpn13g2[ic]
+tran 0.5n 2.2u 0 2n
+meas tran cap_held find v(cap) at=0.98u
+meas tran vout_settled find v(vout) at=2.0005u
+meas tran core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
+set below = $curplot
+
+* figures
+let slope = ({$sweep}.vout_hot - {$sweep}.vout_cold) / 105
+let slope_mv_per_c = slope * 1e3
+let core = vector(4)
+let core[0] = {$sweep}.core_min
+let core[1] = {$final}.core_min
+let core[2] = {$above}.core_min
+let core[3] = {$below}.core_min
+let core_ua = vecmin(core) * 1e6
+echo "slope_mv_per_c = $&slope_mv_per_c"
+echo "core_ua = $&core_ua"
+
+* a dead core sits still, so it must not reach the figure
+if core_ua < 1.5
+  echo "Error: the core is off, Q1 collector $&core_ua uA"
+else
+  if slope <= 0
+    echo "Error: the output slope is $&slope_mv_per_c mV/degC"
+  else
+    let above_error_c = abs({$above}.vout_settled - {$final}.vout_final) / slope
+    let below_error_c = abs({$below}.vout_settled - {$final}.vout_final) / slope
+    let error_c = above_error_c
+    if below_error_c > above_error_c
+      let error_c = below_error_c
+    end
+    echo "above_error_c = $&above_error_c"
+    echo "below_error_c = $&below_error_c"
+    echo "error_c = $&error_c"
+  end
+end
+.endc
+.end

@@ -1,0 +1,52 @@
+tsense start-up
+.include cells/tsense.spice
+.option noinit
+
+* supply ramp from 0 V, through the rail's source impedance
+.param ramp=1u
+Vsup vsup 0 DC {vdd} PWL(0 0 {ramp} {vdd})
+Rsup vsup vdd 10
+Csup vdd 0 100n
+
+X1 vdd 0 vout tsense
+XCload vout 0 cap_cmim w=36.3u l=36.3u
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) @q.x1.xcore.xq1.qnpn13g2[ic]
+
+* slope at full supply
+dc temp -20 85 105
+meas dc vout_cold find v(vout) at=-20
+meas dc vout_hot find v(vout) at=85
+meas dc core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
+set sweep = $curplot
+
+* target from the operating point, which takes the DC value of the supply
+op
+let target_v = v(vout)
+let slope_v_per_c = ({$sweep}.vout_hot - {$sweep}.vout_cold) / 105
+let core = vector(2)
+let core[0] = {$sweep}.core_min
+let core[1] = @q.x1.xcore.xq1.qnpn13g2[ic]
+let core_a = vecmin(core)
+print target_v slope_v_per_c core_a > startup_op.txt
+let slope_mv_per_c = slope_v_per_c * 1e3
+let core_ua = core_a * 1e6
+echo "target_v = $&target_v"
+echo "slope_mv_per_c = $&slope_mv_per_c"
+echo "core_ua = $&core_ua"
+
+* The settling time counts from the end of the source's ramp, the moment it reaches vdd.
+save v(vsup) v(vout)
+tran 10n 301u 0 100n
+wrdata ramp_1us.dat v(vsup) v(vout)
+
+alterparam ramp=100u
+reset
+save v(vsup) v(vout)
+tran 10n 400u 0 100n
+wrdata ramp_100us.dat v(vsup) v(vout)
+.endc
+.end

@@ -1,0 +1,382 @@
+"""Phase margins of the core and mirror loops."""
+
+import argparse
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+COLUMNS = ("a_re", "a_im", "b_re", "b_im", "c_re", "c_im", "d_re", "d_im")
+LOOPS = ("core", "mirror")
+SWEEP = "dec 40 1 10g"
+NEGATIVE_DEG = 90.0
+
+# bias window of a running sensor
+IDD_UA = (10.0, 100.0)
+VOUT_V = (0.15, 0.7)
+
+
+class LoopError(Exception):
+    pass
+
+
+# Tian's double injection
+
+def tian_gain(a, b, c, d):
+    """Loop gain from the two runs of a probe placed as in probe_elements().
+
+    a and b are the driving node's voltage and the probe source's current with
+    1 V injected, c and d the same with 1 A drawn from the driving node. The
+    result is positive at low frequency for negative feedback.
+    """
+    delta = a * d - b * c
+    return (2 * delta - a + d) / (1 + a - d - 2 * delta)
+
+
+def phase_margin(freqs, gain):
+    """Worst phase margin over the unity-gain crossings, with its frequency."""
+    freqs = np.asarray(freqs, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if freqs.ndim != 1 or freqs.shape != gain.shape:
+        raise LoopError(f"frequencies {freqs.shape} and gain {gain.shape} do not pair up")
+    if freqs.size < 2:
+        raise LoopError(f"{freqs.size} points; a crossing needs at least two")
+    if not (np.isfinite(freqs).all() and np.isfinite(gain).all()):
+        raise LoopError("the loop gain holds NaN or inf")
+    if freqs[0] <= 0 or np.any(np.diff(freqs) <= 0):
+        raise LoopError("frequencies must be positive and rising")
+    magnitude = np.abs(gain)
+    if np.any(magnitude == 0):
+        raise LoopError(f"the loop gain is zero at {freqs[np.argmin(magnitude)]:g} Hz")
+
+    # start above unity with negative feedback
+    if magnitude[0] <= 1:
+        raise LoopError(f"loop gain {magnitude[0]:.3g} at {freqs[0]:g} Hz; "
+                        "the sweep must start above unity")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > NEGATIVE_DEG:
+        raise LoopError(f"phase {phase[0]:.1f} deg at {freqs[0]:g} Hz; "
+                        "the loop is not negative feedback there")
+
+    # every crossing, in log frequency and log magnitude
+    above = magnitude > 1
+    edges = np.flatnonzero(above[:-1] != above[1:])
+    if edges.size == 0:
+        raise LoopError(f"no unity-gain crossing up to {freqs[-1]:g} Hz")
+    log_freq = np.log10(freqs)
+    log_mag = np.log10(magnitude)
+    margins = []
+    for k in edges:
+        share = -log_mag[k] / (log_mag[k + 1] - log_mag[k])
+        unity = 10 ** (log_freq[k] + share * (log_freq[k + 1] - log_freq[k]))
+        margins.append((180 + phase[k] + share * (phase[k + 1] - phase[k]), unity))
+    margin, unity = min(margins)
+    return float(unity), float(margin)
+
+
+def read_probe(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LoopError(f"{path}: cannot read the probe data ({error.strerror or error})") from None
+
+    rows = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not rows:
+        raise LoopError(f"{path}: empty file")
+
+    # header
+    _, names = rows[0]
+    names = [name.lower() for name in names]
+    if names[0] != "frequency":
+        raise LoopError(f"{path}: the first column is {names[0]!r}, not frequency")
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise LoopError(f"{path}: no column {' '.join(missing)} among {' '.join(names)}")
+
+    # data rows
+    if len(rows) == 1:
+        raise LoopError(f"{path}: header only, no data")
+    table = []
+    for number, fields in rows[1:]:
+        if len(fields) != len(names):
+            raise LoopError(f"{path}:{number}: {len(fields)} fields, the header names {len(names)}")
+        try:
+            table.append([float(field) for field in fields])
+        except ValueError:
+            raise LoopError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
+    table = np.array(table)
+    if not np.isfinite(table).all():
+        bad = int(np.argmax(~np.isfinite(table).all(axis=1)))
+        raise LoopError(f"{path}:{rows[1 + bad][0]}: NaN or inf")
+
+    column = {name: table[:, names.index(name)] for name in COLUMNS}
+    a, b, c, d = (column[f"{part}_re"] + 1j * column[f"{part}_im"] for part in "abcd")
+    return table[:, 0], a, b, c, d
+
+
+def margin_from_file(path):
+    freqs, a, b, c, d = read_probe(path)
+    try:
+        return phase_margin(freqs, tian_gain(a, b, c, d))
+    except LoopError as error:
+        raise LoopError(f"{path}: {error}") from None
+
+
+# netlist surgery
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def find_subckt(lines, name):
+    start = None
+    for number, line in enumerate(lines):
+        tokens = line.split()
+        if not tokens:
+            continue
+        keyword = tokens[0].lower()
+        if start is None and keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == name:
+            start = number
+        elif start is not None and keyword == ".ends":
+            return lines[start].split()[2:], lines[start + 1:number]
+    if start is None:
+        raise LoopError(f"no subcircuit {name}")
+    raise LoopError(f"subcircuit {name} has no .ends")
+
+
+def instance_parts(tokens):
+    # name, nodes, cell; parameters (with '=') follow the cell
+    plain = [token for token in tokens if "=" not in token]
+    return plain[0], plain[1:-1], plain[-1]
+
+
+def is_mos(tokens):
+    return (len(tokens) >= 6 and tokens[0][0] in "xXmM"
+            and re.search("mos", tokens[5], re.IGNORECASE) is not None)
+
+
+def split_gate(netlist, cell="fvf_mirror", net="n5", name="fvf_mirror_loop"):
+    """Copy of a cell with the MOS gates on a net moved to a net of their own.
+
+    The copy has two extra ports: the net itself (the driving side) and the
+    new gate net, so a probe can sit between them.
+    """
+    ports, body = find_subckt(logical_lines(netlist), cell)
+    net = net.lower()
+    gate = f"{net}_gate"
+    used = {token.lower() for line in body for token in line.split()}
+    if gate in used or net in (port.lower() for port in ports):
+        raise LoopError(f"{cell}: {net} is a port or {gate} is taken")
+
+    moved = 0
+    lines = []
+    for line in body:
+        tokens = line.split()
+        if is_mos(tokens) and tokens[2].lower() == net:
+            tokens[2] = gate
+            moved += 1
+            line = " ".join(tokens)
+        lines.append(line)
+    if moved == 0:
+        raise LoopError(f"{cell}: no MOS gate on {net}")
+    if not any(net in (token.lower() for token in line.split()[1:]) for line in lines):
+        raise LoopError(f"{cell}: nothing drives {net} once its gates are split off")
+
+    return "\n".join([f".subckt {name} {' '.join(ports)} {net} {gate}", *lines, f".ends {name}"])
+
+
+def break_top(top, netlist, loop_cell="fvf_mirror_loop"):
+    """Copy of the tsense top with the OTA output cut from vg and the mirror swapped for its split copy.
+
+    Returns the text and the name of the vg net.
+    """
+    ota_ports = [port.lower() for port in find_subckt(logical_lines(netlist), "ota")[0]]
+    if "out" not in ota_ports:
+        raise LoopError(f"ota has no port out among {' '.join(ota_ports)}")
+    out_index = ota_ports.index("out")
+    ports, body = find_subckt(logical_lines(top), "tsense")
+
+    otas, mirrors, lines = 0, 0, []
+    gate_net = None
+    for line in body:
+        tokens = line.split()
+        if tokens and tokens[0][0] in "xX":
+            name, nodes, cell = instance_parts(tokens)
+            params = [token for token in tokens if "=" in token]
+            if cell.lower() == "ota":
+                gate_net = nodes[out_index]
+                nodes[out_index] = "core_drive"
+                otas += 1
+            elif cell.lower() == "fvf_mirror":
+                nodes += ["mirror_drive", "mirror_gate"]
+                cell = loop_cell
+                mirrors += 1
+            line = " ".join([name, *nodes, cell, *params])
+        lines.append(line)
+    if otas != 1 or mirrors != 1:
+        raise LoopError(f"the top holds {otas} OTA and {mirrors} fvf_mirror instances, not one each")
+
+    header = f".subckt tsense_loop {' '.join(ports)} {gate_net} core_drive mirror_drive mirror_gate"
+    return "\n".join([header, *lines, ".ends tsense_loop"]), gate_net
+
+
+# decks
+
+def probe_elements(name, gate, drive):
+    """A voltage source in series towards the gates and a current sink on the driving node, both idle."""
+    return [f"V{name} {gate} {drive} dc 0 ac 0",
+            f"I{name} {drive} 0 dc 0 ac 0"]
+
+
+def probe_runs(name, drive, first):
+    """Control lines for the two runs of a probe, writing NAME.dat; first is the number of the first ac plot."""
+    voltage, current = f"ac{first}", f"ac{first + 1}"
+    return [f"alter @v{name}[acmag] = 1",
+            f"alter @i{name}[acmag] = 0",
+            f"ac {SWEEP}",
+            f"alter @v{name}[acmag] = 0",
+            f"alter @i{name}[acmag] = 1",
+            f"ac {SWEEP}",
+            f"alter @i{name}[acmag] = 0",
+            f"let a_re = real({voltage}.v({drive}))",
+            f"let a_im = imag({voltage}.v({drive}))",
+            f"let b_re = real({voltage}.i(v{name}))",
+            f"let b_im = imag({voltage}.i(v{name}))",
+            f"let c_re = real({current}.v({drive}))",
+            f"let c_im = imag({current}.v({drive}))",
+            f"let d_re = real({current}.i(v{name}))",
+            f"let d_im = imag({current}.i(v{name}))",
+            f"wrdata {name}.dat {' '.join(COLUMNS)}"]
+
+
+def loop_deck(header, netlist_path, netlist, top):
+    mirror = split_gate(netlist)
+    sensor, _ = break_top(top, netlist)
+    lines = [
+        "* loop gain of the core and mirror loops",
+        f".include {header}",
+        f".include {netlist_path}",
+        "",
+        mirror,
+        "",
+        sensor,
+        "",
+        "Vsup vsup 0 {vdd}",
+        "Rsup vsup vdd 10",
+        "Csup vdd 0 100n",
+        "X1 vdd 0 vout core_gate core_drive mirror_drive mirror_gate tsense_loop",
+        "XCload vout 0 cap_cmim w=36.3u l=36.3u",
+        "",
+        *probe_elements("core", "core_gate", "core_drive"),
+        *probe_elements("mirror", "mirror_gate", "mirror_drive"),
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "let idd_ua = -i(vsup) * 1e6",
+        "let vout_v = v(vout)",
+        'echo "idd_ua = $&idd_ua"',
+        'echo "vout_v = $&vout_v"',
+        *probe_runs("core", "core_drive", 1),
+        *probe_runs("mirror", "mirror_drive", 3),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# bench
+
+def figures_in(log):
+    values = {}
+    for line in log.splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                values[match[1]] = float(match[2])
+            except ValueError:
+                pass
+    return values
+
+
+def run_bench(folder, header, netlist_path, top_path):
+    folder = Path(folder)
+    netlist = Path(netlist_path).read_text()
+    top = Path(top_path).read_text()
+    deck = folder / "loop.sp"
+    deck.write_text(loop_deck(header, Path(netlist_path).resolve(), netlist, top))
+    for name in LOOPS:
+        (folder / f"{name}.dat").unlink(missing_ok=True)
+
+    log = folder / "loop.log"
+    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
+                            capture_output=True, text=True)
+    text = log.read_text() if log.exists() else ""
+    errors = [line.strip() for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise LoopError(f"ngspice failed (exit {result.returncode}): "
+                        f"{'; '.join(errors) or result.stderr.strip()[-300:]}; see {log}")
+
+    # a core that never started still gives an ac answer, so check the bias first
+    values = figures_in(text)
+    for name, (low, high) in (("idd_ua", IDD_UA), ("vout_v", VOUT_V)):
+        if name not in values:
+            raise LoopError(f"{log}: no {name} printed")
+        if not low < values[name] < high:
+            raise LoopError(f"{name} = {values[name]:g}, outside {low:g} to {high:g}; the sensor is not running")
+
+    results = {name: margin_from_file(folder / f"{name}.dat") for name in LOOPS}
+    return results, values
+
+
+def required(name):
+    value = os.environ.get(name)
+    if not value:
+        raise LoopError(f"{name} is not set; run this as a signoff command bench")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tsense.loop",
+                                     description="Phase margins of the core and mirror loops.")
+    parser.add_argument("files", nargs="*",
+                        help="probe data to read; without them, simulate in SIGNOFF_DIR")
+    parser.add_argument("--top", default="cells/tsense.spice", help="top cell, default cells/tsense.spice")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.files:
+            results = {Path(path).stem: margin_from_file(path) for path in arguments.files}
+            for name, (unity, margin) in results.items():
+                print(f"{name}_pm_deg = {margin:.6g}")
+                print(f"{name}_unity_khz = {unity / 1e3:.6g}")
+            return
+
+        folder = required("SIGNOFF_DIR")
+        header = required("SIGNOFF_HEADER")
+        netlist = required("SIGNOFF_NETLIST")
+        results, values = run_bench(folder, header, netlist, arguments.top)
+    except (LoopError, OSError) as error:
+        raise SystemExit(f"tsense.loop: {error}")
+
+    for name in LOOPS:
+        unity, margin = results[name]
+        print(f"{name}_pm_deg = {margin:.6g}")
+        print(f"{name}_unity_khz = {unity / 1e3:.6g}")
+    print(f"idd_ua = {values['idd_ua']:.6g}")
+    print(f"vout_v = {values['vout_v']:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,178 @@
+"""Start-up settling time of the sensor output."""
+
+import argparse
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+BAND_C = 0.1
+# half of Q1's 3 uA design current
+ALIVE_A = 1.5e-6
+# twice the 100 us limit, to see that vout stays in the band
+MIN_AFTER_S = 200e-6
+SUPPLY_TOLERANCE_V = 1e-6
+DEFAULT_REFERENCE = "startup_op.txt"
+REFERENCE_NAMES = ("target_v", "slope_v_per_c", "core_a")
+
+
+class SettlingError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SettlingError(f"{path}: cannot read the waveform ({error.strerror or error})") from None
+
+    rows = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not rows:
+        raise SettlingError(f"{path}: empty file")
+
+    # header
+    _, names = rows[0]
+    names = [name.lower() for name in names]
+    if names[0] != "time":
+        raise SettlingError(f"{path}: the first column is {names[0]!r}, not time "
+                            "(write it with wr_singlescale and wr_vecnames)")
+    missing = [column for column in columns if column.lower() not in names]
+    if missing:
+        raise SettlingError(f"{path}: no column {missing[0]!r} among {' '.join(names)}")
+
+    # data rows
+    if len(rows) < 3:
+        raise SettlingError(f"{path}: {len(rows) - 1} data rows, too few for a transient")
+    table = []
+    for number, fields in rows[1:]:
+        if len(fields) != len(names):
+            raise SettlingError(f"{path}:{number}: {len(fields)} fields, the header names {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise SettlingError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
+        if not np.isfinite(values).all():
+            raise SettlingError(f"{path}:{number}: NaN or inf in {' '.join(fields)!r}")
+        table.append(values)
+
+    table = np.array(table)
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise SettlingError(f"{path}: time does not rise from row to row")
+    return time, *(table[:, names.index(column.lower())] for column in columns)
+
+
+def read_reference(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SettlingError(f"{path}: cannot read the reference ({error.strerror or error})") from None
+
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        name, _, value = line.partition("=")
+        try:
+            value = float(value)
+        except ValueError:
+            value = math.nan
+        if not np.isfinite(value):
+            raise SettlingError(f"{path}:{number}: expected 'name = number', got {line.strip()!r}")
+        found[name.strip().lower()] = value
+
+    missing = [name for name in REFERENCE_NAMES if name not in found]
+    if missing:
+        raise SettlingError(f"{path}: no {', '.join(missing)}")
+    return {name: found[name] for name in REFERENCE_NAMES}
+
+
+def check_reference(reference):
+    if not reference["core_a"] >= ALIVE_A:
+        raise SettlingError(f"the reference core is off: Q1 collector {reference['core_a'] * 1e6:.4g} uA, "
+                            f"below {ALIVE_A * 1e6:g} uA")
+    if not reference["slope_v_per_c"] > 0:
+        raise SettlingError(f"slope {reference['slope_v_per_c'] * 1e3:g} mV/degC; the output must rise with temperature")
+
+
+def ramp_end(time, supply):
+    final = supply[-1]
+    reached = np.flatnonzero(np.abs(supply - final) <= SUPPLY_TOLERANCE_V)
+    # the supply must stay at its final value from the first hit on
+    first = reached[0]
+    if reached.size != supply.size - first:
+        raise SettlingError("the supply leaves its final value after reaching it")
+    return float(time[first])
+
+
+def settle_time(time, vout, target, band, start):
+    """Seconds from start until vout enters the band around target for good, or None if it is outside at the end."""
+    time = np.asarray(time, dtype=float)
+    error = np.asarray(vout, dtype=float) - target
+    outside = (np.abs(error) > band) & (time >= start)
+    if outside[-1]:
+        return None
+    if not outside.any():
+        return 0.0
+
+    # interpolate the entry between the last sample outside and the next
+    last = int(np.flatnonzero(outside)[-1])
+    edge = band if error[last] > 0 else -band
+    fraction = (error[last] - edge) / (error[last] - error[last + 1])
+    entry = time[last] + fraction * (time[last + 1] - time[last])
+    return max(0.0, float(entry - start))
+
+
+def ramp_settling(path, reference):
+    time, supply, vout = read_table(path, ("v(vsup)", "v(vout)"))
+    try:
+        start = ramp_end(time, supply)
+    except SettlingError as error:
+        raise SettlingError(f"{path}: {error}") from None
+    after = time[-1] - start
+    if after < MIN_AFTER_S:
+        raise SettlingError(f"{path}: the run ends {after * 1e6:.4g} us after the ramp, "
+                            f"too soon to show that vout stays; it needs {MIN_AFTER_S * 1e6:g} us")
+    band = BAND_C * reference["slope_v_per_c"]
+    settled = settle_time(time, vout, reference["target_v"], band, start)
+    if settled is None:
+        # a run that never settles fails with a time past its own end
+        return after + 1e-6, False
+    return settled, True
+
+
+def in_folder(argument):
+    folder = os.environ.get("SIGNOFF_DIR")
+    path = Path(argument)
+    if folder and not path.is_absolute():
+        path = Path(folder) / path
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tsense.settling",
+                                     description="Start-up settling time of vout after supply ramps.")
+    parser.add_argument("ramps", nargs="+", help="waveforms with time, v(vsup) and v(vout), in SIGNOFF_DIR if set")
+    parser.add_argument("--reference", default=DEFAULT_REFERENCE,
+                        help=f"target_v, slope_v_per_c and core_a lines, default {DEFAULT_REFERENCE}")
+    arguments = parser.parse_args(argv)
+
+    try:
+        reference = read_reference(in_folder(arguments.reference))
+        check_reference(reference)
+        results = [(Path(ramp).stem, *ramp_settling(in_folder(ramp), reference)) for ramp in arguments.ramps]
+    except SettlingError as error:
+        raise SystemExit(f"tsense.settling: {error}")
+
+    for name, seconds, settled in results:
+        if not settled:
+            print(f"{name}: vout is still outside the band when the run ends")
+        print(f"{name}_settle_us = {seconds * 1e6:.6g}")
+    print(f"settle_us = {max(seconds for _, seconds, _ in results) * 1e6:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,41 @@
+# Design failures
+
+Each note is a failure met while designing, with its cause and fix. The numbers come from ngspice runs of the cells at the corner named, made with a scratch harness of the blocks while designing.
+
+## OTA inputs swapped
+
+The first core latched at 374 µA with `vg` at 0.33 V. The OTA's output is on the drain of the device whose gate is the inverting input, and we had put `vb` on that gate, so the loop had positive feedback. The fix was to put `vb` on the gate of the diode-side device.
+
+## OTA systematic offset
+
+With the OTA load at the core source's size (1.5 µA in a 1 µA unit) the OTA balanced 13 mV away from the `vg` the core needs. At an OTA gain near 30 this gave about 1 mV of input offset, 2 % of ΔVBE. The load now runs at the source's current density (15 µm for 1.5 µA), and the offset is about 0.3 mV at typical.
+
+## Follower in triode
+
+The follower's drain cascode first took its gate from one long NMOS diode, which sat at only 0.54 V. The follower then had 3 to 10 mV across it and the fitted error at typical was 2.7 °C. The diode now stands on a second, weak-inversion diode, so the cascode gate is at 0.8 to 1.0 V and the follower keeps 0.15 to 0.25 V.
+
+## M5's gate bias too low
+
+A narrow PMOS diode (0.5/4 µm) for M5's gate put the mirror input at 0.14 V at the slow corner, which crushed the core's cascoded sink MNc. The diode is now wide (20/2 µm), and M1 and M2 are four times wider, so the mirror input sits at 0.36 to 0.44 V at the slow corner.
+
+## Start-up device left on
+
+With a 20 µm pull-up and a half-size sense device, the sense node did not fall far enough and the kick device kept feeding `vg`. The core current then bent by 17 °C at typical. The pull-up is now 60 µm long, the sense device a whole `vbn` unit, and the kick device 20 µm long, so its leakage at the fast corner is about 1 nA.
+
+## IB2 reference stack crushed at 1.08 V
+
+The first IB2 reference stacked two PMOS diodes over a cascoded sink. At the slow corner the sink's cascode had 0.13 V left, IB2 fell short of IB1, and the copy error reached 1.8 %. The cascode bias for IB2 now comes from its own branch with a wide upper diode, and the copy error at the slow corner is under 0.1 %.
+
+## NMOS drain-induced threshold shift
+
+The kit's `sg13_lv_nmos` at 1 µA in weak inversion has an Early voltage of only 1.5 to 2.5 V, even at L = 8 µm. Every NMOS copy therefore depends on its drain voltage. The core's sink MNc copies MNd with a matched cascode (MNc's drain held at MNd's VGS), and the cascodes are 4 µm long. The copy ratio still bows by about 0.1 % at the fast corner, which leaves about 0.65 °C of curvature in the mirror's input current there. This is still open.
+
+## Supply shift
+
+The supply row allows 0.5 °C of output change from 1.08 to 1.32 V at 27 °C. The first complete sensor moved by 1.1 °C at typical and 1.7 °C at the slow corner in the `supply` bench. Three attempts have been made so far, and the row is still missed at the fast corner.
+
+1. The follower's cascode gate was fed by an uncascoded `vbn` sink whose drain followed vdd, so the gate rose 32 mV over the sweep and the follower's DIBL moved vout by 2 mV. The gate is now fed from a `vg` PMOS copy into a shorter diode stack (0.79 to 0.92 V), and MNr and MNf are 1 µm long, which cut the follower's part to about 0.4 mV.
+2. M5's gate bias was taken from vdd, so the mirror input node, and with it the drain of the core's sink MNc, followed vdd. The NMOS cascode could not hold MNc's current against that (drain-induced threshold shift again). The gate bias now comes from vss (a replica of M5 over a diode), and the input node moves by under 5 mV.
+3. The core's bias copy MPc had its drain at 0.41 V and MP2 at 0.70 V, so their currents followed vdd differently and the copy changed by 0.6 % over the sweep. A third diode in the MNd stack lifts MPc's drain near `vb`, which brought the change to about 0.2 % at typical and slow.
+
+After these the row reads 0.44 °C at typical, 0.61 °C at slow and 1.10 °C at fast (`signoff run signoff/tsense.toml`). The rest comes from the channel-length modulation of the core's PMOS sources, which differs between MP2 and MPc at the fast corner. The next step is a cascode on every PMOS source at `vg`, which the headroom at the slow corner allows (0.32 V under `va`).
