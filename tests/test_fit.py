@@ -148,7 +148,7 @@ BAD_CASES = {
     "absent.dat": "cannot read",
     "empty.dat": "empty",
     "header_only.dat": "header only",
-    "no_header.dat": "not a temperature sweep",
+    "no_header.dat": "not the temp scale",
     "garbled_columns.dat": "fields",
     "garbled_number.dat": "not a number",
     "no_cold_end.dat": "-20 degC",

@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from tsense.settling import (SettlingError, check_reference, ramp_end, ramp_settling, read_reference,
-                             read_table, settle_time)
+                             read_ramp, settle_time)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -165,7 +165,7 @@ BAD_REFERENCES = {
 BAD_RAMPS = {
     "absent.dat": "cannot read",
     "empty.dat": "empty",
-    "ptat_line.dat": "not time",
+    "ptat_line.dat": "not the time scale",
     "ramp_garbled.dat": "not a number",
     "ramp_no_supply.dat": "no column 'v(vsup)'",
     "ramp_short.dat": "too soon",
@@ -193,7 +193,7 @@ def test_time_must_rise(tmp_path):
     lines[5], lines[6] = lines[6], lines[5]
     (tmp_path / "swapped.dat").write_text("\n".join(lines) + "\n")
     with pytest.raises(SettlingError, match="time does not rise"):
-        read_table(tmp_path / "swapped.dat", ("v(vsup)", "v(vout)"))
+        read_ramp(tmp_path / "swapped.dat", ("v(vsup)", "v(vout)"))
 
 
 def test_no_ramp_given():

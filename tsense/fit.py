@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from tsense.wrdata import read_table
+
 COLD_C = -20.0
 HOT_C = 85.0
 ROOM_C = 27.0
@@ -18,46 +20,7 @@ class FitError(Exception):
 
 
 def read_sweep(path, column="v(vout)"):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise FitError(f"{path}: cannot read the sweep ({error.strerror or error})") from None
-
-    rows = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not rows:
-        raise FitError(f"{path}: empty file")
-
-    # header
-    _, names = rows[0]
-    names = [name.lower() for name in names]
-    if not names[0].startswith("temp"):
-        raise FitError(f"{path}: the first column is {names[0]!r}, not a temperature sweep "
-                       "(write it with wr_singlescale and wr_vecnames)")
-    if column.lower() not in names:
-        raise FitError(f"{path}: no column {column!r} among {' '.join(names)}")
-    index = names.index(column.lower())
-
-    # data rows
-    if len(rows) == 1:
-        raise FitError(f"{path}: header only, no data")
-    table = []
-    numbers = [number for number, _ in rows[1:]]
-    for number, fields in rows[1:]:
-        if len(fields) != len(names):
-            raise FitError(f"{path}:{number}: {len(fields)} fields, the header names {len(names)}")
-        try:
-            table.append([float(field) for field in fields])
-        except ValueError:
-            raise FitError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
-
-    table = np.array(table)
-    temps, volts = table[:, 0], table[:, index]
-    for name, values in ((names[0], temps), (column, volts)):
-        bad = ~np.isfinite(values)
-        if bad.any():
-            raise FitError(f"{path}:{numbers[int(np.argmax(bad))]}: {name} is {values[bad][0]}")
-    return temps, volts
+    return tuple(read_table(path, "temp", [column], FitError))
 
 
 def point_at(temps, target):

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from tsense.wrdata import read_table
+
 COLUMNS = ("a_re", "a_im", "b_re", "b_im", "c_re", "c_im", "d_re", "d_im")
 LOOPS = ("core", "mirror")
 SWEEP = "dec 40 1 10g"
@@ -77,44 +79,10 @@ def phase_margin(freqs, gain):
 
 
 def read_probe(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LoopError(f"{path}: cannot read the probe data ({error.strerror or error})") from None
-
-    rows = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not rows:
-        raise LoopError(f"{path}: empty file")
-
-    # header
-    _, names = rows[0]
-    names = [name.lower() for name in names]
-    if names[0] != "frequency":
-        raise LoopError(f"{path}: the first column is {names[0]!r}, not frequency")
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise LoopError(f"{path}: no column {' '.join(missing)} among {' '.join(names)}")
-
-    # data rows
-    if len(rows) == 1:
-        raise LoopError(f"{path}: header only, no data")
-    table = []
-    for number, fields in rows[1:]:
-        if len(fields) != len(names):
-            raise LoopError(f"{path}:{number}: {len(fields)} fields, the header names {len(names)}")
-        try:
-            table.append([float(field) for field in fields])
-        except ValueError:
-            raise LoopError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
-    table = np.array(table)
-    if not np.isfinite(table).all():
-        bad = int(np.argmax(~np.isfinite(table).all(axis=1)))
-        raise LoopError(f"{path}:{rows[1 + bad][0]}: NaN or inf")
-
-    column = {name: table[:, names.index(name)] for name in COLUMNS}
+    freqs, *values = read_table(path, "frequency", COLUMNS, LoopError)
+    column = dict(zip(COLUMNS, values))
     a, b, c, d = (column[f"{part}_re"] + 1j * column[f"{part}_im"] for part in "abcd")
-    return table[:, 0], a, b, c, d
+    return freqs, a, b, c, d
 
 
 def margin_from_file(path):

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from tsense.wrdata import read_table
+
 BAND_C = 0.1
 # half of Q1's 3 uA design current
 ALIVE_A = 1.5e-6
@@ -21,47 +23,13 @@ class SettlingError(Exception):
     pass
 
 
-def read_table(path, columns):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SettlingError(f"{path}: cannot read the waveform ({error.strerror or error})") from None
-
-    rows = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not rows:
-        raise SettlingError(f"{path}: empty file")
-
-    # header
-    _, names = rows[0]
-    names = [name.lower() for name in names]
-    if names[0] != "time":
-        raise SettlingError(f"{path}: the first column is {names[0]!r}, not time "
-                            "(write it with wr_singlescale and wr_vecnames)")
-    missing = [column for column in columns if column.lower() not in names]
-    if missing:
-        raise SettlingError(f"{path}: no column {missing[0]!r} among {' '.join(names)}")
-
-    # data rows
-    if len(rows) < 3:
-        raise SettlingError(f"{path}: {len(rows) - 1} data rows, too few for a transient")
-    table = []
-    for number, fields in rows[1:]:
-        if len(fields) != len(names):
-            raise SettlingError(f"{path}:{number}: {len(fields)} fields, the header names {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise SettlingError(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
-        if not np.isfinite(values).all():
-            raise SettlingError(f"{path}:{number}: NaN or inf in {' '.join(fields)!r}")
-        table.append(values)
-
-    table = np.array(table)
-    time = table[:, 0]
+def read_ramp(path, columns):
+    time, *values = read_table(path, "time", columns, SettlingError)
+    if len(time) < 3:
+        raise SettlingError(f"{path}: {len(time)} data rows, too few for a transient")
     if np.any(np.diff(time) <= 0):
         raise SettlingError(f"{path}: time does not rise from row to row")
-    return time, *(table[:, names.index(column.lower())] for column in columns)
+    return time, *values
 
 
 def read_reference(path):
@@ -127,7 +95,7 @@ def settle_time(time, vout, target, band, start):
 
 
 def ramp_settling(path, reference):
-    time, supply, vout = read_table(path, ("v(vsup)", "v(vout)"))
+    time, supply, vout = read_ramp(path, ("v(vsup)", "v(vout)"))
     try:
         start = ramp_end(time, supply)
     except SettlingError as error:

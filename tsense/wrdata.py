@@ -1,0 +1,53 @@
+"""Tables written by ngspice's wrdata with wr_singlescale and wr_vecnames."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+def read_table(path, scale, columns, error):
+    """The scale column and the named columns of a table, as arrays.
+
+    scale is the expected start of the first column's name (temp, frequency, time),
+    and every fault in the file raises the caller's error class.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as fault:
+        raise error(f"{path}: cannot read the table ({fault.strerror or fault})") from None
+
+    rows = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not rows:
+        raise error(f"{path}: empty file")
+
+    # header
+    _, names = rows[0]
+    names = [name.lower() for name in names]
+    if not names[0].startswith(scale):
+        raise error(f"{path}: the first column is {names[0]!r}, not the {scale} scale "
+                    "(write it with wr_singlescale and wr_vecnames)")
+    missing = [column for column in columns if column.lower() not in names]
+    if missing:
+        raise error(f"{path}: no column {missing[0]!r} among {' '.join(names)}")
+
+    # data rows
+    if len(rows) == 1:
+        raise error(f"{path}: header only, no data")
+    table = []
+    for number, fields in rows[1:]:
+        if len(fields) != len(names):
+            raise error(f"{path}:{number}: {len(fields)} fields, the header names {len(names)}")
+        try:
+            table.append([float(field) for field in fields])
+        except ValueError:
+            raise error(f"{path}:{number}: not a number in {' '.join(fields)!r}") from None
+
+    table = np.array(table)
+    used = [0] + [names.index(column.lower()) for column in columns]
+    for index in used:
+        bad = ~np.isfinite(table[:, index])
+        if bad.any():
+            row = int(np.argmax(bad))
+            raise error(f"{path}:{rows[1 + row][0]}: {names[index]} is {table[row, index]} (NaN or inf)")
+    return [table[:, index] for index in used]
