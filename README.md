@@ -24,7 +24,7 @@ A delta-VBE core (npn13G2 at 1:8 with an rppd resistor and a five-transistor OTA
 | --- | --- | --- |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | 0 V, also the substrate |
-| vout | output | PTAT voltage into the 2 pF sampling capacitor, 0.36 V and 1.27 mV/°C at 27 °C (typical) |
+| vout | output | PTAT voltage into the 2 pF sampling capacitor, 0.36 V and 1.27 mV/°C at 27 °C (typical, `settle` bench of the run below) |
 
 ## Results
 
