@@ -1,7 +1,7 @@
 * modified FVF current mirror, PMOS form, gain of two
 .subckt fvf_mirror vdd vss in out vg vbn
 
-* input device and its diode, M3 at four times M1's density
+* input device and its diode, M3 at twice M1's density so M5 keeps about 0.25 V
 XM1 n2 n5 vdd vdd sg13_lv_pmos w=40u l=2u ng=4
 XM3 in in n2 vdd sg13_lv_pmos w=20u l=2u ng=2
 

@@ -29,13 +29,13 @@ XMPca vx vg vdd vdd sg13_lv_pmos w=10u l=2u ng=2
 XMPcb vx vg vdd vdd sg13_lv_pmos w=10u l=2u ng=2
 XMNdx vx vx vc vss sg13_lv_nmos w=16u l=2u ng=2
 
-* NMOS diode stack: vbn at the bottom, cascode bias vcn on top
+* NMOS diode stack: vbn at the bottom, cascode bias vc above it; 4 um cascodes for ro
 XMNda vbn vbn vss vss sg13_lv_nmos w=8u l=2u
 XMNdb vbn vbn vss vss sg13_lv_nmos w=8u l=2u
 XMNdca vc vc vbn vss sg13_lv_nmos w=16u l=4u ng=2
 XMNdcb vc vc vbn vss sg13_lv_nmos w=16u l=4u ng=2
 
-* mirror input sink, its drain held at VGS like MNd's
+* mirror input sink, its drain held at MNd's VGS by the matched cascode
 XMNca nc vbn vss vss sg13_lv_nmos w=8u l=2u
 XMNcb nc vbn vss vss sg13_lv_nmos w=8u l=2u
 XMNcca iptat vc nc vss sg13_lv_nmos w=16u l=4u ng=2

@@ -45,7 +45,7 @@ The plan was reviewed before design work, and again later by a second reading of
    * - R7
      - Slow corner, load 0.3 V above vout. A 5 µm follower and replica put about 1.5 pF on the node above Rout (107 kΩ), which leaves 0.23 °C after 1 µs.
      - medium
-     - MNr and MNf are 1 µm long, which keeps their gate load under 1 pF. The follower's drain cascode takes its gate from a diode stack on vss, fed by a ``vg`` PMOS copy.
+     - MNr and MNf are 1 µm long, and their gates put about 0.25 pF on the node above Rout (ngspice operating point at typical). The follower's drain cascode takes its gate from a diode stack on vss, fed by a ``vg`` PMOS copy.
      - ``settle`` bench at every corner, load above and below.
    * - R8
      - Slow corner at 1.0 V. With the node above Rout at 0.80 V the mirror output has no margin at -20 °C.

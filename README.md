@@ -83,7 +83,7 @@ Where the first cut departs from the block descriptions of the Temperature senso
 - The output stage takes `vg` as well as `vbn`. Its follower cascode is biased by a `vg` PMOS copy, because an NMOS `vbn` copy with its drain on a vdd-referred node moved with the supply.
 - M5's gate bias is referred to vss (a replica of M5 over a diode), not to vdd, so the mirror's input node and the drain of the core's sink MNc stay put when vdd moves.
 - The core's NMOS diode stack has a third diode on top, which lifts the bias copy MPc's drain near `vb` so that MPc and MP2 see similar drain voltages.
-- M3 runs at twice M1's current density, and M5 is 4 µm long. M5 keeps 0.25 to 0.3 V and M1 0.2 V at typical.
+- M3 runs at twice M1's current density, and M5 is 4 µm long. In an operating point at typical, M5 keeps 0.25 to 0.3 V and M1 about 0.2 V.
 
 The kit's `sg13_lv_nmos` has an Early voltage of only 1.5 to 2.5 V at 1 µA in weak inversion, so every NMOS copy in the sensor is cascoded or has its drain voltage matched. `doc/failures.md` has the details.
 

@@ -39,3 +39,7 @@ The supply row allows 0.5 °C of output change from 1.08 to 1.32 V at 27 °C. Th
 3. The core's bias copy MPc had its drain at 0.41 V and MP2 at 0.70 V, so their currents followed vdd differently and the copy changed by 0.6 % over the sweep. A third diode in the MNd stack lifts MPc's drain near `vb`, which brought the change to about 0.2 % at typical and slow.
 
 After these the row reads 0.44 °C at typical, 0.61 °C at slow and 1.10 °C at fast (`signoff run signoff/tsense.toml`). The rest comes from the channel-length modulation of the core's PMOS sources, which differs between MP2 and MPc at the fast corner. The next step is a cascode on every PMOS source at `vg`. All the bottom devices then share one drain voltage, so their ratio holds whatever vdd does. The headroom is tight: at the slow corner, 1.08 V and -20 °C, the cascode's source must sit between 0.86 V (0.1 V above `va`) and 0.96 V (0.12 V below vdd), so its gate bias has to track `va`.
+
+## Peer mirror out of step
+
+When M1, M2, M3 and M4 of `fvf_mirror` were widened, the conventional peer kept the old sizes, so the `mirror_rin` comparison was made against a different mirror (56 kΩ). The peer now has exactly the modified mirror's sizes again and reads 25 to 30 kΩ (`mirror_rin`, all three corners). The ratio still exceeds 47 at every corner.
