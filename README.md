@@ -2,7 +2,7 @@
 
 tsense is an on-die temperature sensor for an image sensor on IHP SG13G2. It gives the column ADC a PTAT voltage, about 0.30 V at -20 °C and 0.44 V at 85 °C, from the 1.2 V logic rail (1.08 to 1.32 V). The firmware fits a line through the readings at -20 and 85 °C, and the error left after that fit must stay within ±2.0 °C. The sensor has no trim, enable or logic.
 
-A delta-VBE core (npn13G2 at 1:8 with an rppd resistor and a five-transistor OTA) sets a current proportional to absolute temperature. A modified flipped-voltage-follower (FVF) mirror copies it at a gain of two into an output resistor of the same rppd unit, and a source follower drives the ADC's 2 pF sampling capacitor. The mirror's feedback device M5 divides the mirror's input resistance by its intrinsic gain, so the core's output node sees 459 Ω at typical where a conventional FVF mirror of the same devices shows 56 kΩ (the `mirror_rin` bench in the run below).
+A delta-VBE core (npn13G2 at 1:8 with an rppd resistor and a five-transistor OTA) sets a current proportional to absolute temperature. A modified flipped-voltage-follower (FVF) mirror copies it at a gain of two into an output resistor of the same rppd unit, and a source follower drives the ADC's 2 pF sampling capacitor. The mirror's feedback device M5 divides the mirror's input resistance by its intrinsic gain, so the core's output node sees 459 Ω at typical where a conventional FVF mirror of the same devices shows 27 kΩ (the `mirror_rin` bench in the run below).
 
 ```
  +---------+  kick vg   +-------------+   va, vb   +------------+
@@ -36,7 +36,7 @@ The table below is `spec/table.md` from `make test` (which runs `signoff run sig
 | two-point fitted error, -20 to 85 degC, extracted core; the main function at every corner | at most 2 | 0.72946 | degC | fast | 0.29136 | 0.72946 | met on the schematic |
 | every one of 40 fixed-seed mismatch runs | at most 2 | 0.4345 | degC | slow sample 22 | 0.055981 | 0.4345 | met on the schematic |
 | modified FVF mirror input resistance at its design current | at most 1000 | 621.32 | ohm | slow temp=27 | 354.51 | 621.32 | met on the schematic |
-| the same mirror without its feedback device shows the higher input resistance | at least 1 | 96.43 |  | slow temp=27 | 96.43 | 147.1 | met on the schematic |
+| the same mirror without its feedback device shows the higher input resistance | at least 1 | 47.886 |  | slow temp=27 | 47.886 | 71.156 | met on the schematic |
 | systematic copy error, worst over -20 to 85 degC | at most 1 | 0.082978 | % | slow | 0.082978 | 0.082978 | met on the schematic |
 | output change from 1.08 to 1.32 V | at most 0.5 | 1.097 | degC | fast temp=27 | 0.43963 | 1.097 | missed on the schematic |
 | error 1 us after the 2 pF load, held 0.3 V away, is switched on | at most 0.1 | 0.00015371 | degC | fast | 5.1209e-06 | 0.00015371 | met on the schematic |
