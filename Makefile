@@ -12,8 +12,13 @@ DRAWN := ptat_core fvf_mirror
 GDS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCHES := tempsweep mirror_rin mirror_copy loop supply settle idd startup
+DATASHEET_BENCHES := psrr noise
+MODEL_RUN := tt slow fast
+RUN_NAME ?= the sign-off run of commit $(shell git rev-parse --short HEAD 2>/dev/null) on $(shell date +%F)
+# e.g. PLOT_OPTIONS="--fallback build/signoff/tsense.sim.settle/spec" while no full run holds the data
+PLOT_OPTIONS ?=
 
-.PHONY: all sweep layout rules pictures test pytest signoff crossings clean
+.PHONY: all sweep layout rules pictures test pytest signoff crossings model-sweep datasheet clean
 
 all: sweep
 
@@ -46,7 +51,7 @@ rules: $(GDS) $(PYTHON)
 pictures: $(GDS) $(PYTHON)
 	$(PYTHON) layout/picture.py $(GDS)
 
-test: pytest rules signoff
+test: pytest rules signoff datasheet
 
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
@@ -67,6 +72,23 @@ crossings: $(PYTHON) $(GDS)
 	  grep -E '^(row|Error)' build/crossings.$$bench.log; \
 	done; \
 	sh crossings/table.sh $(BENCHES) > doc/crossings.md; exit $$status
+
+# the model alone from -40 to 125 degC in 0.5 degC steps, with each corner's parameters from the last full run
+model-sweep: $(PYTHON)
+	mkdir -p build/model
+	$(PYTHON) -m tsense.model sweep --out build/model $(MODEL_RUN:%=build/signoff/tsense/spec/model/%) \
+	  | tee build/model/sweep.log
+
+# the datasheet's plots and characteristics table, from the last full sign-off run,
+# the model's sweeps and the datasheet benches at tt
+datasheet: $(PYTHON) $(GDS) model-sweep
+	@for bench in $(DATASHEET_BENCHES); do \
+	  signoff sim datasheet/tsense.toml $$bench --corner tt > build/datasheet.$$bench.log 2>&1 \
+	    || { tail -20 build/datasheet.$$bench.log; exit 1; }; \
+	  grep -E '^(row|$$bench|Error)' build/datasheet.$$bench.log; \
+	done
+	$(PYTHON) doc/plots/make_plots.py $(PLOT_OPTIONS)
+	$(PYTHON) -m tsense.characteristics --run "$(RUN_NAME)"
 
 clean:
 	rm -rf build

@@ -34,6 +34,8 @@ XCload_peer vout_peer 0 cap_cmim w=36.3u l=36.3u
 Iac_peer 0 min_peer dc 0 ac 0
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 
 * bias of both mirrors
@@ -51,6 +53,20 @@ echo "peer_iin_ua = $&peer_iin_ua"
 echo "peer_iout_ua = $&peer_iout_ua"
 echo "peer_vin_v = $&peer_vin_v"
 
+* headroom of the modified mirror's devices
+let m1_vsd_v = v(vdd) - v(xmirror.n2)
+let m3_vsd_v = v(xmirror.n2) - v(min)
+let m5_vds_v = v(xmirror.n5) - v(min)
+let m2_vsd_v = v(vdd) - v(xmirror.n3)
+let m4_vsd_v = v(xmirror.n3) - v(mout)
+let mout_v = v(mout)
+echo "m1_vsd_v = $&m1_vsd_v"
+echo "m3_vsd_v = $&m3_vsd_v"
+echo "m5_vds_v = $&m5_vds_v"
+echo "m2_vsd_v = $&m2_vsd_v"
+echo "m4_vsd_v = $&m4_vsd_v"
+echo "mout_v = $&mout_v"
+
 * A mirror counts as running when it takes 1.5 to 3 uA, copies it at two within 5 %
 * and holds its input at least 0.2 V from either rail. A dead core or a mirror
 * stuck off can read a low Rin, so we print no resistance for it.
@@ -58,13 +74,24 @@ let alive = (iin_ua gt 1.5) and (iin_ua lt 3) and (abs(iout_ua / (2 * iin_ua) - 
 let peer_alive = (peer_iin_ua gt 1.5) and (peer_iin_ua lt 3) and (abs(peer_iout_ua / (2 * peer_iin_ua) - 1) lt 0.05) and (peer_vin_v gt 0.2) and (peer_vin_v lt vdd_v - 0.2)
 
 * 1 A into each input in turn, so v(in) reads ohms
-ac lin 1 100 100
+ac dec 10 10 100meg
 alter @iac[acmag] = 0
 alter @iac_peer[acmag] = 1
-ac lin 1 100 100
+ac dec 10 10 100meg
+
+* both inputs against frequency, on the second sweep's scale
+setplot ac2
+let zin = mag(ac1.v(min))
+let zin_peer = mag(v(min_peer))
+wrdata rin.dat zin zin_peer
+
+* The figures are read at 100 Hz, index 10 of the sweep, so the index must follow any change of the sweep.
 setplot op1
-let rin = mag(ac1.v(min))
-let peer_rin = mag(ac2.v(min_peer))
+if abs(ac2.frequency[10] - 100) > 1e-6
+  echo "Error: the sweep has no point at 100 Hz"
+end
+let rin = ac2.zin[10]
+let peer_rin = ac2.zin_peer[10]
 
 if alive
   echo "rin_ohm = $&rin"

@@ -29,6 +29,8 @@ Vloadn loadn 0 PULSE(0 {vdd} 1u 1n 1n 10u 20u)
 Vloadp loadp 0 PULSE({vdd} 0 1u 1n 1n 10u 20u)
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(vout) @q.x1.xcore.xq1.qnpn13g2[ic]
 
 * slope at this corner's supply
@@ -53,6 +55,7 @@ meas tran cap_held find v(cap) at=0.98u
 meas tran vout_settled find v(vout) at=2.0005u
 meas tran core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
 set above = $curplot
+wrdata settle_above.dat v(vout) v(cap)
 
 * pre-charged 0.3 V below
 let level = {$final}.vout_final - 0.3
@@ -63,6 +66,7 @@ meas tran cap_held find v(cap) at=0.98u
 meas tran vout_settled find v(vout) at=2.0005u
 meas tran core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
 set below = $curplot
+wrdata settle_below.dat v(vout) v(cap)
 
 * figures
 let slope = ({$sweep}.vout_hot - {$sweep}.vout_cold) / 105

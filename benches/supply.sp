@@ -10,6 +10,8 @@ X1 vdd 0 vout tsense
 XCload vout 0 cap_cmim w=36.3u l=36.3u
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(vout) @q.x1.xcore.xq1.qnpn13g2[ic]
 
 * slope at this corner's supply
@@ -21,6 +23,7 @@ set sweep = $curplot
 
 * rail from 1.08 to 1.32 V at the deck's temperature
 dc vsup 1.08 1.32 0.01
+wrdata supply.dat v(vout)
 meas dc vout_max max v(vout)
 meas dc vout_min min v(vout)
 meas dc core_min min @q.x1.xcore.xq1.qnpn13g2[ic]

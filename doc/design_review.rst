@@ -26,12 +26,12 @@ The plan was reviewed before design work, and again later by a second reading of
      - Every corner at 27 °C. With M1 and M3 at equal density, M5 keeps only about 0.1 V and the input resistance lands at 570 to 760 Ω, with little margin to 1 kΩ.
      - medium
      - M3 runs at twice M1's density and M5 is long (4 µm). M5's gate bias comes from a wide PMOS diode so that M5 keeps 0.25 to 0.3 V and M1 keeps 0.2 V. M1 and M2 are wide enough that the mirror input stays above 0.35 V at the slow corner.
-     - ``mirror_rin`` at every corner.
+     - ``mirror_rin`` at every corner, which also prints the mirror's headroom. The datasheet lists that operating point at each corner (Mirror operating point).
    * - R4
      - Every corner, -20 to 85 °C. The npn13G2 ideality drift alone leaves a bow of about 0.4 °C after the fit. A copy error that is zero at both ends and 1 % in the middle leaves 3.1 °C while the copy row still passes.
      - medium
-     - The error budget carries 0.4 °C for the ideality drift. ``mirror_copy`` prints the copy error's end-to-end drift and its bow as well as its worst value.
-     - ``tempsweep`` at typical, ``mirror_copy``'s drift and bow. The model row is pending.
+     - The error budget carries 0.4 °C for the ideality drift, and the model has it as a term of its own. ``mirror_copy`` prints the copy error's end-to-end drift and its bow as well as its worst value.
+     - ``tempsweep`` at typical, ``mirror_copy``'s drift and bow, and the ``model`` row, whose Verilog-A model carries the drift as ``nf`` and ``tnf`` taken from the core at each corner.
    * - R5
      - Slow corner, 100 µs ramp to 1.08 V. Timed from zero, the 100 µs start-up limit leaves about 4 µs for the loop.
      - medium

@@ -1,0 +1,67 @@
+tsense output noise
+.include cells/tsense.spice
+
+* supply through the rail's source impedance, with the unit AC value that .noise needs on its input source
+Vsup vsup 0 dc {vdd} ac 1
+Rsup vsup vdd 10
+Csup vdd 0 100n
+
+X1 vdd 0 vout tsense
+XCload vout 0 cap_cmim w=36.3u l=36.3u
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vout) @q.x1.xcore.xq1.qnpn13g2[ic]
+
+* slope at this corner's supply
+dc temp -20 85 105
+meas dc vout_cold find v(vout) at=-20
+meas dc vout_hot find v(vout) at=85
+meas dc core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
+set sweep = $curplot
+
+* bias at the deck's temperature
+op
+let core_min = @q.x1.xcore.xq1.qnpn13g2[ic]
+set bias = $curplot
+
+* The figures are an estimate from .noise, because ngspice's devices are silent in a transient.
+* The sweep runs far past the follower's bandwidth into 2 pF, and the save list must name
+* the noise vectors, which it filters too.
+save onoise_spectrum onoise_total
+noise v(vout) vsup dec 20 1 1g
+setplot noise1
+wrdata noise.dat onoise_spectrum
+setplot noise2
+let noise_v = onoise_total
+
+* figures
+let slope = ({$sweep}.vout_hot - {$sweep}.vout_cold) / 105
+let slope_mv_per_c = slope * 1e3
+let core = vector(2)
+let core[0] = {$sweep}.core_min
+let core[1] = {$bias}.core_min
+let core_ua = vecmin(core) * 1e6
+echo "slope_mv_per_c = $&slope_mv_per_c"
+echo "core_ua = $&core_ua"
+
+* a dead core is quiet, so it must not reach the figures
+if core_ua < 1.5
+  echo "Error: the core is off, Q1 collector $&core_ua uA"
+else
+  if slope <= 0
+    echo "Error: the output slope is $&slope_mv_per_c mV/degC"
+  else
+    if noise_v > 0
+      let noise_estimate_uv_rms = noise_v * 1e6
+      let noise_estimate_c_rms = noise_v / slope
+      echo "noise_estimate_uv_rms = $&noise_estimate_uv_rms"
+      echo "noise_estimate_c_rms = $&noise_estimate_c_rms"
+    else
+      echo "Error: the integrated output noise is $&noise_v V rms"
+    end
+  end
+end
+.endc
+.end

@@ -1,0 +1,443 @@
+"""Verilog-A model of the sensor: parameters from block simulations, and its agreement with the transistors."""
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from tsense.fit import fit_error
+from tsense.wrdata import read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "model" / "tsense.va"
+TOP = Path("cells/tsense.spice")
+MODULE = "tsense_va"
+CARD = "tsense_model"
+
+TNOM_C = 27.0
+AREA_RATIO = 8
+KELVIN = 273.15
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# test current into R1 and Rout, near their own currents
+R1_TEST_A = 3e-6
+ROUT_TEST_A = 4e-6
+ROUT_UNITS = 10
+
+SUPPLY_V = (1.08, 1.32)
+LOAD_A = 0.5e-6
+
+BLOCK_COLUMNS = ("q1_a", "iin_a", "iout_a", "vout_v", "idd_a", "r1_ohm", "rout_ohm")
+SUPPLY_COLUMNS = ("vout_v",)
+LOAD_COLUMNS = ("vout_v",)
+COMPARE_COLUMNS = ("v(vout)", "v(vout_model)")
+
+
+class ModelError(Exception):
+    pass
+
+
+# parameter name: (unit printed, scale to that unit, physical range in SI units)
+PARAMETERS = {
+    "nf": ("", 1.0, (0.95, 1.10)),
+    "tnf": ("ppm_per_k", 1e6, (-1e-3, 1e-3)),
+    "r1": ("kohm", 1e-3, (5e3, 50e3)),
+    "tcr1": ("ppm_per_k", 1e6, (-5e-3, 5e-3)),
+    "tcr2": ("ppm_per_k2", 1e6, (-5e-5, 5e-5)),
+    "copy": ("", 1.0, (0.5, 0.8)),
+    "tccopy": ("ppm_per_k", 1e6, (-1e-3, 1e-3)),
+    "gain": ("", 1.0, (1.8, 2.2)),
+    "tcgain": ("ppm_per_k", 1e6, (-1e-3, 1e-3)),
+    "rout": ("kohm", 1e-3, (25e3, 250e3)),
+    "vos": ("mv", 1e3, (-0.05, 0.05)),
+    "tcvos": ("uv_per_k", 1e6, (-2e-4, 2e-4)),
+    "psr": ("mv_per_v", 1e3, (-0.02, 0.02)),
+    "ro": ("kohm", 1e-3, (100.0, 100e3)),
+    "idd": ("ua", 1e6, (5e-6, 100e-6)),
+    "tcidd": ("ppm_per_k", 1e6, (-0.02, 0.02)),
+    "vnom": ("v", 1.0, (1.0, 1.4)),
+}
+
+
+def thermal_voltage(temps_c):
+    return BOLTZMANN * (np.asarray(temps_c, dtype=float) + KELVIN) / CHARGE
+
+
+# fitting
+
+def line(temps_c, values, name):
+    """Value at TNOM_C and slope per K of a least-squares line."""
+    delta = np.asarray(temps_c, dtype=float) - TNOM_C
+    values = np.asarray(values, dtype=float)
+    if delta.size < 3 or np.ptp(delta) <= 0:
+        raise ModelError(f"{name}: the sweep needs three or more temperatures")
+    slope, value = np.polyfit(delta, values, 1)
+    return float(value), float(slope)
+
+
+def relative_line(temps_c, values, name):
+    """Value at TNOM_C and relative slope per K, for a quantity that is never near zero."""
+    value, slope = line(temps_c, values, name)
+    if not value > 0:
+        raise ModelError(f"{name} is {value:g} at {TNOM_C:g} degC; it must be positive")
+    return value, slope / value
+
+
+def resistor(temps_c, ohms, name):
+    """R at TNOM_C with its first and second order temperature coefficients."""
+    delta = np.asarray(temps_c, dtype=float) - TNOM_C
+    if delta.size < 4:
+        raise ModelError(f"{name}: a quadratic needs four or more temperatures")
+    second, first, value = np.polyfit(delta, np.asarray(ohms, dtype=float), 2)
+    if not value > 0:
+        raise ModelError(f"{name} is {value:g} ohm at {TNOM_C:g} degC")
+    return float(value), float(first / value), float(second / value)
+
+
+def fit_parameters(blocks, supply, load, vdd):
+    """Model parameters from the block sweeps.
+
+    blocks holds arrays over temperature (temp and BLOCK_COLUMNS), supply the output
+    against the supply at the corner's temperature (vdd, vout_v), load the output
+    against a test current pushed into it (current, vout_v).
+    """
+    temps = np.asarray(blocks["temp"], dtype=float)
+    q1 = np.asarray(blocks["q1_a"], dtype=float)
+    iin = np.asarray(blocks["iin_a"], dtype=float)
+    iout = np.asarray(blocks["iout_a"], dtype=float)
+    if np.any(q1 <= 0) or np.any(iin <= 0) or np.any(iout <= 0):
+        raise ModelError("a block current is zero or reversed; the sensor is not running")
+
+    params = {}
+    params["r1"], params["tcr1"], params["tcr2"] = resistor(temps, blocks["r1_ohm"], "R1")
+    rscale = 1 + params["tcr1"] * (temps - TNOM_C) + params["tcr2"] * (temps - TNOM_C) ** 2
+    params["rout"] = float(np.mean(np.asarray(blocks["rout_ohm"], dtype=float) / rscale))
+
+    # core: the ideality that makes Q1's current equal delta-VBE over R1
+    r1 = params["r1"] * rscale
+    ideality = q1 * r1 / (thermal_voltage(temps) * math.log(AREA_RATIO))
+    params["nf"], params["tnf"] = relative_line(temps, ideality, "ideality")
+
+    params["copy"], params["tccopy"] = relative_line(temps, iin / q1, "copy ratio")
+    params["gain"], params["tcgain"] = relative_line(temps, iout / iin, "mirror gain")
+
+    # follower offset over Rout's own drop
+    offset = np.asarray(blocks["vout_v"], dtype=float) - iout * params["rout"] * rscale
+    params["vos"], params["tcvos"] = line(temps, offset, "follower offset")
+
+    params["idd"], params["tcidd"] = relative_line(temps, blocks["idd_a"], "supply current")
+
+    params["psr"] = slope_of(supply["vdd"], supply["vout_v"], "supply sweep")
+    params["ro"] = slope_of(load["current"], load["vout_v"], "load sweep")
+    params["vnom"] = float(vdd)
+    return params
+
+
+def slope_of(x, y, name):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.size < 3 or np.ptp(x) <= 0:
+        raise ModelError(f"{name}: needs three or more distinct points")
+    return float(np.polyfit(x, y, 1)[0])
+
+
+def check_ranges(params):
+    for name, (_, _, (low, high)) in PARAMETERS.items():
+        if name not in params:
+            raise ModelError(f"parameter {name} was not taken")
+        value = params[name]
+        if not (math.isfinite(value) and low <= value <= high):
+            raise ModelError(f"{name} = {value:g} lies outside its physical range {low:g} to {high:g}")
+
+
+def model_vout(params, temps_c, vdd=None):
+    """The model's open-circuit output, as model/tsense.va computes it."""
+    delta = np.asarray(temps_c, dtype=float) - TNOM_C
+    vdd = params["vnom"] if vdd is None else vdd
+    rscale = 1 + params["tcr1"] * delta + params["tcr2"] * delta ** 2
+    dvbe = params["nf"] * (1 + params["tnf"] * delta) * thermal_voltage(temps_c) * math.log(AREA_RATIO)
+    iout = (dvbe / (params["r1"] * rscale) * params["copy"] * (1 + params["tccopy"] * delta)
+            * params["gain"] * (1 + params["tcgain"] * delta))
+    return (iout * params["rout"] * rscale + params["vos"] + params["tcvos"] * delta
+            + params["psr"] * (vdd - params["vnom"]))
+
+
+def agreement(temps, transistors, model):
+    """Worst magnitude of model minus transistors, in degC through the transistors' slope."""
+    _, slope, _ = fit_error(temps, transistors)
+    difference = np.asarray(model, dtype=float) - np.asarray(transistors, dtype=float)
+    if difference.shape != np.shape(temps):
+        raise ModelError("the model and the transistors have different sweeps")
+    return float(np.max(np.abs(difference)) / slope), slope
+
+
+# decks
+
+def model_card(params):
+    values = " ".join(f"{name}={params[name]:.10g}" for name in PARAMETERS)
+    return f".model {CARD} {MODULE} area_ratio={AREA_RATIO} tnom={TNOM_C:g} {values}"
+
+
+def blocks_deck(header, netlist):
+    rout = [f"XRo{unit} ro{unit} {f'ro{unit + 1}' if unit < ROUT_UNITS - 1 else '0'} 0 rppd w=1u l=34u"
+            for unit in range(ROUT_UNITS)]
+    return "\n".join([
+        "* model parameters from the blocks",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "Vsup vsup 0 {vdd}",
+        "Rsup vsup vdd 10",
+        "Csup vdd 0 100n",
+        "",
+        "* the blocks wired here, with an ammeter at each boundary",
+        "Xcore vdd 0 vg vk va vb vbn iptat ptat_core",
+        "Xota vdd 0 vb va vg vbn ota",
+        "Xstart vdd 0 vg vbn startup",
+        "Vin min iptat 0",
+        "Xmirror vdd 0 min mout vg vbn fvf_mirror",
+        "Vout mout sin 0",
+        "Xout vdd 0 sin vout vg vbn out_stage",
+        "XCload vout 0 cap_cmim w=36.3u l=36.3u",
+        "Iload 0 vout dc 0",
+        "",
+        "* R1 and Rout units on their own",
+        f"Ir1 0 r1a dc {R1_TEST_A:g}",
+        "XR1a r1a r1b 0 rppd w=1u l=34u",
+        "XR1b r1b 0 0 rppd w=1u l=34u",
+        f"Irout 0 ro0 dc {ROUT_TEST_A:g}",
+        *rout,
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(vout) i(vsup) i(vin) i(vout) v(r1a) v(ro0) @q.xcore.xq1.qnpn13g2[ic] @q.xcore.xq1.qnpn13g2[ib]",
+        "dc temp -20 85 5",
+        "let q1_a = @q.xcore.xq1.qnpn13g2[ic] + @q.xcore.xq1.qnpn13g2[ib]",
+        "let iin_a = i(vin)",
+        "let iout_a = i(vout)",
+        "let vout_v = v(vout)",
+        "let idd_a = -i(vsup)",
+        f"let r1_ohm = v(r1a) / {R1_TEST_A:g}",
+        f"let rout_ohm = v(ro0) / {ROUT_TEST_A:g}",
+        f"wrdata blocks.dat {' '.join(BLOCK_COLUMNS)}",
+        "",
+        "* supply and load at the corner's temperature",
+        f"dc vsup {SUPPLY_V[0]} {SUPPLY_V[1]} 0.02",
+        "let vout_v = v(vout)",
+        "wrdata supply.dat vout_v",
+        f"dc iload {-LOAD_A:g} {LOAD_A:g} {LOAD_A / 5:g}",
+        "let vout_v = v(vout)",
+        "wrdata load.dat vout_v",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def compare_deck(header, netlist, top, osdi, params):
+    return "\n".join([
+        "* Verilog-A model beside the transistor sensor",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {top}",
+        "",
+        "* each on its own rail through the rail's source impedance",
+        "Vsup vsup 0 {vdd}",
+        "Rsup vsup vdd 10",
+        "Csup vdd 0 100n",
+        "X1 vdd 0 vout tsense",
+        "XCload vout 0 cap_cmim w=36.3u l=36.3u",
+        "",
+        "Vsup_model vsup_model 0 {vdd}",
+        "Rsup_model vsup_model vdd_model 10",
+        "Csup_model vdd_model 0 100n",
+        "Nmodel vdd_model 0 vout_model " + CARD,
+        "XCload_model vout_model 0 cap_cmim w=36.3u l=36.3u",
+        model_card(params),
+        "",
+        ".control",
+        f"pre_osdi {osdi}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(vout) v(vout_model) i(vsup_model)",
+        "dc temp -20 85 5",
+        f"wrdata compare.dat {' '.join(COMPARE_COLUMNS)}",
+        "let model_idd_ua = -i(vsup_model) * 1e6",
+        "meas dc model_idd_27c_ua find model_idd_ua at=27",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def sweep_deck(osdi, params, start, stop, step):
+    return "\n".join([
+        "* Verilog-A model alone over a wide temperature range",
+        "Vsup vdd 0 {:g}".format(params["vnom"]),
+        "Nmodel vdd 0 vout " + CARD,
+        "Cload vout 0 2p",
+        model_card(params),
+        "",
+        ".control",
+        f"pre_osdi {osdi}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc temp {start:g} {stop:g} {step:g}",
+        "wrdata sweep.dat v(vout)",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+# runs
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|"
+                        r"timestep too small|unable to find definition|unknown model type", re.IGNORECASE | re.MULTILINE)
+
+
+def ngspice(folder, deck_name, text):
+    folder = Path(folder)
+    (folder / deck_name).write_text(text)
+    log = folder / Path(deck_name).with_suffix(".log").name
+    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck_name], cwd=folder,
+                            capture_output=True, text=True)
+    output = log.read_text() if log.exists() else ""
+    errors = [match.group(0).strip() for match in ERROR_LINE.finditer(output)]
+    if result.returncode != 0 or errors:
+        detail = "; ".join(errors[:3]) or result.stderr.strip()[-300:]
+        raise ModelError(f"ngspice failed on {deck_name} (exit {result.returncode}): {detail}; see {log}")
+    return output
+
+
+def compile_model(folder, source=SOURCE):
+    folder = Path(folder)
+    target = folder / "tsense.osdi"
+    target.unlink(missing_ok=True)
+    try:
+        result = subprocess.run(["openvaf", str(source), "-o", str(target)], cwd=folder,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise ModelError("openvaf is not installed") from None
+    if result.returncode != 0 or not target.is_file():
+        raise ModelError(f"openvaf failed on {source}: {(result.stderr or result.stdout).strip()[-400:]}")
+    return target
+
+
+def read_blocks(folder, vdd):
+    folder = Path(folder)
+    temps, *columns = read_table(folder / "blocks.dat", "temp", BLOCK_COLUMNS, ModelError)
+    blocks = {"temp": temps, **dict(zip(BLOCK_COLUMNS, columns))}
+    volts, vout = read_table(folder / "supply.dat", "v-sweep", SUPPLY_COLUMNS, ModelError)
+    current, load = read_table(folder / "load.dat", "i-sweep", LOAD_COLUMNS, ModelError)
+    return fit_parameters(blocks, {"vdd": volts, "vout_v": vout}, {"current": current, "vout_v": load}, vdd)
+
+
+def read_compare(folder):
+    temps, transistors, model = read_table(Path(folder) / "compare.dat", "temp", COMPARE_COLUMNS, ModelError)
+    return temps, transistors, model
+
+
+def run_bench(folder, header, netlist, vdd, top=TOP):
+    folder = Path(folder)
+    for name in ("blocks.dat", "supply.dat", "load.dat", "compare.dat", "model_params.json"):
+        (folder / name).unlink(missing_ok=True)
+
+    ngspice(folder, "blocks.sp", blocks_deck(header, Path(netlist).resolve()))
+    params = read_blocks(folder, vdd)
+    check_ranges(params)
+    (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
+
+    osdi = compile_model(folder)
+    log = ngspice(folder, "compare.sp", compare_deck(header, Path(netlist).resolve(), Path(top).resolve(),
+                                                     osdi.resolve(), params))
+    temps, transistors, model = read_compare(folder)
+    error, slope = agreement(temps, transistors, model)
+    model_fit, _, _ = fit_error(temps, model)
+    transistor_fit, _, _ = fit_error(temps, transistors)
+    idd = re.search(r"^model_idd_27c_ua\s*=\s*(\S+)", log, re.MULTILINE)
+    if not idd:
+        raise ModelError("the compare run printed no model_idd_27c_ua")
+    return {"error_c": error, "slope_mv_per_c": slope * 1e3, "model_fit_error_c": model_fit,
+            "transistor_fit_error_c": transistor_fit, "model_idd_27c_ua": float(idd.group(1))}, params
+
+
+def sweep(corner_folder, out_folder, start=-40.0, stop=125.0, step=0.5):
+    """The model alone from start to stop at one corner, with that corner's parameters."""
+    corner_folder = Path(corner_folder)
+    try:
+        params = json.loads((corner_folder / "model_params.json").read_text())
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{corner_folder}: no readable model_params.json ({error})") from None
+    check_ranges(params)
+    out_folder = Path(out_folder)
+    out_folder.mkdir(parents=True, exist_ok=True)
+    osdi = compile_model(out_folder)
+    ngspice(out_folder, "sweep.sp", sweep_deck(osdi.resolve(), params, start, stop, step))
+    temps, volts = read_table(out_folder / "sweep.dat", "temp", ["v(vout)"], ModelError)
+    return temps, volts
+
+
+# command line
+
+def required(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ModelError(f"{name} is not set; run this as a signoff command bench")
+    return value
+
+
+def print_parameters(params):
+    for name, (unit, scale, _) in PARAMETERS.items():
+        label = f"{name}_{unit}" if unit else name
+        print(f"{label} = {params[name] * scale:.6g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tsense.model",
+                                     description="Verilog-A model of the sensor against the transistors.")
+    commands = parser.add_subparsers(dest="command")
+    wide = commands.add_parser("sweep", help="the model alone over a wide range, from a bench's parameters")
+    wide.add_argument("corners", nargs="+", help="run folders of the model bench, one a corner")
+    wide.add_argument("--out", default="build/model", help="output folder, default build/model")
+    wide.add_argument("--start", type=float, default=-40.0)
+    wide.add_argument("--stop", type=float, default=125.0)
+    wide.add_argument("--step", type=float, default=0.5)
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "sweep":
+            for corner in arguments.corners:
+                name = Path(corner).name
+                temps, volts = sweep(corner, Path(arguments.out) / name,
+                                     arguments.start, arguments.stop, arguments.step)
+                _, slope, errors = fit_error(temps, volts)
+                inside = (temps >= -20 - 1e-9) & (temps <= 85 + 1e-9)
+                print(f"{name}: {temps.size} points from {temps[0]:g} to {temps[-1]:g} degC, "
+                      f"slope {slope * 1e3:.4g} mV/degC, fitted at -20 and 85 degC; worst error "
+                      f"{np.max(np.abs(errors[inside])):.4g} degC from -20 to 85 degC, "
+                      f"{np.max(np.abs(errors)):.4g} degC from {temps[0]:g} to {temps[-1]:g} degC")
+            return
+
+        folder = required("SIGNOFF_DIR")
+        header = required("SIGNOFF_HEADER")
+        netlist = required("SIGNOFF_NETLIST")
+        vdd = float(required("SIGNOFF_VDD"))
+        figures, params = run_bench(folder, header, netlist, vdd)
+    except (ModelError, OSError, ValueError) as error:
+        raise SystemExit(f"tsense.model: {error}")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print_parameters(params)
+
+
+if __name__ == "__main__":
+    main()

@@ -81,18 +81,19 @@ Each fault is a patch in `tests/faults/` that sign-off applies to a copy of the 
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
 | startup_sense_gate | tsense | the start-up sense device's gate written on vss in place of vbn | `fit_error`, because the kick device keeps pulling `vg` and the core current bends |
+| follower_feed_on_vk | tsense | the top cell wires the output stage's `vg` pin to the core's cascode bias `vk` | `model`, because the follower's cascode gate rises towards vdd and lifts vout by about 9 mV at typical, which the block simulations behind the model never see and the two-point fit mostly takes out |
 | core_ties_left_out | ptat_core | the substrate ties around the HBT array left out of the layout script | `make rules`, which reports LU.b violations at the HBTs |
 
-Both were caught in the run of the results above (the faults check passed in `signoff/tsense.toml` and `signoff/ptat_core.toml`). The second circuit fault, one that moves a figure of the model, comes with the model and stands in `signoff/pending`.
+All three were caught by a run of the faults check alone on a copy of the work tree (`signoff run --only faults`): `follower_feed_on_vk` moved the model figure to 4.1 to 12.5 °C against its 0.4 °C limit.
 
 ## Tools
 
 The project needs these on the machine:
 
 - `signoff`, the sign-off command. It runs the benches at the typical, slow and fast corners with a 40-run fixed-seed mismatch set at the slow corner, and holds each figure to the specification. For the drawn cells it also runs DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-- ngspice 45 with OSDI, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+- ngspice 45 with OSDI, OpenVAF for the Verilog-A model, and the IHP SG13G2 PDK under `$PDK_ROOT`.
 - Magic, KLayout and netgen, for the layout, DRC and LVS.
-- Python 3 with numpy, scipy, pytest and the `klayout` module. The Makefile installs them in a virtual environment in `build/venv`.
+- Python 3 with numpy, scipy, pytest, matplotlib and the `klayout` module. The Makefile installs them in a virtual environment in `build/venv`.
 
 ## Use
 
@@ -100,7 +101,9 @@ The project needs these on the machine:
 | --- | --- |
 | `make` | the typical temperature sweep, with its fit figures and the sweep table |
 | `make layout` | the GDS of the drawn core in `build/layout/` |
-| `make test` | pytest, `make rules` on the GDS, then `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make test` | pytest, `make rules` on the GDS, `signoff run` on each configuration in `signoff/` with the pending list, then `make datasheet` |
+| `make model-sweep` | the Verilog-A model alone from -40 to 125 °C in 0.5 °C steps, with each corner's parameters from the last full run, in `build/model/` |
+| `make datasheet` | the model sweeps, the supply-rejection and noise decks at typical, the plots in `doc/plots/` and the generated tables of `doc/datasheet.md`, from the last full run |
 | `make crossings` | every bench at the crossings of the specification's ranges that sign-off does not run, written to `doc/crossings.md` (outside CI) |
 | `make pictures` | the layout pictures in `doc/` |
 
@@ -113,11 +116,13 @@ The project needs these on the machine:
 | `cells/` | one hand-written SPICE subcircuit per block, and the top cell `tsense` |
 | `benches/` | the ngspice decks, one per row of the specification |
 | `layout/` | the Magic script of the drawn core, the EXTBlock step and the picture script |
-| `tsense/` | Python product code: the two-point fit, the loop-gain bench, the start-up timing and the layout rule measurement |
+| `tsense/` | Python product code: the two-point fit, the loop-gain bench, the start-up timing, the layout rule measurement, the model bench with its parameter fitting, and the datasheet's tables |
+| `model/` | the Verilog-A model of the sensor |
+| `datasheet/` | the configuration of the decks behind the datasheet's supply-rejection and noise figures |
 | `tests/` | pytest tests, with their own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations, the copies of the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners and the script that writes their table |
-| `doc/` | the design review table, the design-failure notes, the crossing table and the layout pictures |
+| `doc/` | the datasheet with its plots, the design review table, the design-failure notes, the crossing table and the layout pictures |
 
 ## Design notes
 
