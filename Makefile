@@ -76,8 +76,8 @@ crossings: $(PYTHON) $(GDS)
 # the model alone from -40 to 125 degC in 0.5 degC steps, with each corner's parameters from the last full run
 model-sweep: $(PYTHON)
 	mkdir -p build/model
-	$(PYTHON) -m tsense.model sweep --out build/model $(MODEL_RUN:%=build/signoff/tsense/spec/model/%) \
-	  | tee build/model/sweep.log
+	@$(PYTHON) -m tsense.model sweep --out build/model $(MODEL_RUN:%=build/signoff/tsense/spec/model/%) \
+	  > build/model/sweep.log; status=$$?; cat build/model/sweep.log; exit $$status
 
 # the datasheet's plots and characteristics table, from the last full sign-off run,
 # the model's sweeps and the datasheet benches at tt
@@ -85,7 +85,7 @@ datasheet: $(PYTHON) $(GDS) model-sweep
 	@for bench in $(DATASHEET_BENCHES); do \
 	  signoff sim datasheet/tsense.toml $$bench --corner tt > build/datasheet.$$bench.log 2>&1 \
 	    || { tail -20 build/datasheet.$$bench.log; exit 1; }; \
-	  grep -E '^(row|$$bench|Error)' build/datasheet.$$bench.log; \
+	  grep -E "^$$bench " build/datasheet.$$bench.log || true; \
 	done
 	$(PYTHON) doc/plots/make_plots.py $(PLOT_OPTIONS)
 	$(PYTHON) -m tsense.characteristics --run "$(RUN_NAME)"

@@ -175,3 +175,9 @@ def test_a_broken_source_does_not_compile(tmp_path):
     source.write_text(model.SOURCE.read_text().replace("endmodule", ""))
     with pytest.raises(ModelError, match="openvaf failed"):
         model.compile_model(tmp_path, source)
+
+
+def test_model_compiles_into_a_relative_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "out").mkdir()
+    assert model.compile_model(Path("out")).is_file()

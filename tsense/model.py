@@ -318,7 +318,7 @@ def ngspice(folder, deck_name, text):
 
 
 def compile_model(folder, source=SOURCE):
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     target = folder / "tsense.osdi"
     target.unlink(missing_ok=True)
     try:
