@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and again later by a second reading of the plan and the specification. The supply change that cascodes the core's sources on ``vk`` (case C1) got a fresh review from the specification, the plan and the cells alone, without simulation results, which gave cases C2 to C7. Every case found there was low in severity. Each fault below was shown on a concrete case. The table keeps the failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Rows marked pending name a part that is not built yet, and the same item stands in ``signoff/pending``.
+The plan was reviewed before design work, and again later by a second reading of the plan and the specification. The supply change that cascodes the core's sources on ``vk`` (case C1) got a fresh review from the specification, the plan and the cells alone, without simulation results, which gave cases C2 to C7. Every case found there was low in severity. Each fault below was shown on a concrete case. The table keeps the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +25,7 @@ The plan was reviewed before design work, and again later by a second reading of
    * - R3
      - Every corner at 27 °C. With M1 and M3 at equal density, M5 keeps only about 0.1 V and the input resistance lands at 570 to 760 Ω, with little margin to 1 kΩ.
      - medium
-     - M3 runs at twice M1's density and M5 is long (4 µm). M5's gate bias comes from a wide PMOS diode so that M5 keeps 0.25 to 0.3 V and M1 keeps 0.2 V. M1 and M2 are wide enough that the mirror input stays above 0.35 V at the slow corner.
+     - M3 runs at twice M1's density and M5 is long (4 µm). M5's gate bias was planned so that M5 keeps 0.25 to 0.3 V and M1 0.2 V. In the clean-clone CI run of commit 148fc7f M5 keeps 0.31 V (slow) to 0.70 V (fast) at 27 °C. M1 and M2 are wide enough that the mirror input stays above 0.35 V at the slow corner.
      - ``mirror_rin`` at every corner, which also prints the mirror's headroom. The datasheet lists that operating point at each corner (Mirror operating point).
    * - R4
      - Every corner, -20 to 85 °C. The npn13G2 ideality drift alone leaves a bow of about 0.4 °C after the fit. A copy error that is zero at both ends and 1 % in the middle leaves 3.1 °C while the copy row still passes.
