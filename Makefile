@@ -28,7 +28,7 @@ $(PYTHON): requirements.txt
 	touch $@
 
 # typical temperature sweep, with its table
-sweep: $(PYTHON)
+sweep: $(PYTHON) $(GDS)
 	signoff sim signoff/tsense.toml tempsweep --corner tt --samples 0
 	@echo
 	@column -t $(SWEEP)

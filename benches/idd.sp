@@ -7,7 +7,10 @@ Vsup vsup 0 {vdd}
 Rsup vsup vdd 10
 Csup vdd 0 100n
 
-X1 vdd 0 vout tsense
+* en held high from the rail's source through a logic driver's impedance
+Ren vsup en 1k
+
+X1 vdd 0 en vout tsense
 XCload vout 0 cap_cmim w=36.3u l=36.3u
 
 .control

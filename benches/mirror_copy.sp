@@ -6,13 +6,18 @@ Rsup vsup vdd 10
 Csup vdd 0 100n
 
 * sensor built from its blocks, ammeters on the mirror's input and output
-Xcore vdd 0 vg vk va vb vbn iptat ptat_core
-Xota vdd 0 vb va vg vbn ota
-Xstart vdd 0 vg vbn startup
+Xcore vdds 0 vg vk va vb vbn iptat ptat_core
+Xota vdds 0 vb va vg vbn ota
+Xstart vdds 0 vg vbn enb startup
 Vin min iptat 0
-Xmirror vdd 0 min mout vg vbn fvf_mirror
+Xmirror vdds 0 min mout vg vbn fvf_mirror
 Vout mout sin 0
-Xout vdd 0 sin vout vg vbn out_stage
+Xout vdds 0 sin vout vg vbn enb out_stage
+
+* power-down cell with en held high from the rail's source; its iptat clamp sits on the
+* core's side of the ammeter, so Vin reads the mirror's own input current
+Ren vsup en 1k
+Xpd vdd 0 en enb vdds vg vbn iptat vout powerdown
 XCload vout 0 cap_cmim w=36.3u l=36.3u
 
 .control

@@ -4,6 +4,7 @@ mirror input resistance, modified FVF against the conventional peer
 .include cells/startup.spice
 .include cells/fvf_mirror.spice
 .include cells/out_stage.spice
+.include cells/powerdown.spice
 .include cells/fvf_conventional.spice
 
 * supply through the rail's source impedance
@@ -11,25 +12,30 @@ Vsup vsup 0 {vdd}
 Rsup vsup vdd 10
 Csup vdd 0 100n
 
+* en held high from the rail's source through a logic driver's impedance
+Ren vsup en 1k
+
 * modified mirror in its own sensor
-Xcore vdd 0 vg vk va vb vbn iptat ptat_core
-Xota vdd 0 vb va vg vbn ota
-Xstart vdd 0 vg vbn startup
+Xcore vdds 0 vg vk va vb vbn iptat ptat_core
+Xota vdds 0 vb va vg vbn ota
+Xstart vdds 0 vg vbn enb startup
 Vin min iptat 0
-Xmirror vdd 0 min mout vg vbn fvf_mirror
+Xmirror vdds 0 min mout vg vbn fvf_mirror
 Vout mout sin 0
-Xout vdd 0 sin vout vg vbn out_stage
+Xout vdds 0 sin vout vg vbn enb out_stage
+Xpd vdd 0 en enb vdds vg vbn iptat vout powerdown
 XCload vout 0 cap_cmim w=36.3u l=36.3u
 Iac 0 min dc 0 ac 1
 
 * conventional peer, biased by a second core
-Xcore_peer vdd 0 vg_peer vk_peer va_peer vb_peer vbn_peer iptat_peer ptat_core
-Xota_peer vdd 0 vb_peer va_peer vg_peer vbn_peer ota
-Xstart_peer vdd 0 vg_peer vbn_peer startup
+Xcore_peer vdds_peer 0 vg_peer vk_peer va_peer vb_peer vbn_peer iptat_peer ptat_core
+Xota_peer vdds_peer 0 vb_peer va_peer vg_peer vbn_peer ota
+Xstart_peer vdds_peer 0 vg_peer vbn_peer enb_peer startup
 Vin_peer min_peer iptat_peer 0
-Xmirror_peer vdd 0 min_peer mout_peer vg_peer vbn_peer fvf_conventional
+Xmirror_peer vdds_peer 0 min_peer mout_peer vg_peer vbn_peer fvf_conventional
 Vout_peer mout_peer sin_peer 0
-Xout_peer vdd 0 sin_peer vout_peer vg_peer vbn_peer out_stage
+Xout_peer vdds_peer 0 sin_peer vout_peer vg_peer vbn_peer enb_peer out_stage
+Xpd_peer vdd 0 en enb_peer vdds_peer vg_peer vbn_peer iptat_peer vout_peer powerdown
 XCload_peer vout_peer 0 cap_cmim w=36.3u l=36.3u
 Iac_peer 0 min_peer dc 0 ac 0
 
@@ -39,7 +45,7 @@ set wr_vecnames
 op
 
 * bias of both mirrors
-let vdd_v = v(vdd)
+let vdd_v = v(vdds)
 let iin_ua = i(vin) * 1e6
 let iout_ua = i(vout) * 1e6
 let vin_v = v(min)
@@ -54,10 +60,10 @@ echo "peer_iout_ua = $&peer_iout_ua"
 echo "peer_vin_v = $&peer_vin_v"
 
 * headroom of the modified mirror's devices
-let m1_vsd_v = v(vdd) - v(xmirror.n2)
+let m1_vsd_v = v(vdds) - v(xmirror.n2)
 let m3_vsd_v = v(xmirror.n2) - v(min)
 let m5_vds_v = v(xmirror.n5) - v(min)
-let m2_vsd_v = v(vdd) - v(xmirror.n3)
+let m2_vsd_v = v(vdds) - v(xmirror.n3)
 let m4_vsd_v = v(xmirror.n3) - v(mout)
 let mout_v = v(mout)
 echo "m1_vsd_v = $&m1_vsd_v"

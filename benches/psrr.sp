@@ -1,18 +1,20 @@
-tsense supply rejection
+tsense supply rejection at its own vdd pin
 .include cells/tsense.spice
 
-* supply through the rail's source impedance, 1 V of ripple on the source
+* 1 V of ripple on the source, 10 ohm and no decoupling, so the pin carries it all
 Vsup vsup 0 dc {vdd} ac 1
 Rsup vsup vdd 10
-Csup vdd 0 100n
 
-X1 vdd 0 vout tsense
+* en held high from the rail's source through a logic driver's impedance
+Ren vsup en 1k
+
+X1 vdd 0 en vout tsense
 XCload vout 0 cap_cmim w=36.3u l=36.3u
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vsup) @q.x1.xcore.xq1.qnpn13g2[ic]
+save v(vout) v(vdd) @q.x1.xcore.xq1.qnpn13g2[ic]
 
 * slope at this corner's supply
 dc temp -20 85 105
@@ -26,15 +28,26 @@ op
 let core_min = @q.x1.xcore.xq1.qnpn13g2[ic]
 set bias = $curplot
 
-* rejection, output ripple over the ripple at vsup
-ac dec 10 10 100meg
-let psrr_db = db(v(vout) / v(vsup))
-wrdata psrr.dat psrr_db
+* output ripple over the ripple at the pin, 1 kHz to 100 MHz
+ac dec 20 1k 100meg
+let gain_db = db(v(vout) / v(vdd))
+wrdata psrr.dat gain_db
 
-* A failed meas leaves no vector and no error, so we read points 20 and 50 of the sweep instead.
-let bad_grid = (abs(frequency[20] - 1k) gt 1e-6) or (abs(frequency[50] - 1meg) gt 1e-3)
-let psrr_db_1khz = psrr_db[20]
-let psrr_db_1mhz = psrr_db[50]
+* A failed meas leaves no vector and no error, so we read the grid by index: 1 kHz is point 0, 1 MHz point 60.
+let last = length(frequency) - 1
+let bad_grid = (abs(frequency[0] - 1k) gt 1e-6) or (abs(frequency[60] - 1meg) gt 1e-3) or (abs(frequency[last] - 100meg) gt 1)
+let gain_db_1khz = gain_db[0]
+let gain_db_1mhz = gain_db[60]
+let gain_db_worst = vecmax(gain_db)
+let worst_index = 0
+let index = 0
+while index le last
+  if gain_db[index] ge gain_db_worst
+    let worst_index = index
+  end
+  let index = index + 1
+end
+let worst_khz = frequency[worst_index] / 1k
 
 * figures
 let slope = ({$sweep}.vout_hot - {$sweep}.vout_cold) / 105
@@ -46,9 +59,9 @@ let core_ua = vecmin(core) * 1e6
 echo "slope_mv_per_c = $&slope_mv_per_c"
 echo "core_ua = $&core_ua"
 
-* a dead core rejects nothing and has no slope, so it must not reach the figures
+* a dead core rejects everything and has no slope, so it must not reach the figures
 if bad_grid
-  echo "Error: the sweep has no point at 1 kHz or 1 MHz"
+  echo "Error: the sweep has no point at 1 kHz, 1 MHz or 100 MHz"
 else
   if core_ua < 1.5
     echo "Error: the core is off, Q1 collector $&core_ua uA"
@@ -56,10 +69,15 @@ else
     if slope <= 0
       echo "Error: the output slope is $&slope_mv_per_c mV/degC"
     else
-      let psrr_c_per_100mv_1khz = 0.1 * 10^(psrr_db_1khz / 20) / slope
+      let psrr_db = -gain_db_worst
+      let psrr_db_1khz = -gain_db_1khz
+      let psrr_db_1mhz = -gain_db_1mhz
+      let ripple_c_per_20mv = 0.02 * 10^(gain_db_worst / 20) / slope
+      echo "psrr_db = $&psrr_db"
+      echo "psrr_worst_khz = $&worst_khz"
       echo "psrr_db_1khz = $&psrr_db_1khz"
       echo "psrr_db_1mhz = $&psrr_db_1mhz"
-      echo "psrr_c_per_100mv_1khz = $&psrr_c_per_100mv_1khz"
+      echo "ripple_c_per_20mv = $&ripple_c_per_20mv"
     end
   end
 end

@@ -8,7 +8,8 @@ Vsup vsup 0 DC {vdd} PWL(0 0 {ramp} {vdd})
 Rsup vsup vdd 10
 Csup vdd 0 100n
 
-X1 vdd 0 vout tsense
+* en tied to the rail, so the sensor runs as soon as the supply comes up
+X1 vdd 0 vdd vout tsense
 XCload vout 0 cap_cmim w=36.3u l=36.3u
 
 .control

@@ -1,7 +1,7 @@
-* output branch and source follower
-.subckt out_stage vdd vss in vout vg vbn
+* output branch, source follower and output filter
+.subckt out_stage vdd vss in vout vg vbn enb
 
-* replica diode, 1 um and wide: deep weak inversion, DIBL kept low, gate load under 1 pF
+* replica diode, 1 um and wide: deep weak inversion, DIBL kept low
 XMNr in in nr vss sg13_lv_nmos w=40u l=1u ng=8
 
 * Rout, ten rppd units like R1's
@@ -16,30 +16,41 @@ XR7 r7 r8 vss rppd w=1u l=34u
 XR8 r8 r9 vss rppd w=1u l=34u
 XR9 r9 vss vss rppd w=1u l=34u
 
+* output filter, 20 pF of cap_cmim on the node above Rout. An sg13_lv_nmos capacitor
+* would take an eighth of the area, but its gate leaks 100 nA at fast and 85 degC.
+XCf1 in vss cap_cmim w=57.7u l=57.7u
+XCf2 in vss cap_cmim w=57.7u l=57.7u
+XCf3 in vss cap_cmim w=57.7u l=57.7u
+XCf4 in vss cap_cmim w=57.7u l=57.7u
+
 * follower, two units of MNr at the same density and source voltage
 XMNfa nd in vout vss sg13_lv_nmos w=40u l=1u ng=8
 XMNfb nd in vout vss sg13_lv_nmos w=40u l=1u ng=8
 
-* drain cascode, gate from a ground-referred diode so nd ignores vdd
-XMNfc vdd nk nd vss sg13_lv_nmos w=40u l=1u ng=8
+* Regulated drain cascode. MNa holds nd one VGS above vout, so the follower keeps
+* its drain-source voltage over supply and temperature. A plain cascode passes
+* 30 mV/V of MNfc's own drain sensitivity to nd, which moved vout by 0.4 mV.
+XMNfc vdd nk nd vss sg13_lv_nmos w=80u l=1u ng=8
+XMNa nk nd vout vss sg13_lv_nmos w=4u l=2u
+XMKq nk vg vdd vdd sg13_lv_pmos w=5u l=4u
 
-* cascode bias: a vg copy into a long strong-inversion diode over a weak-inversion one,
-* so the gate sits near 0.9 V with little temperature drift. The long diode is three
-* 8 um units in series, because the model holds to 10 um. The feed has no cascode:
-* one on vk would have under 50 mV at 1.08 V.
-XMKq nk vg vdd vdd sg13_lv_pmos w=5u l=2u
-XMKda nk nk nk1 vss sg13_lv_nmos w=0.6u l=8u
-XMKdb nk1 nk nk2 vss sg13_lv_nmos w=0.6u l=8u
-XMKdc nk2 nk nj vss sg13_lv_nmos w=0.6u l=8u
-XMKj nj nj vss vss sg13_lv_nmos w=2u l=2u
+* nk clamp for power-down, returned to vout, which the power-down cell clamps to vss.
+* Its source sits at vout in normal operation, so it leaks almost nothing.
+XMKc nk enb vout vss sg13_lv_nmos w=0.15u l=0.13u
 
-* follower sink, eight vbn units
-XMS1 vout vbn vss vss sg13_lv_nmos w=8u l=2u
-XMS2 vout vbn vss vss sg13_lv_nmos w=8u l=2u
-XMS3 vout vbn vss vss sg13_lv_nmos w=8u l=2u
-XMS4 vout vbn vss vss sg13_lv_nmos w=8u l=2u
-XMS5 vout vbn vss vss sg13_lv_nmos w=8u l=2u
-XMS6 vout vbn vss vss sg13_lv_nmos w=8u l=2u
-XMS7 vout vbn vss vss sg13_lv_nmos w=8u l=2u
-XMS8 vout vbn vss vss sg13_lv_nmos w=8u l=2u
+* follower sink, eight vbn units, 8 uA at typical
+XMS1 ns vbn vss vss sg13_lv_nmos w=8u l=2u
+XMS2 ns vbn vss vss sg13_lv_nmos w=8u l=2u
+XMS3 ns vbn vss vss sg13_lv_nmos w=8u l=2u
+XMS4 ns vbn vss vss sg13_lv_nmos w=8u l=2u
+XMS5 ns vbn vss vss sg13_lv_nmos w=8u l=2u
+XMS6 ns vbn vss vss sg13_lv_nmos w=8u l=2u
+XMS7 ns vbn vss vss sg13_lv_nmos w=8u l=2u
+XMS8 ns vbn vss vss sg13_lv_nmos w=8u l=2u
+
+* Sink cascode on a bias of its own. The strong-inversion diode puts ns at 0.14 to
+* 0.21 V, near MNd's drain and clear of vout at the slow corner and -20 degC.
+XMSc vout ncs ns vss sg13_lv_nmos w=32u l=1u ng=4
+XMSq ncs vg vdd vdd sg13_lv_pmos w=5u l=4u
+XMSb ncs ncs vss vss sg13_lv_nmos w=0.3u l=8u
 .ends out_stage

@@ -1,11 +1,12 @@
-* tsense top: PTAT core, OTA, start-up, modified FVF mirror, output stage
-.subckt tsense vdd vss vout
+* tsense top: PTAT core, OTA, start-up, modified FVF mirror, output stage, power-down
+.subckt tsense vdd vss en vout
 
-Xcore vdd vss vg vk va vb vbn iptat ptat_core
-Xota vdd vss vb va vg vbn ota
-Xstart vdd vss vg vbn startup
-Xmirror vdd vss iptat mout vg vbn fvf_mirror
-Xout vdd vss mout vout vg vbn out_stage
+Xpd vdd vss en enb vdds vg vbn iptat vout powerdown
+Xcore vdds vss vg vk va vb vbn iptat ptat_core
+Xota vdds vss vb va vg vbn ota
+Xstart vdds vss vg vbn enb startup
+Xmirror vdds vss iptat mout vg vbn fvf_mirror
+Xout vdds vss mout vout vg vbn enb out_stage
 
 * Estimated wire loads on the nets that run to the blocks still on the schematic.
 * va, vb and iptat lost theirs once the core was drawn, because the extracted
@@ -14,4 +15,6 @@ Cw_vg vg vss 20f
 Cw_vbn vbn vss 30f
 Cw_mout mout vss 15f
 Cw_vout vout vss 20f
+Cw_enb enb vss 10f
+Cw_vdds vdds vss 50f
 .ends tsense
