@@ -13,8 +13,11 @@ XMPs6 sense enb p5 vdd sg13_lv_pmos w=0.15u l=10u
 * vbn copy pulls sense low once the core runs
 XMNs sense vbn vss vss sg13_lv_nmos w=8u l=2u
 
-* holds sense low in power-down, when vbn is clamped and XMNs is off
-XMNh sense enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+* Holds sense low in power-down, when vbn is clamped and XMNs is off. Three short
+* devices in series, because one leaks 0.02 % of the pull-up current at fast and 85 degC.
+XMNh1 sense enb h1 vss sg13_lv_nmos w=0.15u l=0.13u
+XMNh2 h1 enb h2 vss sg13_lv_nmos w=0.15u l=0.13u
+XMNh3 h2 enb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * kick device, two 10 um units in series so the start-up current stays small
 XMNk1 vg sense k1 vss sg13_lv_nmos w=0.15u l=10u
