@@ -12,13 +12,21 @@ DRAWN := ptat_core fvf_mirror
 GDS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCHES := tempsweep mirror_rin mirror_copy loop supply settle idd startup
-DATASHEET_BENCHES := psrr noise
+DATASHEET_JOBS ?= 3
+DATASHEET_TEMPS := -20,27,85
+MODEL_FOLDER ?= build/signoff/tsense/spec/model
+MISMATCH_SAMPLES := 300
+MISMATCH_OUT := build/signoff/tsense.mismatch
+MISMATCH_RUN ?= make mismatch at commit $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet HEAD \
+  -- cells benches signoff layout 2>/dev/null || echo ' with uncommitted changes') on $(shell date +%F)
 MODEL_RUN := tt slow fast
 RUN_NAME ?= the sign-off run of commit $(shell git rev-parse --short HEAD 2>/dev/null) on $(shell date +%F)
-# e.g. PLOT_OPTIONS="--fallback build/signoff/tsense.sim.settle/spec" while no full run holds the data
+# e.g. PLOT_OPTIONS="--fallback build/signoff/tsense.sim.settle/spec" while no full run holds the data,
+# and TABLE_OPTIONS="--fallback ..." in the same way for the tables
 PLOT_OPTIONS ?=
+TABLE_OPTIONS ?=
 
-.PHONY: all sweep layout rules pictures test pytest signoff crossings model-sweep datasheet clean
+.PHONY: all sweep layout rules pictures test pytest signoff crossings model-sweep datasheet mismatch clean
 
 all: sweep
 
@@ -76,19 +84,33 @@ crossings: $(PYTHON) $(GDS)
 # the model alone from -40 to 125 degC in 0.5 degC steps, with each corner's parameters from the last full run
 model-sweep: $(PYTHON)
 	mkdir -p build/model
-	@$(PYTHON) -m tsense.model sweep --out build/model $(MODEL_RUN:%=build/signoff/tsense/spec/model/%) \
+	@$(PYTHON) -m tsense.model sweep --out build/model $(MODEL_RUN:%=$(MODEL_FOLDER)/%) \
 	  > build/model/sweep.log; status=$$?; cat build/model/sweep.log; exit $$status
 
-# the datasheet's plots and characteristics table, from the last full sign-off run,
-# the model's sweeps and the datasheet benches at tt
+# the datasheet's own decks, then its plots and tables from the last full sign-off run and the
+# model's sweeps; e.g. DATASHEET_JOBS=2
 datasheet: $(PYTHON) $(GDS) model-sweep
-	@for bench in $(DATASHEET_BENCHES); do \
-	  signoff sim datasheet/tsense.toml $$bench --corner tt > build/datasheet.$$bench.log 2>&1 \
-	    || { tail -20 build/datasheet.$$bench.log; exit 1; }; \
-	  grep -E "^$$bench " build/datasheet.$$bench.log || true; \
-	done
+	@sheet() { log=build/datasheet.$$1.log; shift; \
+	  signoff sim datasheet/tsense.toml "$$@" -j $(DATASHEET_JOBS) > $$log 2>&1 || { tail -20 $$log; exit 1; }; \
+	  grep -E '^(supply_step|currents|supply|row) ' $$log || true; }; \
+	sheet supply_step supply_step --corner tt && \
+	sheet currents currents --corner tt,fast && \
+	sheet currents_schematic currents --corner tt,fast --schematic --at schematic=1 \
+	  --out build/signoff/datasheet.sim.currents.schematic && \
+	sheet supply supply --corner tt,slow,fast --at temp=$(DATASHEET_TEMPS)
 	$(PYTHON) doc/plots/make_plots.py $(PLOT_OPTIONS)
-	$(PYTHON) -m tsense.characteristics --run "$(RUN_NAME)"
+	$(PYTHON) -m tsense.characteristics tables --run "$(RUN_NAME)" $(TABLE_OPTIONS)
+
+# the fitted error over 300 mismatch runs at the slow corner, outside CI; its record is committed
+# and written even when a run fails or misses the limit
+mismatch: $(PYTHON) $(GDS)
+	@signoff sim signoff/tsense.toml tempsweep --corner slow --samples $(MISMATCH_SAMPLES) -j $(DATASHEET_JOBS) \
+	  --out $(MISMATCH_OUT) > build/mismatch.log 2>&1; status=$$?; \
+	grep -E '^(row|tempsweep) ' build/mismatch.log | cut -c1-300; \
+	$(PYTHON) -m tsense.characteristics mismatch $(MISMATCH_OUT)/spec --samples $(MISMATCH_SAMPLES) \
+	  --run "$(MISMATCH_RUN)" \
+	  --record doc/records/mismatch.md || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -22,7 +22,9 @@ XCload vout 0 cap_cmim w=36.3u l=36.3u
 save v(vout) i(vsup) @q.x1.xcore.xq1.qnpn13g2[ic]
 set wr_singlescale
 set wr_vecnames
-dc temp -20 85 5
+* Swept from hot to cold: one mismatch draw in 300 at the slow corner found no operating
+* point from scratch at -20 degC, and the sweep reaches the cold end by continuation instead.
+dc temp 85 -20 -5
 let idd_ua = -i(vsup) * 1e6
 wrdata tempsweep.dat v(vout) idd_ua
 meas dc idd_cold_ua find idd_ua at=-20

@@ -1,11 +1,12 @@
-// tsense behavioural model: PTAT output, supply term, output resistance and supply current
+// tsense behavioural model: PTAT output, supply term, output resistance, supply current and power-down
 
 `include "constants.vams"
 `include "disciplines.vams"
 
-module tsense_va(vdd, vss, vout);
+module tsense_va(vdd, vss, en, vout);
     inout vdd, vss, vout;
-    electrical vdd, vss, vout;
+    input en;
+    electrical vdd, vss, en, vout;
 
     // core
     parameter real area_ratio = 8 from (1:inf);             // Q2 units per Q1
@@ -33,9 +34,15 @@ module tsense_va(vdd, vss, vout);
     parameter real idd = 30e-6 from [0:inf);                // A at tnom
     parameter real tcidd = 0 from (-0.1:0.1);               // 1/K
 
+    // power-down
+    parameter real ioff = 0.25e-9 from [0:inf);             // A at tnom with en low
+    parameter real tcioff = 0.045 from (-1:1);              // 1/K, exponential
+    parameter real roff = 3e3 from (0:inf);                 // ohm from vout to vss with en low
+    parameter real wen = 0.1 from (0:inf);                  // V, width of the enable's step
+
     parameter real tnom = 27;                               // degC
 
-    real dt, vt, n, rscale, dvbe, iptat, iout, vsource;
+    real dt, vt, n, rscale, dvbe, iptat, iout, vsource, step, on;
 
     analog begin
         dt = $temperature - (tnom + `P_CELSIUS0);
@@ -50,10 +57,16 @@ module tsense_va(vdd, vss, vout);
         // copy, mirror gain, output resistor
         iout = iptat * copy * (1 + tccopy * dt) * gain * (1 + tcgain * dt);
 
-        // follower as a source behind its output resistance
-        vsource = iout * rout * rscale + vos + tcvos * dt + psr * (V(vdd, vss) - vnom);
-        I(vout, vss) <+ (V(vout, vss) - vsource) / ro;
+        // enable, a smooth step about half the supply
+        // It is a clamped cubic, so on is exactly 1 with en high and exactly 0 with en low.
+        step = min(max(0.5 + (V(en, vss) - 0.5 * V(vdd, vss)) / wen, 0), 1);
+        on = step * step * (3 - 2 * step);
 
-        I(vdd, vss) <+ idd * (1 + tcidd * dt);
+        // follower as a source behind its output resistance, vout pulled to vss when off
+        vsource = iout * rout * rscale + vos + tcvos * dt + psr * (V(vdd, vss) - vnom);
+        I(vout, vss) <+ on * (V(vout, vss) - vsource) / ro + (1 - on) * V(vout, vss) / roff;
+
+        // supply current
+        I(vdd, vss) <+ on * idd * (1 + tcidd * dt) + (1 - on) * ioff * exp(tcioff * dt);
     end
 endmodule

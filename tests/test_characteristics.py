@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from tsense import characteristics
@@ -103,3 +105,245 @@ def test_a_garbled_figure_fails(tmp_path):
 def test_model_tables_need_every_corner(tmp_path):
     with pytest.raises(TableError):
         characteristics.model_tables(tmp_path / "runs", tmp_path / "sweeps")
+
+
+# rejection and noise of the full run
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def place(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+
+
+def rejection_run(folder, psrr=None, corners=characteristics.CORNERS):
+    for corner in corners:
+        place(folder / "psrr" / corner / "run.log", psrr or (CASES / "sheet_psrr.log").read_text())
+        place(folder / "noise" / corner / "run.log", (CASES / "sheet_noise.log").read_text())
+
+
+def test_rejection_is_read_at_every_corner(tmp_path):
+    rejection_run(tmp_path)
+    lines = characteristics.rejection_table([tmp_path])
+    assert "| least rejection from the vdd pin to vout, 1 kHz to 100 MHz | dB | 36.5 | 36.5 | 36.5 |" in lines
+    assert "| frequency of the least rejection | MHz | 2.51 | 2.51 | 2.51 |" in lines
+    assert "| the same as temperature (estimate) | degC rms | 0.243 | 0.243 | 0.243 |" in lines
+
+
+def test_rejection_printed_as_gain_fails(tmp_path):
+    gains = "psrr_db = -36.5\npsrr_worst_khz = 2511.89\npsrr_db_1khz = -65.7\npsrr_db_1mhz = -39.2\nripple_c_per_20mv = 0.24\n"
+    rejection_run(tmp_path, psrr=gains)
+    with pytest.raises(TableError, match="least rejection"):
+        characteristics.rejection_table([tmp_path])
+
+
+def test_rejection_takes_a_missing_corner_from_the_fallback(tmp_path):
+    run, fallback = tmp_path / "run", tmp_path / "fallback"
+    rejection_run(run, corners=("tt", "fast"))
+    rejection_run(fallback, psrr=(CASES / "sheet_psrr.log").read_text().replace("36.5023", "35.0"))
+    lines = characteristics.rejection_table([run, fallback])
+    assert "| least rejection from the vdd pin to vout, 1 kHz to 100 MHz | dB | 36.5 | 35 | 36.5 |" in lines
+    with pytest.raises(TableError, match="slow/run.log: missing"):
+        characteristics.rejection_table([run])
+
+
+def test_a_figure_that_is_not_finite_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise_estimate_c_rms = nan\n")
+    with pytest.raises(TableError, match="nan"):
+        characteristics.bench_figures(log, ["noise_estimate_c_rms"])
+
+
+# branch currents
+
+def currents_run(folder, extracted=None, schematic=None):
+    for corner in characteristics.CURRENT_CORNERS:
+        place(folder / "datasheet.sim.currents/spec/currents" / corner / "run.log",
+              extracted or (CASES / "sheet_currents.log").read_text())
+        place(folder / "datasheet.sim.currents.schematic/spec/currents" / f"{corner}_schematic_1.0" / "run.log",
+              schematic or (CASES / "sheet_currents_schematic.log").read_text())
+
+
+def test_budget_lines_are_summed(tmp_path):
+    currents_run(tmp_path)
+    branches, budget, bias = characteristics.currents_tables(characteristics.read_currents(tmp_path))
+    # core: 9.6045 at ptat_core's pin less MPc's 2.0802
+    assert budget[2] == "| core | 6 | 7.52 | 7.52 | ptat_core less MPc |"
+    assert "| mirror and its bias sources | 8 | 6.43 | 6.43 | MPc, mirror input and bias branches |" in budget
+    assert "| whole sensor | 30 | 29.6 | 29.6 | vdd pin |" in budget
+    assert "| Q2 and R1, fed by MP2 | uA | 3.11 | 3.11 | every cell on its schematic |" in branches
+    assert "| IB1 (XMI1), drawn for 0.5 uA | uA | 0.373 | 0.373 |" in bias
+    assert "| source-drain voltage of IB2's cascode XMI2c | mV | 51.7 | 51.7 |" in bias
+    # (0.372909 - 0.374824) / 2.07695
+    assert "| IB1 less IB2, as a share of the input current | % | -0.0922 | -0.0922 |" in bias
+
+
+def test_a_budget_line_prefers_the_extracted_run():
+    runs = {"extracted": {"core_ua": 10.0, "mirror_in_ua": 2.0}, "schematic": {"mpc_ua": 2.5, "mirror_in_ua": 3.0}}
+    assert characteristics.budget_line(runs, {"core_ua": 1, "mpc_ua": -1}) == pytest.approx(7.5)
+    assert characteristics.budget_line(runs, {"mpc_ua": 1, "mirror_in_ua": 1}) == pytest.approx(4.5)
+
+
+def test_blocks_that_miss_the_supply_current_fail(tmp_path):
+    currents_run(tmp_path, extracted=(CASES / "sheet_currents.log").read_text().replace("idd_ua = 29.5727", "idd_ua = 59.1454"))
+    with pytest.raises(TableError, match="add up"):
+        characteristics.currents_tables(characteristics.read_currents(tmp_path))
+
+
+def test_currents_need_the_schematic_run(tmp_path):
+    currents_run(tmp_path)
+    (tmp_path / "datasheet.sim.currents.schematic/spec/currents/fast_schematic_1.0/run.log").unlink()
+    with pytest.raises(TableError, match="cannot read"):
+        characteristics.read_currents(tmp_path)
+    (tmp_path / "datasheet.sim.currents.schematic/spec/currents/fast_schematic_1.0").rmdir()
+    with pytest.raises(TableError, match="0 run folders"):
+        characteristics.read_currents(tmp_path)
+
+
+def test_a_missing_branch_fails(tmp_path):
+    currents_run(tmp_path, schematic=(CASES / "sheet_currents_schematic.log").read_text().replace("ib2_ua", "ib3_ua"))
+    with pytest.raises(TableError, match="0 lines 'ib2_ua"):
+        characteristics.read_currents(tmp_path)
+
+
+# supply change at three temperatures
+
+def supply_run(folder, text=None, temps=("-20.0", "27.0", "85.0")):
+    for corner in characteristics.CORNERS:
+        for temp in temps:
+            place(folder / f"{corner}_temp_{temp}" / "run.log", text or (CASES / "sheet_supply.log").read_text())
+
+
+def test_supply_change_is_tabled(tmp_path):
+    supply_run(tmp_path, temps=("-20.0", "27", "85.0"))
+    lines = characteristics.supply_table(tmp_path)
+    assert lines[0] == "| Corner | -20 degC | 27 degC | 85 degC |"
+    assert lines[3] == "| slow | 0.0864 degC (0.109 mV) | 0.0864 degC (0.109 mV) | 0.0864 degC (0.109 mV) |"
+
+
+def test_a_supply_change_off_its_slope_fails(tmp_path):
+    supply_run(tmp_path, text=(CASES / "sheet_supply.log").read_text().replace("shift_c = 0.0863525", "shift_c = 0.172705"))
+    with pytest.raises(TableError, match="slope"):
+        characteristics.supply_table(tmp_path)
+
+
+def test_a_missing_temperature_fails(tmp_path):
+    supply_run(tmp_path, temps=("-20.0", "27.0"))
+    with pytest.raises(TableError, match="no run of tt at 85 degC"):
+        characteristics.supply_table(tmp_path)
+
+
+def test_a_temperature_run_twice_fails(tmp_path):
+    supply_run(tmp_path, temps=("-20.0", "27.0", "27", "85.0"))
+    with pytest.raises(TableError, match="second run at 27"):
+        characteristics.supply_table(tmp_path)
+
+
+# supply step
+
+def test_supply_step_is_tabled():
+    lines = characteristics.step_table(CASES / "sheet_step.log")
+    assert lines[2] == "| up by 120 mV in 10 ns | 1.44 | 1.14 | 5.25 |"
+    assert lines[3] == "| down by 120 mV in 10 ns | 1.69 | 1.34 | 5.14 |"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("up_peak_c = 1.14381", "up_peak_c = 2.28762", "up step"),
+    ("down_peak_mv = 1.68962", "down_peak_mv = -1.68962", "down step"),
+    ("down_settle_us = 5.13822", "down_settle_us = -5.13822", "down step"),
+    ("step_mv = 119.999", "step_mv = 60", "step of 60 mV"),
+    ("up_settle_us = 5.24637", "up_settle_us = soon", "soon"),
+    ("down_settle_us = 5.13822\n", "", "0 lines"),
+])
+def test_a_garbled_supply_step_fails(tmp_path, old, new, message):
+    log = tmp_path / "run.log"
+    log.write_text((CASES / "sheet_step.log").read_text().replace(old, new))
+    with pytest.raises(TableError, match=message):
+        characteristics.step_table(log)
+
+
+# mismatch record
+
+@pytest.mark.parametrize("runs", [
+    {"slow sample 1": 0.1, "slow sample 2": 0.3, "slow sample 3": 0.2},
+    {"slow sample 3": 0.2, "slow sample 2": 0.3, "slow sample 1": 0.1},
+])
+def test_mismatch_figures(runs):
+    figures = characteristics.mismatch_figures(runs, 3, 0.25)
+    assert (figures["worst"], figures["worst_where"]) == (0.3, "slow sample 2")
+    assert figures["mean"] == pytest.approx(0.2)
+    assert figures["sigma"] == pytest.approx(0.1)
+    assert figures["over"] == 1 and figures["failed"] == []
+
+
+def test_a_failed_mismatch_run_is_listed():
+    runs = {"slow sample 1": 0.1, "slow sample 2": "Transient op failed, timestep too small", "slow sample 3": 0.2}
+    figures = characteristics.mismatch_figures(runs, 3, 2.0)
+    assert figures["failed"] == ["slow sample 2"]
+    assert (figures["worst"], figures["mean"]) == (0.2, pytest.approx(0.15))
+
+
+@pytest.mark.parametrize("runs, samples, message", [
+    ({"slow sample 1": 0.1, "slow sample 2": 0.2}, 3, "expected 1 to 3"),
+    ({"slow sample 1": 0.1, "slow sample 3": 0.2}, 2, "expected 1 to 2"),
+    ({"slow sample 1": 0.1, "slow": 0.2}, 2, "not a mismatch run"),
+    ({"slow sample 1": 0.1, "slow sample 2": float("nan")}, 2, "NaN"),
+    ({"slow sample 1": 0.1, "slow sample 2": "no convergence"}, 2, "too few"),
+    ({}, 2, "expected 1 to 2"),
+])
+def test_bad_mismatch_runs_fail(runs, samples, message):
+    with pytest.raises(TableError, match=message):
+        characteristics.mismatch_figures(runs, samples, 2.0)
+
+
+def test_mismatch_runs_are_read_from_their_folders(tmp_path):
+    place(tmp_path / "tempsweep/slow_sample_1/post.log", "fit_error_c = 0.456826\n")
+    place(tmp_path / "tempsweep/slow_sample_2/run.log", "Note: x\nError: Transient op failed, timestep too small\n")
+    place(tmp_path / "tempsweep/slow/post.log", "fit_error_c = 0.3\n")
+    assert characteristics.sample_errors(tmp_path) == {"slow sample 1": 0.456826,
+                                                       "slow sample 2": "Transient op failed, timestep too small"}
+
+
+def test_mismatch_record_is_read_back(tmp_path):
+    runs = {f"slow sample {number}": 0.1 * number for number in range(1, 8)} | {"slow sample 8": "no convergence"}
+    figures = characteristics.mismatch_figures(runs, 8, 2.0)
+    record = tmp_path / "mismatch.md"
+    record.write_text(characteristics.record_text(figures, "a run of commit abc1234", "signoff sim ..."))
+    run, lines = characteristics.read_record(record)
+    assert run == "a run of commit abc1234"
+    assert "| worst fitted error | 0.7 (slow sample 7) | degC |" in lines
+    assert "| runs without a value | 1 (slow sample 8) |  |" in lines
+    assert "| mean | 0.4 | degC |" in lines
+
+
+@pytest.mark.parametrize("old, new", [("| mean | 0.2 |", "| mean | n/a |"), ("| mean | 0.2 | degC |\n", ""),
+                                      ("From a run: ", "")])
+def test_a_garbled_mismatch_record_fails(tmp_path, old, new):
+    figures = characteristics.mismatch_figures({"slow sample 1": 0.1, "slow sample 2": 0.3}, 2, 2.0)
+    record = tmp_path / "mismatch.md"
+    text = characteristics.record_text(figures, "a run", "signoff sim ...")
+    assert old in text
+    record.write_text(text.replace(old, new))
+    with pytest.raises(TableError):
+        characteristics.read_record(record)
+
+
+def test_a_missing_mismatch_record_fails(tmp_path):
+    with pytest.raises(TableError, match="cannot read"):
+        characteristics.read_record(tmp_path / "mismatch.md")
+
+
+def test_the_record_is_written_and_a_failed_run_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(Path(__file__).resolve().parents[1])
+    place(tmp_path / "spec/tempsweep/slow_sample_1/post.log", "fit_error_c = 0.4\n")
+    place(tmp_path / "spec/tempsweep/slow_sample_2/post.log", "fit_error_c = 0.6\n")
+    place(tmp_path / "spec/tempsweep/slow_sample_3/run.log", "Error: Transient op failed, timestep too small\n")
+    record = tmp_path / "records" / "mismatch.md"
+    with pytest.raises(SystemExit, match="1 of 3 mismatch runs gave no value, first slow sample 3"):
+        characteristics.main(["mismatch", str(tmp_path / "spec"), "--samples", "3", "--run", "a run",
+                              "--record", str(record)])
+    text = record.read_text()
+    assert "`signoff sim signoff/tsense.toml tempsweep --corner slow --samples 3`" in text
+    assert "| worst fitted error | 0.6 (slow sample 2) | degC |" in text
+    assert "| slow sample 3 | Transient op failed, timestep too small |" in text

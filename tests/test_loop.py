@@ -8,8 +8,9 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from tsense.loop import (LoopError, break_top, margin_from_file, phase_margin, probe_elements,
-                         probe_runs, read_probe, split_gate, tian_gain)
+from tsense.loop import (COLUMNS, LOOPS, SWEEP, LoopError, break_top, check_bias, loop_deck, margin_from_file,
+                         phase_margin, probe_control, probe_elements, probe_runs, read_margins, read_probe,
+                         split_gate, tian_gain)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -280,23 +281,179 @@ def test_split_gate_on_the_cell():
 
 
 OTA = ".subckt ota vdd vss inp inn out vbn\n.ends ota\n"
+CELLS = OTA + "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in ("fvf_mirror", "out_stage"))
+TOP = (ROOT / "cells" / "tsense.spice").read_text()
+PROBES = "mirror_drive mirror_gate follower_drive follower_gate"
+
+
+def test_split_gate_on_the_output_stage():
+    copy = split_gate((ROOT / "cells" / "out_stage.spice").read_text(), "out_stage", "nk", "out_stage_loop")
+    lines = copy.splitlines()
+    assert lines[0] == ".subckt out_stage_loop vdd vss in vout vg vbn enb nk nk_gate"
+    assert "XMNfc vdd nk_gate nd vss sg13_lv_nmos w=80u l=1u ng=8" in lines
+    assert [line.split()[0] for line in lines[1:] if "nk_gate" in line.split()] == ["XMNfc"]
+    assert "XMNa nk nd vout vss sg13_lv_nmos w=4u l=2u" in lines
+    assert "XMKq nk vg vdd vdd sg13_lv_pmos w=5u l=4u" in lines
+
+
+def test_split_gate_on_a_port_fails():
+    with pytest.raises(LoopError, match="vout is a port"):
+        split_gate((ROOT / "cells" / "out_stage.spice").read_text(), "out_stage", "vout")
 
 
 def test_break_top_on_the_cell():
-    text, gate_net = break_top((ROOT / "cells" / "tsense.spice").read_text(), OTA)
+    text, gate_net = break_top(TOP, OTA)
     lines = text.splitlines()
     assert gate_net == "vg"
-    assert lines[0] == ".subckt tsense_loop vdd vss vout vg core_drive mirror_drive mirror_gate"
-    assert "Xota vdd vss vb va core_drive vbn ota" in lines
-    assert "Xmirror vdd vss iptat mout vg vbn mirror_drive mirror_gate fvf_mirror_loop" in lines
-    assert "Xcore vdd vss vg vk va vb vbn iptat ptat_core" in lines
+    assert lines[0] == f".subckt tsense_loop vdd vss en vout vg core_drive {PROBES}"
+    assert lines[-1] == ".ends tsense_loop"
+    assert "Xota vdds vss vb va core_drive vbn ota" in lines
+    assert "Xmirror vdds vss iptat mout vg vbn mirror_drive mirror_gate fvf_mirror_loop" in lines
+    assert "Xout vdds vss mout vout vg vbn enb follower_drive follower_gate out_stage_loop" in lines
+    assert "Xcore vdds vss vg vk va vb vbn iptat ptat_core" in lines
+    assert "Xpd vdd vss en enb vdds vg vbn iptat vout powerdown" in lines
     assert any(line.startswith("Cw_vg vg ") for line in lines)
 
 
 def test_break_top_needs_one_of_each():
-    top = (ROOT / "cells" / "tsense.spice").read_text()
-    twice = top.replace("Xstart vdd vss vg vbn startup", "Xota2 vdd vss vb va vg vbn ota")
-    with pytest.raises(LoopError, match="2 OTA and 1 fvf_mirror"):
+    twice = TOP.replace("Xstart vdds vss vg vbn enb startup", "Xota2 vdds vss vb va vg vbn ota")
+    with pytest.raises(LoopError, match="2 ota, 1 fvf_mirror, 1 out_stage"):
         break_top(twice, OTA)
-    with pytest.raises(LoopError, match="1 OTA and 0 fvf_mirror"):
-        break_top(top.replace("fvf_mirror", "fvf_conventional"), OTA)
+    with pytest.raises(LoopError, match="1 ota, 0 fvf_mirror, 1 out_stage"):
+        break_top(TOP.replace("fvf_mirror", "fvf_conventional"), OTA)
+    no_output = "\n".join(line for line in TOP.splitlines() if not line.startswith("Xout "))
+    with pytest.raises(LoopError, match="1 ota, 1 fvf_mirror, 0 out_stage"):
+        break_top(no_output, OTA)
+
+
+def test_break_top_needs_the_enable_port():
+    old = TOP.replace(".subckt tsense vdd vss en vout", ".subckt tsense vdd vss vout")
+    with pytest.raises(LoopError, match="ports are vdd vss vout, not vdd vss en vout"):
+        break_top(old, OTA)
+    with pytest.raises(LoopError, match="no subcircuit tsense"):
+        break_top(TOP.replace(".subckt tsense ", ".subckt other "), OTA)
+
+
+def test_loop_deck_wires_every_probe():
+    lines = loop_deck("header.spice", "cells.spice", CELLS, TOP).splitlines()
+    assert LOOPS == ("core", "mirror", "follower")
+    assert "Ren vsup en 1k" in lines
+    assert f"X1 vdd 0 en vout core_gate core_drive {PROBES} tsense_loop" in lines
+    for loop in LOOPS:
+        assert f"V{loop} {loop}_gate {loop}_drive dc 0 ac 0" in lines
+        assert f"I{loop} {loop}_drive 0 dc 0 ac 0" in lines
+        assert f"wrdata {loop}.dat {' '.join(COLUMNS)}" in lines
+    assert sum(line.startswith(".subckt ") for line in lines) == 3
+    assert any(line.startswith(".subckt out_stage_loop ") for line in lines)
+    assert any(line.startswith(".subckt fvf_mirror_loop ") for line in lines)
+
+
+def test_probe_control_numbers_the_plots():
+    lines = probe_control(LOOPS)
+    assert lines.count(f"ac {SWEEP}") == 6
+    assert "let a_re = real(ac5.v(follower_drive))" in lines
+    assert "let d_im = imag(ac6.i(vfollower))" in lines
+    assert "let c_re = real(ac4.v(mirror_drive))" in lines
+    assert "let b_re = real(ac1.i(vcore))" in lines
+
+
+# three known loops in one deck, read back in the bench's order
+
+KNOWN_LOOPS = {"core": (1e-5, 1e3), "mirror": (2e-5, 3e3), "follower": (-5e-6, 1e4)}
+
+
+def known_loop_gain(freqs, g1, pole):
+    r1, c1 = 1e6, 1 / (2 * math.pi * 1e6 * pole)
+    g2, r_load, c_load = 1e-5, 1e6, 1 / (2 * math.pi * 1e6 * 1e6)
+    return (g1 * r1 / (1 + 2j * math.pi * freqs * r1 * c1)
+            * g2 * r_load / (1 + 2j * math.pi * freqs * r_load * c_load))
+
+
+def test_three_probes_in_ngspice(tmp_path):
+    elements = []
+    for loop, (g1, pole) in KNOWN_LOOPS.items():
+        c1 = 1 / (2 * math.pi * 1e6 * pole)
+        elements += [f"G1{loop} p{loop} 0 {loop}_gate 0 {g1}",
+                     f"R1{loop} p{loop} 0 1e6",
+                     f"C1{loop} p{loop} 0 {c1}",
+                     f"G2{loop} 0 {loop}_drive p{loop} 0 1e-5",
+                     f"R2{loop} {loop}_drive 0 2e6",
+                     f"C2{loop} {loop}_drive 0 {0.6 / (2 * math.pi * 1e12)}",
+                     f"Rx{loop} {loop}_gate 0 2e6",
+                     f"Cx{loop} {loop}_gate 0 {0.4 / (2 * math.pi * 1e12)}",
+                     *probe_elements(loop, f"{loop}_gate", f"{loop}_drive")]
+    deck = "\n".join(["three known loops", *elements, ".control", "set wr_singlescale", "set wr_vecnames",
+                      "op", *probe_control(LOOPS), ".endc", ".end", ""])
+    (tmp_path / "known.sp").write_text(deck)
+    env = {name: value for name, value in os.environ.items() if name != "SPICE_USERINIT_DIR"}
+    result = subprocess.run(["ngspice", "-b", "known.sp"], cwd=tmp_path, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    for loop, (g1, pole) in KNOWN_LOOPS.items():
+        freqs, *readings = read_probe(tmp_path / f"{loop}.dat")
+        expected = known_loop_gain(freqs, g1, pole)
+        assert np.allclose(tian_gain(*readings), expected, rtol=1e-5), loop
+
+    # the follower's loop has the wrong sign, so only the other two give margins
+    margins = read_margins(tmp_path, ("core", "mirror"))
+    for loop in ("core", "mirror"):
+        g1, pole = KNOWN_LOOPS[loop]
+        exact = brentq(lambda f: abs(known_loop_gain(f, g1, pole)) - 1, 1e3, 1e8)
+        unity, margin = margins[loop]
+        assert unity == pytest.approx(exact, rel=1e-3)
+        assert margin == pytest.approx(180 - math.degrees(math.atan(exact / pole) + math.atan(exact / 1e6)), abs=0.05)
+    with pytest.raises(LoopError, match="follower.dat: phase 180.0 deg at 1 Hz; the loop is not negative feedback"):
+        read_margins(tmp_path)
+
+
+# bench output
+
+def copy_cases(folder, **names):
+    for loop in LOOPS:
+        source = CASES / names.get(loop, "loop_two_pole.dat")
+        (folder / f"{loop}.dat").write_text(source.read_text())
+
+
+def test_read_margins_takes_every_loop(tmp_path):
+    copy_cases(tmp_path)
+    margins = read_margins(tmp_path)
+    assert list(margins) == list(LOOPS)
+    for unity, margin in margins.values():
+        assert margin == pytest.approx(MARGIN, abs=0.02)
+        assert unity == pytest.approx(P2, rel=1e-3)
+
+
+@pytest.mark.parametrize("case, message", [("loop_garbled_number.dat", "not a number"),
+                                           ("loop_missing_column.dat", "no column"),
+                                           ("loop_below_unity.dat", "start above unity")])
+def test_read_margins_fails_on_a_bad_follower(tmp_path, case, message):
+    copy_cases(tmp_path, follower=case)
+    with pytest.raises(LoopError, match=f"follower.dat.*{message}"):
+        read_margins(tmp_path)
+
+
+def test_read_margins_fails_without_the_follower(tmp_path):
+    copy_cases(tmp_path)
+    (tmp_path / "follower.dat").unlink()
+    with pytest.raises(LoopError, match="follower.dat: cannot read"):
+        read_margins(tmp_path)
+
+
+RUNNING = "idd_ua = 29.5727\nvout_v = 0.366732\n"
+
+
+def test_bias_of_a_running_sensor():
+    assert check_bias("noise\n" + RUNNING, "loop.log") == {"idd_ua": 29.5727, "vout_v": 0.366732}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("idd_ua = 0.0123\nvout_v = 0.002\n", "idd_ua = 0.0123, outside 10 to 100"),
+    ("idd_ua = 29.5\nvout_v = 0.002\n", "vout_v = 0.002, outside 0.15 to 0.7"),
+    ("idd_ua = 29.5\n", "no vout_v printed"),
+    ("idd_ua = nonsense\nvout_v = 0.36\n", "no idd_ua printed"),
+    ("", "no idd_ua printed"),
+])
+def test_bias_of_a_dead_sensor_fails(text, message):
+    with pytest.raises(LoopError, match=message):
+        check_bias(text, "loop.log")

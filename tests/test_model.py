@@ -1,5 +1,6 @@
 import json
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -10,6 +11,7 @@ import pytest
 
 from tsense import model
 from tsense.model import ModelError
+from tsense.wrdata import read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -20,6 +22,7 @@ KNOWN = {
     "copy": 0.6655, "tccopy": 2.5e-5, "gain": 1.998, "tcgain": -3e-6, "rout": 88.05e3,
     "vos": -5.5e-3, "tcvos": -5e-5, "psr": 3e-4, "ro": 3.3e3,
     "idd": 32e-6, "tcidd": 3.7e-3, "vnom": 1.2,
+    "ioff": 0.3e-9, "tcioff": 0.046, "roff": 2.9e3,
 }
 
 
@@ -41,7 +44,9 @@ def blocks_from(params, temps=TEMPS):
     supply = {"vdd": volts, "vout_v": 0.36 + params["psr"] * (volts - params["vnom"])}
     current = np.linspace(-0.5e-6, 0.5e-6, 11)
     load = {"current": current, "vout_v": 0.36 + params["ro"] * current}
-    return blocks, supply, load
+    off = {"temp": temps, "ioff_a": params["ioff"] * np.exp(params["tcioff"] * delta),
+           "current": current, "vout_v": 2e-6 + params["roff"] * current}
+    return blocks, supply, load, off
 
 
 def write_table(path, scale, values, columns):
@@ -51,11 +56,13 @@ def write_table(path, scale, values, columns):
 
 
 def write_case(folder, params=KNOWN):
-    blocks, supply, load = blocks_from(params)
+    blocks, supply, load, off = blocks_from(params)
     write_table(folder / "blocks.dat", "temp-sweep", blocks["temp"],
                 {name: blocks[name] for name in model.BLOCK_COLUMNS})
     write_table(folder / "supply.dat", "v-sweep", supply["vdd"], {"vout_v": supply["vout_v"]})
     write_table(folder / "load.dat", "i-sweep", load["current"], {"vout_v": load["vout_v"]})
+    write_table(folder / "off.dat", "temp-sweep", off["temp"], {"ioff_a": off["ioff_a"]})
+    write_table(folder / "off_load.dat", "i-sweep", off["current"], {"vout_v": off["vout_v"]})
 
 
 # known answer
@@ -67,25 +74,36 @@ def test_fit_recovers_every_parameter():
 
 
 def test_fit_keeps_signs():
-    flipped = dict(KNOWN, tnf=-1.6e-4, tcvos=5e-5, vos=5.5e-3, psr=-3e-4, tcgain=3e-6)
+    flipped = dict(KNOWN, tnf=-1.6e-4, tcvos=5e-5, vos=5.5e-3, psr=-3e-4, tcgain=3e-6, tcioff=-0.046)
     params = model.fit_parameters(*blocks_from(flipped), vdd=1.2)
-    for name in ("tnf", "tcvos", "vos", "psr", "tcgain"):
+    for name in ("tnf", "tcvos", "vos", "psr", "tcgain", "tcioff"):
         assert params[name] == pytest.approx(flipped[name], rel=1e-6), name
 
 
 def test_fit_sees_a_doubled_current():
-    blocks, supply, load = blocks_from(KNOWN)
+    blocks, supply, load, off = blocks_from(KNOWN)
     blocks["q1_a"] = blocks["q1_a"] * 2
-    params = model.fit_parameters(blocks, supply, load, vdd=1.2)
+    params = model.fit_parameters(blocks, supply, load, off, vdd=1.2)
     assert params["nf"] == pytest.approx(2 * KNOWN["nf"], rel=1e-6)
     assert params["copy"] == pytest.approx(KNOWN["copy"] / 2, rel=1e-6)
     with pytest.raises(ModelError, match="nf"):
         model.check_ranges(params)
 
 
+def test_fit_sees_a_doubled_off_current():
+    blocks, supply, load, off = blocks_from(KNOWN)
+    off["ioff_a"] = off["ioff_a"] * 2
+    params = model.fit_parameters(blocks, supply, load, off, vdd=1.2)
+    assert params["ioff"] == pytest.approx(2 * KNOWN["ioff"], rel=1e-9)
+    assert params["tcioff"] == pytest.approx(KNOWN["tcioff"], rel=1e-9)
+    assert params["roff"] == pytest.approx(KNOWN["roff"], rel=1e-9)
+
+
 def test_model_equations_give_back_the_blocks():
-    blocks, _, _ = blocks_from(KNOWN)
+    blocks, _, _, off = blocks_from(KNOWN)
     assert np.allclose(model.model_vout(KNOWN, TEMPS), blocks["vout_v"], rtol=0, atol=1e-12)
+    assert np.allclose(model.model_idd(KNOWN, TEMPS), blocks["idd_a"], rtol=1e-12, atol=0)
+    assert np.allclose(model.model_idd(KNOWN, TEMPS, enabled=False), off["ioff_a"], rtol=1e-12, atol=0)
 
 
 def test_read_blocks_from_files(tmp_path):
@@ -93,6 +111,8 @@ def test_read_blocks_from_files(tmp_path):
     params = model.read_blocks(tmp_path, 1.2)
     assert params["gain"] == pytest.approx(KNOWN["gain"], rel=1e-9)
     assert params["ro"] == pytest.approx(KNOWN["ro"], rel=1e-9)
+    assert params["ioff"] == pytest.approx(KNOWN["ioff"], rel=1e-9)
+    assert params["roff"] == pytest.approx(KNOWN["roff"], rel=1e-9)
 
 
 # agreement
@@ -128,10 +148,55 @@ def test_ranges_catch_a_missing_parameter():
 
 
 def test_a_dead_core_fails():
-    blocks, supply, load = blocks_from(KNOWN)
+    blocks, supply, load, off = blocks_from(KNOWN)
     blocks["q1_a"] = np.zeros_like(blocks["q1_a"])
     with pytest.raises(ModelError, match="not running"):
-        model.fit_parameters(blocks, supply, load, vdd=1.2)
+        model.fit_parameters(blocks, supply, load, off, vdd=1.2)
+
+
+@pytest.mark.parametrize("name, value", [("ioff", 30e-6), ("ioff", 0.0), ("tcioff", -0.046), ("roff", 50.0)])
+def test_ranges_catch_a_bad_power_down(name, value):
+    with pytest.raises(ModelError, match=f"{name} = {value:g} lies outside"):
+        model.check_ranges(dict(KNOWN, **{name: value}))
+
+
+@pytest.mark.parametrize("name", ["ioff", "tcioff", "roff"])
+def test_ranges_catch_a_missing_power_down_parameter(name):
+    params = dict(KNOWN)
+    del params[name]
+    with pytest.raises(ModelError, match=f"{name} was not taken"):
+        model.check_ranges(params)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-12])
+def test_an_off_current_of_zero_or_reversed_fails(value):
+    blocks, supply, load, off = blocks_from(KNOWN)
+    off["ioff_a"][4] = value
+    with pytest.raises(ModelError, match="off current is zero or reversed"):
+        model.fit_parameters(blocks, supply, load, off, vdd=1.2)
+
+
+BAD_OFF_FILES = {
+    "off.dat": ("temp-sweep ioff_a\n-20 3e-11\n-15 zero\n", "not a number"),
+    "off_load.dat": ("i-sweep vout_v\n", "header only"),
+}
+
+
+@pytest.mark.parametrize("name", sorted(BAD_OFF_FILES))
+def test_bad_power_down_files_fail(tmp_path, name):
+    write_case(tmp_path)
+    text, message = BAD_OFF_FILES[name]
+    (tmp_path / name).write_text(text)
+    with pytest.raises(ModelError, match=f"{name}.*{message}"):
+        model.read_blocks(tmp_path, 1.2)
+
+
+@pytest.mark.parametrize("name", ["off.dat", "off_load.dat"])
+def test_missing_power_down_file_fails(tmp_path, name):
+    write_case(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(ModelError, match=f"{name}: cannot read"):
+        model.read_blocks(tmp_path, 1.2)
 
 
 def test_missing_block_file_fails(tmp_path):
@@ -181,3 +246,65 @@ def test_model_compiles_into_a_relative_folder(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     (tmp_path / "out").mkdir()
     assert model.compile_model(Path("out")).is_file()
+
+
+# the compiled model with en high, low and at half the supply
+
+def run_states(folder, vdd, en, load_a):
+    """The model's output and supply current from -40 to 125 degC with en and vdd held."""
+    folder = Path(folder)
+    folder.mkdir(exist_ok=True)
+    osdi = model.compile_model(folder)
+    deck = "\n".join([
+        "* model states",
+        f"Vsup vdd 0 {vdd:g}",
+        f"Ven en 0 {en:g}",
+        f"Iload 0 vout dc {load_a:g}",
+        f"Nmodel vdd 0 en vout {model.CARD}",
+        model.model_card(KNOWN),
+        ".control",
+        f"pre_osdi {osdi.resolve()}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "dc temp -40 125 5",
+        "let idd_a = -i(vsup)",
+        "wrdata states.dat v(vout) idd_a",
+        ".endc",
+        ".end",
+        "",
+    ])
+    model.ngspice(folder, "states.sp", deck)
+    return read_table(folder / "states.dat", "temp", ["v(vout)", "idd_a"], ModelError)
+
+
+def test_compiled_model_with_en_high_is_unchanged(tmp_path):
+    temps, vout, idd = run_states(tmp_path / "high", 1.2, 1.2, 0)
+    assert np.allclose(vout, model.model_vout(KNOWN, temps), rtol=1e-5, atol=0)
+    assert np.allclose(idd, model.model_idd(KNOWN, temps), rtol=1e-9, atol=0)
+
+    # just above the enable's step counts as high
+    _, edge, edge_idd = run_states(tmp_path / "edge", 1.2, 0.6 + 0.05 + 1e-3, 0)
+    assert np.array_equal(edge, vout) and np.array_equal(edge_idd, idd)
+
+
+def test_compiled_model_with_en_low_draws_the_off_current(tmp_path):
+    temps, vout, idd = run_states(tmp_path / "low", 1.2, 0, 1e-7)
+    assert np.allclose(idd, model.model_idd(KNOWN, temps, enabled=False), rtol=1e-7, atol=0)
+    assert idd[np.isclose(temps, 30)][0] == pytest.approx(0.3e-9 * math.exp(3 * 0.046), rel=1e-7)
+    assert np.allclose(vout, KNOWN["roff"] * 1e-7, rtol=1e-9, atol=0)
+    assert np.max(vout) < 1e-3
+
+
+@pytest.mark.parametrize("vdd", [1.2, 1.0])
+def test_compiled_model_switches_at_half_the_supply(tmp_path, vdd):
+    temps, vout, idd = run_states(tmp_path / "half", vdd, vdd / 2, 0)
+    both = (model.model_idd(KNOWN, temps) + model.model_idd(KNOWN, temps, enabled=False)) / 2
+    assert np.allclose(idd, both, rtol=1e-7, atol=0)
+    divided = model.model_vout(KNOWN, temps, vdd) * KNOWN["roff"] / (KNOWN["roff"] + KNOWN["ro"])
+    assert np.allclose(vout, divided, rtol=1e-5, atol=0)
+
+
+def test_model_source_has_no_events():
+    source = re.sub(r"//.*", "", model.SOURCE.read_text())
+    events = r"\b(transition|slew|cross|above|timer|absdelay|last_crossing|initial_step|final_step)\b|@"
+    assert re.search(events, source) is None

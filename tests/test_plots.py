@@ -98,3 +98,82 @@ def test_script_fails_on_a_garbled_file(tmp_path):
     assert result.returncode != 0
     assert "slow/tempsweep.dat" in result.stderr and "not a number" in result.stderr
     assert not (tmp_path / "out").exists()
+
+
+# rejection, noise and the supply step
+
+def psrr_run(folder, case="plots_psrr.dat"):
+    for corner in plots.CORNERS:
+        (folder / "psrr" / corner).mkdir(parents=True)
+        shutil.copy(CASES / case, folder / "psrr" / corner / "psrr.dat")
+
+
+def test_rejection_is_the_negated_gain(tmp_path):
+    psrr_run(tmp_path / "run")
+    config = tmp_path / "tsense.toml"
+    config.write_text('[[spec]]\nname = "psrr"\nfigure = "psrr.psrr_db"\nmin = 30\n')
+    curves, least = plots.load_psrr(plots.Sources(tmp_path / "run"), config)
+    frequency, rejection = curves["slow"]
+    assert frequency[0] == 1000.0
+    assert rejection[0] == pytest.approx(65.6629, abs=1e-4)
+    assert least == 30
+
+
+def test_an_old_psrr_table_fails(tmp_path):
+    psrr_run(tmp_path / "run", case="plots_rin.dat")
+    with pytest.raises(plots.PlotError, match="no column 'gain_db'"):
+        plots.load_psrr(plots.Sources(tmp_path / "run"))
+
+
+def test_a_limit_needs_its_row(tmp_path):
+    config = tmp_path / "tsense.toml"
+    config.write_text('[[spec]]\nname = "noise"\nfigure = "noise.noise_estimate_c_rms"\nmax = 0.3\n')
+    with pytest.raises(plots.PlotError, match="no row psrr"):
+        plots.row_limit(config, "psrr", "min")
+
+
+def step_run(folder, log="sheet_step.log"):
+    where = folder / "datasheet.sim.supply_step/spec/supply_step/tt"
+    where.mkdir(parents=True)
+    shutil.copy(CASES / "plots_step.dat", where / "supply_step.dat")
+    shutil.copy(CASES / log, where / "run.log")
+
+
+def test_supply_step_is_read(tmp_path):
+    (tmp_path / "run").mkdir()
+    step_run(tmp_path / "sheet")
+    time, rail, vout, levels, starts, slope = plots.load_step(plots.Sources(tmp_path / "run", datasheet=tmp_path / "sheet"))
+    assert time[2] == pytest.approx(5.01e-6)
+    assert rail[2] - rail[1] == pytest.approx(0.12)
+    assert levels == {"up": pytest.approx(0.366785), "down": pytest.approx(0.366732)}
+    assert starts == {"up": pytest.approx(5e-6), "down": pytest.approx(105e-6)}
+    assert slope == pytest.approx(1.25879e-3)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda rail: [str(2.52 - float(volts)) for volts in rail],
+    lambda rail: ["1.2000000000e+00"] * len(rail),
+])
+def test_a_rail_without_its_two_steps_fails(tmp_path, edit):
+    (tmp_path / "run").mkdir()
+    step_run(tmp_path / "sheet")
+    table = tmp_path / "sheet/datasheet.sim.supply_step/spec/supply_step/tt/supply_step.dat"
+    header, *rows = table.read_text().splitlines()
+    fields = [row.split() for row in rows]
+    rail = edit([field[1] for field in fields])
+    table.write_text("\n".join([header] + [f"{field[0]} {volts} {field[2]}" for field, volts in zip(fields, rail)]) + "\n")
+    with pytest.raises(plots.PlotError, match="step up once and then down once"):
+        plots.load_step(plots.Sources(tmp_path / "run", datasheet=tmp_path / "sheet"))
+
+
+def test_supply_step_without_its_levels_fails(tmp_path):
+    (tmp_path / "run").mkdir()
+    step_run(tmp_path / "sheet", log="plots_settle.log")
+    with pytest.raises(plots.PlotError, match="0 lines 'up_level_v"):
+        plots.load_step(plots.Sources(tmp_path / "run", datasheet=tmp_path / "sheet"))
+
+
+def test_supply_step_needs_make_datasheet(tmp_path):
+    (tmp_path / "run").mkdir()
+    with pytest.raises(plots.PlotError, match="make datasheet runs the supply_step bench"):
+        plots.load_step(plots.Sources(tmp_path / "run", datasheet=tmp_path))

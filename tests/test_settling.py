@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tsense.settling import (SettlingError, check_reference, ramp_end, ramp_settling, read_reference,
-                             read_ramp, settle_time)
+from tsense.settling import (EVENTS, SettlingError, check_reference, edge_end, ramp_end, ramp_settling,
+                             read_reference, read_ramp, settle_time)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -18,6 +18,9 @@ TARGET = 0.3673
 BAND = 0.13e-3
 FAST_US = 2.0 * math.log(10.0 / 0.13)
 SLOW_US = 58.7
+# vout 10 mV short 5 or 10 us after en's edge, then a straight line to the target in 20 or 30 us
+SHORT_OFF_US = 5 + 20 * (1 - 0.013)
+LONG_OFF_US = 10 + 30 * (1 - 0.013)
 
 
 def run_settling(*arguments, signoff_dir=None):
@@ -97,6 +100,26 @@ def test_supply_that_drops_again_is_rejected():
         ramp_end(time, supply)
 
 
+# en edge
+
+def test_edge_end_is_the_last_rise():
+    time = np.array([0.0, 1.0, 1.001, 5.0, 5.001, 9.0, 9.001, 9.002, 9.5, 100.0]) * 1e-6
+    enable = np.array([0.0, 0.0, 1.2, 1.2, 0.0, 0.0, 1.2, 1.202, 1.2, 1.2])
+    assert edge_end(time, enable) == pytest.approx(9.001e-6, abs=1e-12)
+
+
+def test_en_low_at_the_end_is_rejected():
+    time = np.arange(0.0, 301.0) * 1e-6
+    with pytest.raises(SettlingError, match="low at the end"):
+        edge_end(time, np.where(time < 100e-6, 1.2, 0.0))
+
+
+def test_en_that_never_rises_is_rejected():
+    time = np.arange(0.0, 301.0) * 1e-6
+    with pytest.raises(SettlingError, match="never rises"):
+        edge_end(time, np.full(time.size, 1.2))
+
+
 # waveforms from files
 
 def test_fast_ramp_file():
@@ -133,6 +156,43 @@ def test_files_in_signoff_dir(tmp_path):
         shutil.copy(CASES / name, tmp_path / name)
     values = figures(run_settling("ramp_fast.dat", "ramp_slow.dat", signoff_dir=tmp_path))
     assert values["settle_us"] == pytest.approx(SLOW_US, abs=1e-3)
+
+
+def test_enable_files_count_from_the_last_rise():
+    reference = read_reference(CASES / "startup_op.txt")
+    short, settled = ramp_settling(CASES / "enable_short.dat", reference, EVENTS["en"])
+    assert settled
+    assert short * 1e6 == pytest.approx(SHORT_OFF_US, abs=1e-6)
+    long, settled = ramp_settling(CASES / "enable_long.dat", reference, EVENTS["en"])
+    assert settled
+    assert long * 1e6 == pytest.approx(LONG_OFF_US, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [("enable_short.dat", "enable_long.dat"),
+                                           ("enable_long.dat", "enable_short.dat")])
+def test_worst_enable_in_either_order(first, second):
+    result = run_settling("--start", "en", CASES / first, CASES / second, "--reference", CASES / "startup_op.txt")
+    values = figures(result)
+    assert values["enable_short_settle_us"] == pytest.approx(SHORT_OFF_US, abs=1e-3)
+    assert values["enable_long_settle_us"] == pytest.approx(LONG_OFF_US, abs=1e-3)
+    assert values["enable_us"] == pytest.approx(LONG_OFF_US, abs=1e-3)
+    assert "settle_us" not in values
+
+
+BAD_ENABLES = {
+    "absent.dat": "cannot read",
+    "enable_garbled.dat": "not a number",
+    "ramp_fast.dat": "no column 'v(en)'",
+}
+
+
+@pytest.mark.parametrize("name", sorted(BAD_ENABLES))
+def test_bad_enable_fails_the_command(name):
+    result = run_settling("--start", "en", CASES / "enable_short.dat", CASES / name,
+                          "--reference", CASES / "startup_op.txt")
+    assert result.returncode != 0
+    assert BAD_ENABLES[name] in result.stderr
+    assert "=" not in result.stdout
 
 
 # reference operating point

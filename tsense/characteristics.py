@@ -3,6 +3,7 @@
 import argparse
 import csv
 import json
+import math
 import re
 import statistics
 import tomllib
@@ -168,21 +169,223 @@ def bench_figures(log, names):
             figures[name] = float(found[0])
         except ValueError:
             raise TableError(f"{log}: {name} is {found[0]!r}") from None
+        if not math.isfinite(figures[name]):
+            raise TableError(f"{log}: {name} is {found[0]}")
     return figures
 
 
-def rejection_table(signoff_folder):
-    folder = Path(signoff_folder)
-    psrr = bench_figures(folder / "datasheet.sim.psrr/spec/psrr/tt/run.log",
-                         ("psrr_db_1khz", "psrr_db_1mhz", "psrr_c_per_100mv_1khz"))
-    noise = bench_figures(folder / "datasheet.sim.noise/spec/noise/tt/run.log",
-                          ("noise_estimate_uv_rms", "noise_estimate_c_rms"))
-    return ["| Figure | Typical | Unit |", "|---|---|---|",
-            f"| supply rejection at 1 kHz, vout over the ripple on the rail's source | {psrr['psrr_db_1khz']:.3g} | dB |",
-            f"| supply rejection at 1 MHz | {psrr['psrr_db_1mhz']:.3g} | dB |",
-            f"| 100 mV of ripple at 1 kHz, as temperature | {psrr['psrr_c_per_100mv_1khz']:.3g} | degC |",
-            f"| output noise into 2 pF, 1 Hz to 1 GHz (estimate from .noise) | {noise['noise_estimate_uv_rms']:.3g} | uV rms |",
-            f"| the same as temperature (estimate) | {noise['noise_estimate_c_rms']:.3g} | degC rms |"]
+def spec_file(folders, relative):
+    """A file of a run, from the first spec folder that holds it."""
+    for folder in folders:
+        path = Path(folder) / relative
+        if path.exists():
+            return path
+    more = ", and no fallback folder holds it" if len(folders) > 1 else ""
+    raise TableError(f"{Path(folders[0]) / relative}: missing{more}")
+
+
+REJECTION = (
+    ("psrr", "psrr_db", "least rejection from the vdd pin to vout, 1 kHz to 100 MHz", "dB", 1),
+    ("psrr", "psrr_worst_khz", "frequency of the least rejection", "MHz", 1e-3),
+    ("psrr", "psrr_db_1khz", "rejection at 1 kHz", "dB", 1),
+    ("psrr", "psrr_db_1mhz", "rejection at 1 MHz", "dB", 1),
+    ("psrr", "ripple_c_per_20mv", "20 mV of ripple at the pin at that frequency, as temperature", "degC", 1),
+    ("noise", "noise_estimate_uv_rms", "output noise into 2 pF, 1 Hz to 1 GHz (estimate from .noise)", "uV rms", 1),
+    ("noise", "noise_estimate_c_rms", "the same as temperature (estimate)", "degC rms", 1),
+)
+
+
+def rejection_table(folders):
+    """Rejection from the vdd pin and output noise at each corner, from the psrr and noise runs."""
+    figures = {}
+    for corner in CORNERS:
+        figures[corner] = {}
+        for bench in ("psrr", "noise"):
+            log = spec_file(folders, f"{bench}/{corner}/run.log")
+            figures[corner] |= bench_figures(log, [name for source, name, *_ in REJECTION if source == bench])
+        psrr = figures[corner]
+        if psrr["psrr_db"] > min(psrr["psrr_db_1khz"], psrr["psrr_db_1mhz"]) + 1e-3:
+            raise TableError(f"psrr at {corner}: the least rejection {psrr['psrr_db']:g} dB is above a point of its sweep")
+    lines = ["| Figure | Unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for _, name, words, unit, scale in REJECTION:
+        lines.append(f"| {words} | {unit} | " + " | ".join(f"{figures[corner][name] * scale:.3g}" for corner in CORNERS) + " |")
+    return lines
+
+
+# Branch currents. Each figure is read from the run named beside it: the extracted run has the
+# ammeters on every cell's pins, the schematic run (--schematic --at schematic=1) the device
+# probes inside the drawn cells.
+CURRENT_CORNERS = ("tt", "fast")
+CURRENT_CONDITIONS = {"tt": "tt, 27 degC", "fast": "fast, 85 degC"}
+RUNS = {"extracted": "extracted core and mirror", "schematic": "every cell on its schematic"}
+BRANCHES = (
+    ("q1_ua", "Q1, fed by MP1", "extracted"),
+    ("q2_ua", "Q2 and R1, fed by MP2", "schematic"),
+    ("vk_bias_ua", "vk bias, MVp and MVd", "schematic"),
+    ("mpc_ua", "MPc into MNd, which makes vbn", "schematic"),
+    ("core_ua", "ptat_core, at its vdd pin", "extracted"),
+    ("ota_ua", "OTA", "extracted"),
+    ("startup_ua", "start-up", "extracted"),
+    ("mirror_in_ua", "mirror input, drawn by MNc", "extracted"),
+    ("mirror_bias_ua", "mirror bias branches, at its vss pin", "extracted"),
+    ("mirror_out_ua", "mirror output, into MNr and Rout", "extracted"),
+    ("mirror_ua", "fvf_mirror, at its vdd pin", "extracted"),
+    ("sink_ua", "follower sink, MSc", "extracted"),
+    ("feeds_ua", "output stage feeds, MKq and MSq", "extracted"),
+    ("stage_ua", "out_stage, at its vdd pin", "extracted"),
+    ("powerdown_ua", "power-down cell, the rest", "extracted"),
+    ("idd_ua", "whole sensor, at the vdd pin", "extracted"),
+)
+# MPc feeds the mirror's input sink, so the specification's split counts it with the mirror.
+# MKq's current returns through the follower sink, so the buffer is out_stage's own pin.
+BUDGET = (
+    ("core", 6.0, {"core_ua": 1, "mpc_ua": -1}, "ptat_core less MPc"),
+    ("OTA", 3.0, {"ota_ua": 1}, "OTA"),
+    ("start-up", 1.0, {"startup_ua": 1}, "start-up"),
+    ("mirror and its bias sources", 8.0, {"mpc_ua": 1, "mirror_in_ua": 1, "mirror_bias_ua": 1},
+     "MPc, mirror input and bias branches"),
+    ("output branch", 4.0, {"mirror_out_ua": 1}, "mirror output"),
+    ("buffer", 8.0, {"stage_ua": 1}, "out_stage"),
+    ("whole sensor", 30.0, {"idd_ua": 1}, "vdd pin"),
+)
+BIAS_SOURCES = (
+    ("ib1_ua", "IB1 (XMI1), drawn for 0.5 uA", "uA"),
+    ("ib2_ua", "IB2 (XMI2), drawn for 0.5 uA", "uA"),
+    ("ib2_reference_ua", "IB2's reference sink (XMR2)", "uA"),
+    ("ib2_cascode_bias_ua", "bias of IB2's cascode (XMY)", "uA"),
+    ("cascode_bias_ua", "bias of IB1's cascode (XMPn)", "uA"),
+    ("m5_bias_ua", "M5's gate bias (XMB5p)", "uA"),
+)
+EXTRACTED_FIGURES = [name for name, _, run in BRANCHES if run == "extracted"] + ["header_drop_mv", "ib2_cascode_vsd_mv"]
+SCHEMATIC_FIGURES = [name for name, _, run in BRANCHES if run == "schematic"] + [
+    "mirror_in_ua", "ib2_cascode_vsd_mv", *(name for name, *_ in BIAS_SOURCES)]
+
+
+def one_folder(folder, pattern):
+    found = sorted(Path(folder).glob(pattern))
+    if len(found) != 1:
+        raise TableError(f"{Path(folder) / pattern}: {len(found)} run folders, expected one")
+    return found[0]
+
+
+def read_currents(datasheet_folder):
+    """The figures of the currents runs at tt and fast, extracted and schematic, by corner."""
+    extracted = Path(datasheet_folder) / "datasheet.sim.currents/spec/currents"
+    schematic = Path(datasheet_folder) / "datasheet.sim.currents.schematic/spec/currents"
+    runs = {}
+    for corner in CURRENT_CORNERS:
+        runs[corner] = {
+            "extracted": bench_figures(extracted / corner / "run.log", EXTRACTED_FIGURES),
+            "schematic": bench_figures(one_folder(schematic, f"{corner}_schematic_*") / "run.log", SCHEMATIC_FIGURES),
+        }
+    return runs
+
+
+def budget_line(runs, terms):
+    """One budget line's current: each term from the extracted run where it has one."""
+    total = 0.0
+    for name, sign in terms.items():
+        run = "extracted" if name in runs["extracted"] else "schematic"
+        total += sign * runs[run][name]
+    return total
+
+
+def currents_tables(runs):
+    """Branch currents, the budget lines and the mirror's bias sources at tt and fast."""
+    for corner in CURRENT_CORNERS:
+        figures = runs[corner]["extracted"]
+        blocks = sum(figures[name] for name in ("core_ua", "ota_ua", "startup_ua", "mirror_ua", "stage_ua", "powerdown_ua"))
+        if abs(blocks - figures["idd_ua"]) > 1e-3 * figures["idd_ua"]:
+            raise TableError(f"currents at {corner}: the blocks add up to {blocks:.4g} uA, the vdd pin "
+                             f"carries {figures['idd_ua']:.4g} uA")
+        if min(figures[name] for name, _, run in BRANCHES if run == "extracted" and name != "powerdown_ua") <= 0:
+            raise TableError(f"currents at {corner}: a branch current is zero or negative")
+
+    header = " | ".join(CURRENT_CONDITIONS[corner] for corner in CURRENT_CORNERS)
+    branches = [f"| Branch | Unit | {header} | Run |", "|---|---|" + "---|" * len(CURRENT_CORNERS) + "---|"]
+    for name, words, run in BRANCHES:
+        cells = " | ".join(f"{runs[corner][run][name]:.3g}" for corner in CURRENT_CORNERS)
+        branches.append(f"| {words} | uA | {cells} | {RUNS[run]} |")
+    cells = " | ".join(f"{runs[corner]['extracted']['header_drop_mv']:.3g}" for corner in CURRENT_CORNERS)
+    branches.append(f"| drop across the header | mV | {cells} | {RUNS['extracted']} |")
+
+    budget = [f"| Line of the split | Budget at tt, 27 degC (uA) | {header} | Made of |",
+              "|---|---|" + "---|" * len(CURRENT_CORNERS) + "---|"]
+    for words, allowed, terms, parts in BUDGET:
+        cells = " | ".join(f"{budget_line(runs[corner], terms):.3g}" for corner in CURRENT_CORNERS)
+        budget.append(f"| {words} | {allowed:g} | {cells} | {parts} |")
+
+    bias = [f"| Quantity | Unit | {header} |", "|---|---|" + "---|" * len(CURRENT_CORNERS)]
+    for name, words, unit in BIAS_SOURCES:
+        cells = " | ".join(f"{runs[corner]['schematic'][name]:.3g}" for corner in CURRENT_CORNERS)
+        bias.append(f"| {words} | {unit} | {cells} |")
+    shares = []
+    for corner in CURRENT_CORNERS:
+        figures = runs[corner]["schematic"]
+        shares.append(f"{100 * (figures['ib1_ua'] - figures['ib2_ua']) / figures['mirror_in_ua']:.3g}")
+    bias.append(f"| IB1 less IB2, as a share of the input current | % | {' | '.join(shares)} |")
+    for run, words in (("schematic", "source-drain voltage of IB2's cascode XMI2c"),
+                       ("extracted", "the same voltage on the extracted mirror")):
+        cells = " | ".join(f"{runs[corner][run]['ib2_cascode_vsd_mv']:.3g}" for corner in CURRENT_CORNERS)
+        bias.append(f"| {words} | mV | {cells} |")
+    return branches, budget, bias
+
+
+SUPPLY_TEMPS = (-20.0, 27.0, 85.0)
+
+
+def temperature_runs(folder, corner):
+    """The run folders of one corner, by the temperature that --at set."""
+    runs = {}
+    for path in Path(folder).glob(f"{corner}_temp_*"):
+        try:
+            temp = float(path.name[len(corner) + len("_temp_"):])
+        except ValueError:
+            raise TableError(f"{path}: no temperature in the folder's name") from None
+        if temp in runs:
+            raise TableError(f"{path}: a second run at {temp:g} degC")
+        runs[temp] = path
+    missing = [temp for temp in SUPPLY_TEMPS if temp not in runs]
+    if missing:
+        raise TableError(f"{folder}: no run of {corner} at {missing[0]:g} degC")
+    return runs
+
+
+def supply_table(folder):
+    """Output change from 1.08 to 1.32 V at each corner and temperature, in degC and mV."""
+    lines = ["| Corner | " + " | ".join(f"{temp:g} degC" for temp in SUPPLY_TEMPS) + " |",
+             "|---|" + "---|" * len(SUPPLY_TEMPS)]
+    for corner in CORNERS:
+        runs = temperature_runs(folder, corner)
+        cells = []
+        for temp in SUPPLY_TEMPS:
+            log = runs[temp] / "run.log"
+            figures = bench_figures(log, ("shift_mv", "shift_c", "slope_mv_per_c"))
+            if abs(figures["shift_c"] * figures["slope_mv_per_c"] - figures["shift_mv"]) > 0.01 * figures["shift_mv"] + 1e-6:
+                raise TableError(f"{log}: shift_c times the slope is not shift_mv")
+            cells.append(f"{figures['shift_c']:.3g} degC ({figures['shift_mv']:.3g} mV)")
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return lines
+
+
+STEP_FIGURES = ("slope_mv_per_c", "step_mv", "up_peak_mv", "up_peak_c", "up_settle_us",
+                "down_peak_mv", "down_peak_c", "down_settle_us")
+
+
+def step_table(log):
+    """Peak deviation and recovery after the rail steps up and down at the vdd pin."""
+    figures = bench_figures(log, STEP_FIGURES)
+    slope = figures["slope_mv_per_c"]
+    if not 110 <= figures["step_mv"] <= 130:
+        raise TableError(f"{log}: the pin saw a step of {figures['step_mv']:g} mV")
+    lines = ["| Step at the vdd pin | Peak deviation (mV) | Peak deviation (degC) | Back within 0.1 degC (us) |",
+             "|---|---|---|---|"]
+    for direction in ("up", "down"):
+        peak_mv, peak_c, settle = (figures[f"{direction}_{name}"] for name in ("peak_mv", "peak_c", "settle_us"))
+        if abs(peak_c * slope - peak_mv) > 0.01 * peak_mv + 1e-6 or settle < 0:
+            raise TableError(f"{log}: the {direction} step's figures disagree with the slope of {slope:g} mV/degC")
+        lines.append(f"| {direction} by 120 mV in 10 ns | {peak_mv:.3g} | {peak_c:.3g} | {settle:.3g} |")
+    return lines
 
 
 MIRROR_FIGURES = (
@@ -199,50 +402,195 @@ MIRROR_FIGURES = (
 )
 
 
-def mirror_table(signoff_folder):
+def mirror_table(folders):
     """Operating point of the modified mirror at each corner, from the mirror_rin runs at 27 degC."""
-    folder = Path(signoff_folder) / "tsense/spec/mirror_rin"
     names = [name for name, _, _ in MIRROR_FIGURES]
-    figures = {corner: bench_figures(folder / f"{corner}_temp_27" / "run.log", names) for corner in CORNERS}
+    figures = {corner: bench_figures(spec_file(folders, f"mirror_rin/{corner}_temp_27/run.log"), names)
+               for corner in CORNERS}
     lines = ["| Quantity | Unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
     for name, words, unit in MIRROR_FIGURES:
         lines.append(f"| {words} | {unit} | " + " | ".join(f"{figures[corner][name]:.4g}" for corner in CORNERS) + " |")
     return lines
 
 
-def rewrite(document, name, lines, run):
-    """Replace the generated part called name in the document."""
-    text = Path(document).read_text()
+def replaced(text, document, name, lines, run):
     begin, end = MARKER.format(name), END.format(name)
     if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
         raise TableError(f"{document}: needs one pair of {name} markers")
     head, rest = text.split(begin)
     _, tail = rest.split(end)
-    body = "\n".join([begin, "", f"From {run}.", "", *lines, "", end])
-    Path(document).write_text(head + body + tail)
+    return head + "\n".join([begin, "", f"From {run}.", "", *lines, "", end]) + tail
+
+
+def rewrite(document, name, lines, run):
+    """Replace the generated part called name in the document."""
+    Path(document).write_text(replaced(Path(document).read_text(), document, name, lines, run))
+
+
+MISMATCH_ROW = "fit_error_mismatch"
+RECORD_FIGURES = (
+    ("runs", "runs", ""),
+    ("failed", "runs without a value", ""),
+    ("worst", "worst fitted error", "degC"),
+    ("mean", "mean", "degC"),
+    ("sigma", "standard deviation", "degC"),
+    ("over", "runs over the limit", ""),
+)
+RECORD_VALUE = r"\d+|\d+(\.\d+)?(e-?\d+)?( \(\S+ sample \d+(, \S+ sample \d+)*( and \d+ more)?\))?"
+
+
+def sample_errors(folder, bench="tempsweep", figure="fit_error_c"):
+    """The figure of every mismatch run in a spec folder, or why the run has none, by run name."""
+    runs = {}
+    for path in Path(folder, bench).glob("*_sample_*"):
+        corner, _, number = path.name.rpartition("_sample_")
+        if not number.isdigit():
+            raise TableError(f"{path}: not a mismatch run")
+        try:
+            runs[f"{corner} sample {int(number)}"] = bench_figures(path / "post.log", [figure])[figure]
+        except TableError as error:
+            log = path / "run.log"
+            causes = re.findall(r"^Error: (.*)$", log.read_text(errors="replace"), re.MULTILINE) if log.exists() else []
+            runs[f"{corner} sample {int(number)}"] = causes[0].strip() if causes else str(error)
+    return runs
+
+
+def mismatch_figures(runs, samples, limit):
+    """Worst, mean and standard deviation of a figure over its mismatch runs, and the runs that gave none.
+
+    runs maps a run's name to its value, or to the reason it has none.
+    """
+    strangers = [name for name in runs if not re.fullmatch(r"\S+ sample \d+", name)]
+    if strangers:
+        raise TableError(f"{strangers[0]!r} is not a mismatch run")
+    numbers = sorted(int(name.rpartition(" ")[2]) for name in runs)
+    if numbers != list(range(1, samples + 1)):
+        raise TableError(f"{len(runs)} mismatch runs numbered {numbers[:1]} to {numbers[-1:]}, expected 1 to {samples}")
+    found = [(name, value) for name, value in runs.items() if not isinstance(value, str)]
+    failed = sorted((name for name, value in runs.items() if isinstance(value, str)),
+                    key=lambda name: int(name.rpartition(" ")[2]))
+    if len(found) < 2:
+        raise TableError(f"{len(found)} of {samples} mismatch runs gave a value, too few for the figures")
+    values = [value for _, value in found]
+    if not all(math.isfinite(value) and value >= 0 for value in values):
+        raise TableError("a fitted error is negative, NaN or inf")
+    worst = max(found, key=lambda pair: pair[1])
+    return {"runs": samples, "failed": failed, "reasons": {name: runs[name] for name in failed},
+            "worst": worst[1], "worst_where": worst[0], "mean": statistics.fmean(values),
+            "sigma": statistics.stdev(values), "over": sum(value > limit for value in values), "limit": limit}
+
+
+def record_text(figures, run, command):
+    failed = figures["failed"]
+    names = ", ".join(failed[:5]) + (f" and {len(failed) - 5} more" if len(failed) > 5 else "")
+    cells = {"runs": f"{figures['runs']:d}", "failed": f"{len(failed):d}" + (f" ({names})" if failed else ""),
+             "worst": f"{figures['worst']:.3g} ({figures['worst_where']})", "mean": f"{figures['mean']:.3g}",
+             "sigma": f"{figures['sigma']:.3g}", "over": f"{figures['over']:d}"}
+    lines = ["# Fitted error over mismatch runs", "",
+             "<!-- generated by python3 -m tsense.characteristics mismatch, do not edit -->", "",
+             f"From {run}: `{command}`, with the extracted core and mirror. "
+             "Each run draws its own fixed-seed mismatch, and the error is taken after the two-point fit "
+             f"at -20 and 85 degC against the specification's limit of {figures['limit']:g} degC.", "",
+             "| Figure | Value | Unit |", "|---|---|---|"]
+    lines += [f"| {words} | {cells[key]} | {unit} |" for key, words, unit in RECORD_FIGURES]
+    if failed:
+        lines += ["", "The runs without a value failed in ngspice, and the figures above leave them out.", "",
+                  "| Run | First error |", "|---|---|"]
+        lines += [f"| {name} | {figures['reasons'][name].replace('|', '/')} |" for name in failed]
+    return "\n".join(lines) + "\n"
+
+
+def read_record(path):
+    """The run and the figures of a mismatch record, as record_text writes them."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TableError(f"{path}: cannot read ({error.strerror or error})") from None
+    run = re.search(r"^From (.+?): `", text, re.MULTILINE)
+    rows = re.findall(r"^\| ([^|]+?) \| ([^|]*?) \| ([^|]*?) \|$", text, re.MULTILINE)
+    wanted = [words for _, words, _ in RECORD_FIGURES]
+    table = [row for row in rows if row[0] in wanted]
+    if not run or [row[0] for row in table] != wanted:
+        raise TableError(f"{path}: not a mismatch record (make mismatch writes it)")
+    for words, value, _ in table:
+        if not re.fullmatch(RECORD_VALUE, value):
+            raise TableError(f"{path}: {words} is {value!r}")
+    return run[1], ["| Figure | Value | Unit |", "|---|---|---|"] + [f"| {words} | {value} | {unit} |"
+                                                                     for words, value, unit in table]
+
+
+def write_record(arguments):
+    limits = tomllib.loads(Path("signoff/tsense.limits.toml").read_text())
+    row = next(spec for spec in limits["spec"] if spec["name"] == MISMATCH_ROW)
+    figures = mismatch_figures(sample_errors(arguments.folder), arguments.samples, row["max"])
+    corner = figures["worst_where"].split()[0]
+    command = f"signoff sim signoff/tsense.toml tempsweep --corner {corner} --samples {arguments.samples}"
+    Path(arguments.record).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.record).write_text(record_text(figures, arguments.run, command))
+    print(f"{arguments.record}: worst {figures['worst']:.3g} degC ({figures['worst_where']}), "
+          f"mean {figures['mean']:.3g} degC, standard deviation {figures['sigma']:.3g} degC, "
+          f"{len(figures['failed'])} of {figures['runs']} runs without a value")
+    if figures["failed"]:
+        raise TableError(f"{len(figures['failed'])} of {figures['runs']} mismatch runs gave no value, first {figures['failed'][0]}")
+
+
+def write_tables(arguments):
+    signoff = Path(arguments.signoff)
+    spec = [signoff / "tsense/spec", *map(Path, arguments.fallback)]
+    runs = {config: signoff / config / "spec" / "values.csv" for config, _, _ in SOURCES}
+    sheet = f"{arguments.run} and the datasheet decks of `make datasheet`"
+    characteristics = table(".", runs)
+    sweep, parameters = model_tables(spec_file(spec, "model"), arguments.model)
+    rejection = rejection_table(spec)
+    mirror = mirror_table(spec)
+    branches, budget, bias = currents_tables(read_currents(signoff))
+    supply = supply_table(signoff / "datasheet.sim.supply/spec/supply")
+    step = step_table(signoff / "datasheet.sim.supply_step/spec/supply_step/tt/run.log")
+    record_run, mismatch = read_record(arguments.record)
+
+    # Every part is replaced before the document is written, so a missing marker leaves it as it was.
+    parts = (
+        ("characteristics", characteristics, arguments.run),
+        ("model sweep", sweep, arguments.run + " and `make model-sweep`"),
+        ("model parameters", parameters, arguments.run),
+        ("rejection", rejection, arguments.run + ", the psrr and noise benches"),
+        ("mirror", mirror, arguments.run + ", the mirror_rin bench at 27 degC"),
+        ("currents", branches, sheet),
+        ("budget", budget, sheet),
+        ("bias sources", bias, sheet),
+        ("supply", supply, sheet),
+        ("supply step", step, sheet),
+        ("mismatch", mismatch, record_run),
+    )
+    text = Path(arguments.document).read_text()
+    for name, lines, run in parts:
+        text = replaced(text, arguments.document, name, lines, run)
+    Path(arguments.document).write_text(text)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tsense.characteristics",
-                                     description="Write the datasheet's generated tables from a sign-off run.")
-    parser.add_argument("--run", required=True, help="words naming the run, for example its commit and date")
-    parser.add_argument("--signoff", default="build/signoff", help="sign-off output folder, default build/signoff")
-    parser.add_argument("--model", default="build/model", help="the model's wide sweeps, default build/model")
-    parser.add_argument("--document", default="doc/datasheet.md")
+                                     description="The datasheet's generated tables and the mismatch record.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    tables = commands.add_parser("tables", help="write the datasheet's generated tables from a sign-off run")
+    tables.add_argument("--run", required=True, help="words naming the run, for example its commit and date")
+    tables.add_argument("--signoff", default="build/signoff", help="sign-off output folder, default build/signoff")
+    tables.add_argument("--fallback", action="append", default=[], metavar="FOLDER",
+                        help="a spec folder, such as one that signoff sim left, for bench runs the full run lacks")
+    tables.add_argument("--model", default="build/model", help="the model's wide sweeps, default build/model")
+    tables.add_argument("--record", default="doc/records/mismatch.md", help="the mismatch record")
+    tables.add_argument("--document", default="doc/datasheet.md")
+
+    record = commands.add_parser("mismatch", help="write the mismatch record from a run of the tempsweep bench")
+    record.add_argument("folder", help="the run's spec folder, holding values.csv")
+    record.add_argument("--samples", type=int, required=True, help="the number of mismatch runs expected")
+    record.add_argument("--run", required=True, help="words naming the run, for example its commit and date")
+    record.add_argument("--record", default="doc/records/mismatch.md")
     arguments = parser.parse_args(argv)
 
-    signoff = Path(arguments.signoff)
-    runs = {config: signoff / config / "spec" / "values.csv" for config, _, _ in SOURCES}
     try:
-        characteristics = table(".", runs)
-        sweep, parameters = model_tables(signoff / "tsense/spec/model", arguments.model)
-        rejection = rejection_table(signoff)
-        mirror = mirror_table(signoff)
-        rewrite(arguments.document, "characteristics", characteristics, arguments.run)
-        rewrite(arguments.document, "model sweep", sweep, arguments.run + " and `make model-sweep`")
-        rewrite(arguments.document, "model parameters", parameters, arguments.run)
-        rewrite(arguments.document, "rejection", rejection, arguments.run + " and `make datasheet`")
-        rewrite(arguments.document, "mirror", mirror, arguments.run + ", the mirror_rin bench at 27 degC")
+        (write_tables if arguments.command == "tables" else write_record)(arguments)
     except TableError as error:
         raise SystemExit(f"tsense.characteristics: {error}")
 

@@ -1,4 +1,4 @@
-"""Phase margins of the core and mirror loops."""
+"""Phase margins of the core, mirror and follower loops."""
 
 import argparse
 import os
@@ -11,7 +11,14 @@ import numpy as np
 from tsense.wrdata import read_table
 
 COLUMNS = ("a_re", "a_im", "b_re", "b_im", "c_re", "c_im", "d_re", "d_im")
-LOOPS = ("core", "mirror")
+
+# cells cut open for a loop: the net split off its MOS gates, and the loop's name.
+# We cut the follower's regulated cascode at MNfc's gate (nk), not at MNa's gate. MNa's
+# source is vout, so a cut at its gate leaves a second loop through vout closed, and at
+# tt the probe there read a loop gain of -84 at 1 Hz.
+SPLITS = {"fvf_mirror": ("n5", "mirror"), "out_stage": ("nk", "follower")}
+LOOPS = ("core", *(loop for _, loop in SPLITS.values()))
+TOP_PORTS = ("vdd", "vss", "en", "vout")
 SWEEP = "dec 40 1 10g"
 NEGATIVE_DEG = 90.0
 
@@ -162,9 +169,10 @@ def split_gate(netlist, cell="fvf_mirror", net="n5", name="fvf_mirror_loop"):
     return "\n".join([f".subckt {name} {' '.join(ports)} {net} {gate}", *lines, f".ends {name}"])
 
 
-def break_top(top, netlist, loop_cell="fvf_mirror_loop"):
-    """Copy of the tsense top with the OTA output cut from vg and the mirror swapped for its split copy.
+def break_top(top, netlist, splits=SPLITS):
+    """Copy of the tsense top with the OTA output cut from vg and each split cell swapped for its copy.
 
+    A cell in splits gains the ports NAME_drive and NAME_gate for its loop NAME.
     Returns the text and the name of the vg net.
     """
     ota_ports = [port.lower() for port in find_subckt(logical_lines(netlist), "ota")[0]]
@@ -172,8 +180,11 @@ def break_top(top, netlist, loop_cell="fvf_mirror_loop"):
         raise LoopError(f"ota has no port out among {' '.join(ota_ports)}")
     out_index = ota_ports.index("out")
     ports, body = find_subckt(logical_lines(top), "tsense")
+    if tuple(port.lower() for port in ports) != TOP_PORTS:
+        raise LoopError(f"the top's ports are {' '.join(ports)}, not {' '.join(TOP_PORTS)}")
 
-    otas, mirrors, lines = 0, 0, []
+    counts = dict.fromkeys(["ota", *splits], 0)
+    lines = []
     gate_net = None
     for line in body:
         tokens = line.split()
@@ -183,17 +194,20 @@ def break_top(top, netlist, loop_cell="fvf_mirror_loop"):
             if cell.lower() == "ota":
                 gate_net = nodes[out_index]
                 nodes[out_index] = "core_drive"
-                otas += 1
-            elif cell.lower() == "fvf_mirror":
-                nodes += ["mirror_drive", "mirror_gate"]
-                cell = loop_cell
-                mirrors += 1
+                counts["ota"] += 1
+            elif cell.lower() in splits:
+                loop = splits[cell.lower()][1]
+                nodes += [f"{loop}_drive", f"{loop}_gate"]
+                counts[cell.lower()] += 1
+                cell = f"{cell.lower()}_loop"
             line = " ".join([name, *nodes, cell, *params])
         lines.append(line)
-    if otas != 1 or mirrors != 1:
-        raise LoopError(f"the top holds {otas} OTA and {mirrors} fvf_mirror instances, not one each")
+    if any(count != 1 for count in counts.values()):
+        found = ", ".join(f"{count} {cell}" for cell, count in counts.items())
+        raise LoopError(f"the top holds {found} instances, not one of each")
 
-    header = f".subckt tsense_loop {' '.join(ports)} {gate_net} core_drive mirror_drive mirror_gate"
+    probes = [f"{loop}_{side}" for _, loop in splits.values() for side in ("drive", "gate")]
+    header = f".subckt tsense_loop {' '.join(ports)} {gate_net} core_drive {' '.join(probes)}"
     return "\n".join([header, *lines, ".ends tsense_loop"]), gate_net
 
 
@@ -226,26 +240,31 @@ def probe_runs(name, drive, first):
             f"wrdata {name}.dat {' '.join(COLUMNS)}"]
 
 
+def probe_control(loops):
+    """Control lines for the runs of every probe, in order; each loop's nets are NAME_drive and NAME_gate."""
+    return [line for number, loop in enumerate(loops) for line in probe_runs(loop, f"{loop}_drive", 2 * number + 1)]
+
+
 def loop_deck(header, netlist_path, netlist, top):
-    mirror = split_gate(netlist)
+    copies = [split_gate(netlist, cell, net, f"{cell}_loop") for cell, (net, _) in SPLITS.items()]
     sensor, _ = break_top(top, netlist)
+    probes = " ".join(f"{loop}_{side}" for _, loop in SPLITS.values() for side in ("drive", "gate"))
     lines = [
-        "* loop gain of the core and mirror loops",
+        "* loop gain of the core, mirror and follower loops",
         f".include {header}",
         f".include {netlist_path}",
         "",
-        mirror,
-        "",
+        *[line for copy in copies for line in (copy, "")],
         sensor,
         "",
         "Vsup vsup 0 {vdd}",
         "Rsup vsup vdd 10",
         "Csup vdd 0 100n",
-        "X1 vdd 0 vout core_gate core_drive mirror_drive mirror_gate tsense_loop",
+        "Ren vsup en 1k",
+        f"X1 vdd 0 en vout core_gate core_drive {probes} tsense_loop",
         "XCload vout 0 cap_cmim w=36.3u l=36.3u",
         "",
-        *probe_elements("core", "core_gate", "core_drive"),
-        *probe_elements("mirror", "mirror_gate", "mirror_drive"),
+        *[line for loop in LOOPS for line in probe_elements(loop, f"{loop}_gate", f"{loop}_drive")],
         "",
         ".control",
         "set wr_singlescale",
@@ -255,8 +274,7 @@ def loop_deck(header, netlist_path, netlist, top):
         "let vout_v = v(vout)",
         'echo "idd_ua = $&idd_ua"',
         'echo "vout_v = $&vout_v"',
-        *probe_runs("core", "core_drive", 1),
-        *probe_runs("mirror", "mirror_drive", 3),
+        *probe_control(LOOPS),
         ".endc",
         ".end",
         "",
@@ -297,15 +315,22 @@ def run_bench(folder, header, netlist_path, top_path):
                         f"{'; '.join(errors) or result.stderr.strip()[-300:]}; see {log}")
 
     # a core that never started still gives an ac answer, so check the bias first
+    values = check_bias(text, log)
+    return read_margins(folder), values
+
+
+def check_bias(text, log):
     values = figures_in(text)
     for name, (low, high) in (("idd_ua", IDD_UA), ("vout_v", VOUT_V)):
         if name not in values:
             raise LoopError(f"{log}: no {name} printed")
         if not low < values[name] < high:
             raise LoopError(f"{name} = {values[name]:g}, outside {low:g} to {high:g}; the sensor is not running")
+    return values
 
-    results = {name: margin_from_file(folder / f"{name}.dat") for name in LOOPS}
-    return results, values
+
+def read_margins(folder, loops=LOOPS):
+    return {name: margin_from_file(Path(folder) / f"{name}.dat") for name in loops}
 
 
 def required(name):
@@ -317,7 +342,7 @@ def required(name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tsense.loop",
-                                     description="Phase margins of the core and mirror loops.")
+                                     description="Phase margins of the core, mirror and follower loops.")
     parser.add_argument("files", nargs="*",
                         help="probe data to read; without them, simulate in SIGNOFF_DIR")
     parser.add_argument("--top", default="cells/tsense.spice", help="top cell, default cells/tsense.spice")

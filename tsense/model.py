@@ -36,6 +36,7 @@ LOAD_A = 0.5e-6
 BLOCK_COLUMNS = ("q1_a", "iin_a", "iout_a", "vout_v", "idd_a", "r1_ohm", "rout_ohm")
 SUPPLY_COLUMNS = ("vout_v",)
 LOAD_COLUMNS = ("vout_v",)
+OFF_COLUMNS = ("ioff_a",)
 COMPARE_COLUMNS = ("v(vout)", "v(vout_model)")
 
 
@@ -62,6 +63,9 @@ PARAMETERS = {
     "idd": ("ua", 1e6, (5e-6, 100e-6)),
     "tcidd": ("ppm_per_k", 1e6, (-0.02, 0.02)),
     "vnom": ("v", 1.0, (1.0, 1.4)),
+    "ioff": ("ua", 1e6, (1e-13, 1e-6)),
+    "tcioff": ("ppm_per_k", 1e6, (0.0, 0.2)),
+    "roff": ("kohm", 1e-3, (100.0, 1e6)),
 }
 
 
@@ -89,6 +93,15 @@ def relative_line(temps_c, values, name):
     return value, slope / value
 
 
+def exponential(temps_c, values, name):
+    """Value at TNOM_C and log slope per K of a least-squares exponential."""
+    values = np.asarray(values, dtype=float)
+    if np.any(values <= 0):
+        raise ModelError(f"{name} is zero or reversed; the sensor does not power down")
+    log_value, slope = line(temps_c, np.log(values), name)
+    return math.exp(log_value), slope
+
+
 def resistor(temps_c, ohms, name):
     """R at TNOM_C with its first and second order temperature coefficients."""
     delta = np.asarray(temps_c, dtype=float) - TNOM_C
@@ -100,12 +113,14 @@ def resistor(temps_c, ohms, name):
     return float(value), float(first / value), float(second / value)
 
 
-def fit_parameters(blocks, supply, load, vdd):
+def fit_parameters(blocks, supply, load, off, vdd):
     """Model parameters from the block sweeps.
 
     blocks holds arrays over temperature (temp and BLOCK_COLUMNS), supply the output
     against the supply at the corner's temperature (vdd, vout_v), load the output
-    against a test current pushed into it (current, vout_v).
+    against a test current pushed into it (current, vout_v). off holds the same with
+    en low: the supply current over temperature (temp, ioff_a) and the output against
+    a test current (current, vout_v).
     """
     temps = np.asarray(blocks["temp"], dtype=float)
     q1 = np.asarray(blocks["q1_a"], dtype=float)
@@ -136,6 +151,10 @@ def fit_parameters(blocks, supply, load, vdd):
     params["psr"] = slope_of(supply["vdd"], supply["vout_v"], "supply sweep")
     params["ro"] = slope_of(load["current"], load["vout_v"], "load sweep")
     params["vnom"] = float(vdd)
+
+    # power-down: an exponential off current and a pull-down on vout
+    params["ioff"], params["tcioff"] = exponential(off["temp"], off["ioff_a"], "off current")
+    params["roff"] = slope_of(off["current"], off["vout_v"], "load sweep with en low")
     return params
 
 
@@ -168,6 +187,14 @@ def model_vout(params, temps_c, vdd=None):
             + params["psr"] * (vdd - params["vnom"]))
 
 
+def model_idd(params, temps_c, enabled=True):
+    """The model's supply current with en high or low."""
+    delta = np.asarray(temps_c, dtype=float) - TNOM_C
+    if enabled:
+        return params["idd"] * (1 + params["tcidd"] * delta)
+    return params["ioff"] * np.exp(params["tcioff"] * delta)
+
+
 def agreement(temps, transistors, model):
     """Worst magnitude of model minus transistors, in degC through the transistors' slope."""
     _, slope, _ = fit_error(temps, transistors)
@@ -196,14 +223,20 @@ def blocks_deck(header, netlist):
         "Rsup vsup vdd 10",
         "Csup vdd 0 100n",
         "",
-        "* the blocks wired here, with an ammeter at each boundary",
-        "Xcore vdd 0 vg vk va vb vbn iptat ptat_core",
-        "Xota vdd 0 vb va vg vbn ota",
-        "Xstart vdd 0 vg vbn startup",
+        "* en from the rail's source through 1 kOhm. Ven is 0 V until the power-down runs,",
+        "* which set it to the rail's voltage to take en to 0 V.",
+        "Ven vsup ensrc dc 0",
+        "Ren ensrc en 1k",
+        "",
+        "* the blocks wired as the top wires them, with an ammeter at each boundary",
+        "Xpd vdd 0 en enb vdds vg vbn iptat vout powerdown",
+        "Xcore vdds 0 vg vk va vb vbn iptat ptat_core",
+        "Xota vdds 0 vb va vg vbn ota",
+        "Xstart vdds 0 vg vbn enb startup",
         "Vin min iptat 0",
-        "Xmirror vdd 0 min mout vg vbn fvf_mirror",
+        "Xmirror vdds 0 min mout vg vbn fvf_mirror",
         "Vout mout sin 0",
-        "Xout vdd 0 sin vout vg vbn out_stage",
+        "Xout vdds 0 sin vout vg vbn enb out_stage",
         "XCload vout 0 cap_cmim w=36.3u l=36.3u",
         "Iload 0 vout dc 0",
         "",
@@ -217,13 +250,14 @@ def blocks_deck(header, netlist):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "save v(vout) i(vsup) i(vin) i(vout) v(r1a) v(ro0) @q.xcore.xq1.qnpn13g2[ic] @q.xcore.xq1.qnpn13g2[ib]",
+        "save v(vout) v(vsup) i(vsup) i(ven) i(vin) i(vout) v(r1a) v(ro0)",
+        "save @q.xcore.xq1.qnpn13g2[ic] @q.xcore.xq1.qnpn13g2[ib]",
         "dc temp -20 85 5",
         "let q1_a = @q.xcore.xq1.qnpn13g2[ic] + @q.xcore.xq1.qnpn13g2[ib]",
         "let iin_a = i(vin)",
         "let iout_a = i(vout)",
         "let vout_v = v(vout)",
-        "let idd_a = -i(vsup)",
+        "let idd_a = -i(vsup) - i(ven)",
         f"let r1_ohm = v(r1a) / {R1_TEST_A:g}",
         f"let rout_ohm = v(ro0) / {ROUT_TEST_A:g}",
         f"wrdata blocks.dat {' '.join(BLOCK_COLUMNS)}",
@@ -235,6 +269,17 @@ def blocks_deck(header, netlist):
         f"dc iload {-LOAD_A:g} {LOAD_A:g} {LOAD_A / 5:g}",
         "let vout_v = v(vout)",
         "wrdata load.dat vout_v",
+        "",
+        "* en low: supply current over temperature, load at the corner's temperature",
+        "op",
+        "let vsup_v = v(vsup)",
+        "alter ven dc = $&vsup_v",
+        "dc temp -20 85 5",
+        "let ioff_a = -i(vsup) - i(ven)",
+        "wrdata off.dat ioff_a",
+        f"dc iload {-LOAD_A:g} {LOAD_A:g} {LOAD_A / 5:g}",
+        "let vout_v = v(vout)",
+        "wrdata off_load.dat vout_v",
         ".endc",
         ".end",
         "",
@@ -248,17 +293,19 @@ def compare_deck(header, netlist, top, osdi, params):
         f".include {netlist}",
         f".include {top}",
         "",
-        "* each on its own rail through the rail's source impedance",
+        "* each on its own rail through the rail's source impedance, en held high from it",
         "Vsup vsup 0 {vdd}",
         "Rsup vsup vdd 10",
         "Csup vdd 0 100n",
-        "X1 vdd 0 vout tsense",
+        "Ren vsup en 1k",
+        "X1 vdd 0 en vout tsense",
         "XCload vout 0 cap_cmim w=36.3u l=36.3u",
         "",
         "Vsup_model vsup_model 0 {vdd}",
         "Rsup_model vsup_model vdd_model 10",
         "Csup_model vdd_model 0 100n",
-        "Nmodel vdd_model 0 vout_model " + CARD,
+        "Ren_model vsup_model en_model 1k",
+        "Nmodel vdd_model 0 en_model vout_model " + CARD,
         "XCload_model vout_model 0 cap_cmim w=36.3u l=36.3u",
         model_card(params),
         "",
@@ -279,9 +326,9 @@ def compare_deck(header, netlist, top, osdi, params):
 
 def sweep_deck(osdi, params, start, stop, step):
     return "\n".join([
-        "* Verilog-A model alone over a wide temperature range",
+        "* Verilog-A model alone over a wide temperature range, en tied high",
         "Vsup vdd 0 {:g}".format(params["vnom"]),
-        "Nmodel vdd 0 vout " + CARD,
+        "Nmodel vdd 0 vdd vout " + CARD,
         "Cload vout 0 2p",
         model_card(params),
         "",
@@ -337,7 +384,10 @@ def read_blocks(folder, vdd):
     blocks = {"temp": temps, **dict(zip(BLOCK_COLUMNS, columns))}
     volts, vout = read_table(folder / "supply.dat", "v-sweep", SUPPLY_COLUMNS, ModelError)
     current, load = read_table(folder / "load.dat", "i-sweep", LOAD_COLUMNS, ModelError)
-    return fit_parameters(blocks, {"vdd": volts, "vout_v": vout}, {"current": current, "vout_v": load}, vdd)
+    off_temps, ioff = read_table(folder / "off.dat", "temp", OFF_COLUMNS, ModelError)
+    off_current, off_load = read_table(folder / "off_load.dat", "i-sweep", LOAD_COLUMNS, ModelError)
+    off = {"temp": off_temps, "ioff_a": ioff, "current": off_current, "vout_v": off_load}
+    return fit_parameters(blocks, {"vdd": volts, "vout_v": vout}, {"current": current, "vout_v": load}, off, vdd)
 
 
 def read_compare(folder):
@@ -347,7 +397,8 @@ def read_compare(folder):
 
 def run_bench(folder, header, netlist, vdd, top=TOP):
     folder = Path(folder)
-    for name in ("blocks.dat", "supply.dat", "load.dat", "compare.dat", "model_params.json"):
+    for name in ("blocks.dat", "supply.dat", "load.dat", "off.dat", "off_load.dat", "compare.dat",
+                 "model_params.json"):
         (folder / name).unlink(missing_ok=True)
 
     ngspice(folder, "blocks.sp", blocks_deck(header, Path(netlist).resolve()))

@@ -1,8 +1,10 @@
-"""Start-up settling time of the sensor output."""
+"""Settling time of the sensor output after the supply ramps up or en rises."""
 
 import argparse
 import math
 import os
+from collections.abc import Callable
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -12,9 +14,9 @@ from tsense.wrdata import read_table
 BAND_C = 0.1
 # half of Q1's 3 uA design current
 ALIVE_A = 1.5e-6
-# twice the 100 us limit, to see that vout stays in the band
-MIN_AFTER_S = 200e-6
 SUPPLY_TOLERANCE_V = 1e-6
+# en rings by a few mV after its edge, so the edge ends once en is within 1% of its level
+EDGE_TOLERANCE = 0.01
 DEFAULT_REFERENCE = "startup_op.txt"
 REFERENCE_NAMES = ("target_v", "slope_v_per_c", "core_a")
 
@@ -76,6 +78,36 @@ def ramp_end(time, supply):
     return float(time[first])
 
 
+def edge_end(time, enable):
+    """Time at which en's last rising edge reaches its final level."""
+    final = enable[-1]
+    if not final >= np.max(enable) / 2:
+        raise SettlingError("en is low at the end of the run")
+    high = enable >= final / 2
+    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    if rises.size == 0:
+        raise SettlingError("en never rises")
+    last = int(rises[-1])
+    near = np.flatnonzero(np.abs(enable[last:] - final) <= EDGE_TOLERANCE * final)
+    return float(time[last + near[0]])
+
+
+@dataclass(frozen=True)
+class Event:
+    column: str
+    start: Callable
+    name: str
+    figure: str
+    # twice the bench's limit, to see that vout stays in the band
+    min_after_s: float
+
+
+EVENTS = {
+    "supply": Event("v(vsup)", ramp_end, "the ramp", "settle_us", 200e-6),
+    "en": Event("v(en)", edge_end, "en's rising edge", "enable_us", 100e-6),
+}
+
+
 def settle_time(time, vout, target, band, start):
     """Seconds from start until vout enters the band around target for good, or None if it is outside at the end."""
     time = np.asarray(time, dtype=float)
@@ -94,16 +126,16 @@ def settle_time(time, vout, target, band, start):
     return max(0.0, float(entry - start))
 
 
-def ramp_settling(path, reference):
-    time, supply, vout = read_ramp(path, ("v(vsup)", "v(vout)"))
+def ramp_settling(path, reference, event=EVENTS["supply"]):
+    time, driver, vout = read_ramp(path, (event.column, "v(vout)"))
     try:
-        start = ramp_end(time, supply)
+        start = event.start(time, driver)
     except SettlingError as error:
         raise SettlingError(f"{path}: {error}") from None
     after = time[-1] - start
-    if after < MIN_AFTER_S:
-        raise SettlingError(f"{path}: the run ends {after * 1e6:.4g} us after the ramp, "
-                            f"too soon to show that vout stays; it needs {MIN_AFTER_S * 1e6:g} us")
+    if after < event.min_after_s:
+        raise SettlingError(f"{path}: the run ends {after * 1e6:.4g} us after {event.name}, "
+                            f"too soon to show that vout stays; it needs {event.min_after_s * 1e6:g} us")
     band = BAND_C * reference["slope_v_per_c"]
     settled = settle_time(time, vout, reference["target_v"], band, start)
     if settled is None:
@@ -122,16 +154,21 @@ def in_folder(argument):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tsense.settling",
-                                     description="Start-up settling time of vout after supply ramps.")
-    parser.add_argument("ramps", nargs="+", help="waveforms with time, v(vsup) and v(vout), in SIGNOFF_DIR if set")
+                                     description="Settling time of vout after a supply ramp or a rising edge on en.")
+    parser.add_argument("ramps", nargs="+",
+                        help="waveforms with time, v(vout) and the start's column, in SIGNOFF_DIR if set")
+    parser.add_argument("--start", choices=sorted(EVENTS), default="supply",
+                        help="time from the end of the v(vsup) ramp (default) or of en's last rising edge (v(en))")
     parser.add_argument("--reference", default=DEFAULT_REFERENCE,
                         help=f"target_v, slope_v_per_c and core_a lines, default {DEFAULT_REFERENCE}")
     arguments = parser.parse_args(argv)
+    event = EVENTS[arguments.start]
 
     try:
         reference = read_reference(in_folder(arguments.reference))
         check_reference(reference)
-        results = [(Path(ramp).stem, *ramp_settling(in_folder(ramp), reference)) for ramp in arguments.ramps]
+        results = [(Path(ramp).stem, *ramp_settling(in_folder(ramp), reference, event))
+                   for ramp in arguments.ramps]
     except SettlingError as error:
         raise SystemExit(f"tsense.settling: {error}")
 
@@ -139,7 +176,7 @@ def main(argv=None):
         if not settled:
             print(f"{name}: vout is still outside the band when the run ends")
         print(f"{name}_settle_us = {seconds * 1e6:.6g}")
-    print(f"settle_us = {max(seconds for _, seconds, _ in results) * 1e6:.6g}")
+    print(f"{event.figure} = {max(seconds for _, seconds, _ in results) * 1e6:.6g}")
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import argparse
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -198,19 +199,55 @@ def load_model(sources):
     return {corner: fitted(sources.model_path(corner)) for corner in CORNERS}
 
 
-def load_psrr(sources):
-    return read_data(sources.datasheet_path("psrr", "psrr.dat"), "frequency", ["psrr_db"])
+def row_limit(config, name, bound):
+    """A row's limit from a configuration, so that a plot draws the bar that sign-off holds."""
+    try:
+        rows = tomllib.loads(Path(config).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as fault:
+        raise PlotError(f"{config}: {fault}") from None
+    found = [row[bound] for row in rows if row.get("name") == name and bound in row]
+    if len(found) != 1:
+        raise PlotError(f"{config}: no row {name} with a {bound} limit")
+    return found[0]
+
+
+def load_psrr(sources, config=ROOT / "signoff/tsense.toml"):
+    curves = {}
+    for corner in CORNERS:
+        frequency, gain = read_data(sources.path("psrr", corner, "psrr.dat"), "frequency", ["gain_db"])
+        curves[corner] = (frequency, -gain)
+    return curves, row_limit(config, "psrr", "min")
 
 
 def load_noise(sources):
-    return read_positive(sources.datasheet_path("noise", "noise.dat"), "frequency", ["onoise_spectrum"])
+    return {corner: read_positive(sources.path("noise", corner, "noise.dat"), "frequency", ["onoise_spectrum"])
+            for corner in CORNERS}
+
+
+def load_step(sources):
+    table = sources.datasheet_path("supply_step", "supply_step.dat")
+    log = sources.datasheet_path("supply_step", "run.log")
+    time, rail, vout = read_data(table, "time", ["v(vdd)", "v(vout)"])
+    slope = read_figure(log, "slope_mv_per_c") * 1e-3
+    if not slope > 0:
+        raise PlotError(f"{log}: slope {slope * 1e3:g} mV/degC")
+    levels = {direction: read_figure(log, f"{direction}_level_v") for direction in ("up", "down")}
+
+    # edges at the middle of the rail's swing
+    middle = 0.5 * (rail.min() + rail.max())
+    rising = np.flatnonzero((rail[:-1] < middle) & (rail[1:] >= middle))
+    falling = np.flatnonzero((rail[:-1] >= middle) & (rail[1:] < middle))
+    if len(rising) != 1 or len(falling) != 1 or falling[0] < rising[0]:
+        raise PlotError(f"{table}: the rail does not step up once and then down once")
+    starts = {"up": time[rising[0]], "down": time[falling[0]]}
+    return time, rail, vout, levels, starts, slope
 
 
 # drawing
 
 def axes(rows=1, columns=1, **options):
     figure, ax = plt.subplots(rows, columns, figsize=(WIDTH_IN, HEIGHT_IN), dpi=DPI, **options)
-    for each in np.atleast_1d(ax):
+    for each in np.ravel(ax):
         each.grid(True, which="major", color="0.85", linewidth=0.6)
     return figure, ax
 
@@ -325,20 +362,43 @@ def draw_model(data):
 
 
 def draw_psrr(data):
-    frequency, psrr = data
+    curves, least = data
     figure, ax = axes()
-    ax.semilogx(frequency, psrr, color="black")
-    ax.set_xlabel("Ripple frequency (Hz)")
-    ax.set_ylabel("Output over supply ripple (dB)")
+    for corner, (frequency, rejection) in curves.items():
+        ax.semilogx(frequency, rejection, color=COLOURS[corner], label=label(corner, SUPPLY[corner], TEMPERATURE[corner]))
+    ax.axhline(least, color="tab:green", linestyle="--", linewidth=1.0, label=f"psrr row, at least {least:g} dB")
+    ax.set_xlabel("Ripple frequency at the vdd pin (Hz)")
+    ax.set_ylabel("Rejection from the vdd pin to vout (dB)")
+    ax.legend(fontsize="small")
     return figure
 
 
 def draw_noise(data):
-    frequency, density = data
     figure, ax = axes()
-    ax.loglog(frequency, density, color="black")
+    for corner, (frequency, density) in data.items():
+        ax.loglog(frequency, density, color=COLOURS[corner], label=label(corner, SUPPLY[corner], TEMPERATURE[corner]))
     ax.set_xlabel("Frequency (Hz)")
     ax.set_ylabel("Output noise density, 2 pF load (V/√Hz)")
+    ax.legend(fontsize="small")
+    return figure
+
+
+def draw_step(data):
+    time, rail, vout, levels, starts, slope = data
+    figure, panels = axes(2, 2, sharex="col", sharey="row", height_ratios=(1, 1.5))
+    for column, direction in enumerate(("up", "down")):
+        top, bottom = panels[0][column], panels[1][column]
+        start_us = starts[direction] * 1e6
+        inside = (time * 1e6 >= start_us - 1) & (time * 1e6 <= start_us + 15)
+        shown = time[inside] * 1e6 - start_us
+        top.plot(shown, rail[inside], color="0.4")
+        bottom.plot(shown, (vout[inside] - levels[direction]) / slope, color="black")
+        bottom.axhspan(-BAND_C, BAND_C, color="tab:green", alpha=0.2, label=f"±{BAND_C:g} °C")
+        bottom.set_xlabel(f"Time after the {direction} step (µs)")
+        top.set_title(f"Rail stepping {direction} by 120 mV in 10 ns", fontsize="medium")
+    panels[0][0].set_ylabel("vdd pin (V)")
+    panels[1][0].set_ylabel("Output deviation (°C)")
+    panels[1][0].legend(fontsize="small", loc="upper right")
     return figure
 
 
@@ -352,6 +412,7 @@ PLOTS = (
     ("model_sweep", load_model, draw_model),
     ("psrr", load_psrr, draw_psrr),
     ("noise", load_noise, draw_noise),
+    ("supply_step", load_step, draw_step),
 )
 
 
@@ -362,7 +423,7 @@ def main(argv=None):
     parser.add_argument("--fallback", action="append", default=[], metavar="FOLDER",
                         help="a spec folder, such as one that signoff sim left, for files the run lacks")
     parser.add_argument("--datasheet", default=ROOT / "build/signoff", metavar="FOLDER",
-                        help="the folder holding datasheet.sim.psrr and datasheet.sim.noise, default build/signoff")
+                        help="the folder holding the runs of make datasheet's own decks, default build/signoff")
     parser.add_argument("--model", default=ROOT / "build/model", metavar="FOLDER",
                         help="the folder holding the model's sweeps, one folder a corner, default build/model")
     parser.add_argument("--out", default=ROOT / "doc/plots", help="folder for the PNG files, default doc/plots")

@@ -1,0 +1,73 @@
+tsense power-down clamp leakage with en high
+
+* supply through the rail's source impedance
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 10
+Csup vdd 0 100n
+
+* en held high from the rail's source through a logic driver's impedance
+Ren vsup en 1k
+
+* Sensor built from its blocks, because the drawn core and mirror are renumbered. The
+* ammeter reads the mirror input current, with the iptat clamp on the core's side.
+Xpd vdd 0 en enb vdds vg vbn iptat vout powerdown
+Xcore vdds 0 vg vk va vb vbn iptat ptat_core
+Xota vdds 0 vb va vg vbn ota
+Xstart vdds 0 vg vbn enb startup
+Vin min iptat 0
+Xmirror vdds 0 min mout vg vbn fvf_mirror
+Xout vdds 0 mout vout vg vbn enb out_stage
+XCload vout 0 cap_cmim w=36.3u l=36.3u
+
+.control
+op
+
+* Each clamp is held against the current that sets its node:
+*   vg     XMcg   OTA output branch, XM2
+*   iptat  XMci   mirror input current, Vin
+*   vbn    XMcb1  MNd's current, which MNc copies one to one into Vin
+*   vout   XMco   follower sink, all eight units through the cascode XMSc
+*   nk     XMKc   nk feed XMKq
+*   sense  XMNh1  pull-up chain, through XMPs6
+let vg_a = abs(@n.xota.xm2.nsg13_lv_nmos[ids])
+let iptat_a = abs(i(vin))
+let vout_a = abs(@n.xout.xmsc.nsg13_lv_nmos[ids])
+let nk_a = abs(@n.xout.xmkq.nsg13_lv_pmos[ids])
+let sense_a = abs(@n.xstart.xmps6.nsg13_lv_pmos[ids])
+
+let vg_clamp_pct = 100 * abs(@n.xpd.xmcg.nsg13_lv_pmos[ids]) / vg_a
+let iptat_clamp_pct = 100 * abs(@n.xpd.xmci.nsg13_lv_pmos[ids]) / iptat_a
+let vbn_clamp_pct = 100 * abs(@n.xpd.xmcb1.nsg13_lv_nmos[ids]) / iptat_a
+let vout_clamp_pct = 100 * abs(@n.xpd.xmco.nsg13_lv_nmos[ids]) / vout_a
+let nk_clamp_pct = 100 * abs(@n.xout.xmkc.nsg13_lv_nmos[ids]) / nk_a
+let sense_hold_pct = 100 * abs(@n.xstart.xmnh1.nsg13_lv_nmos[ids]) / sense_a
+
+let header_drop_mv = (v(vdd) - v(vdds)) * 1e3
+let iin_ua = iptat_a * 1e6
+let sense_na = sense_a * 1e9
+echo "header_drop_mv = $&header_drop_mv"
+echo "iin_ua = $&iin_ua"
+echo "sense_na = $&sense_na"
+
+* A core that never started leaves every net near zero, where the ratios mean nothing.
+if (iin_ua gt 1) and (iin_ua lt 4)
+  echo "vg_clamp_pct = $&vg_clamp_pct"
+  echo "iptat_clamp_pct = $&iptat_clamp_pct"
+  echo "vbn_clamp_pct = $&vbn_clamp_pct"
+  echo "vout_clamp_pct = $&vout_clamp_pct"
+  echo "nk_clamp_pct = $&nk_clamp_pct"
+  echo "sense_hold_pct = $&sense_hold_pct"
+  let shares = vector(6)
+  let shares[0] = vg_clamp_pct
+  let shares[1] = iptat_clamp_pct
+  let shares[2] = vbn_clamp_pct
+  let shares[3] = vout_clamp_pct
+  let shares[4] = nk_clamp_pct
+  let shares[5] = sense_hold_pct
+  let clamp_leakage_pct = vecmax(shares)
+  echo "clamp_leakage_pct = $&clamp_leakage_pct"
+else
+  echo "Error: mirror input current $&iin_ua uA, the core is not running"
+end
+.endc
+.end

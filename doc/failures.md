@@ -65,3 +65,17 @@ The mirror's loop through M5 had 49.9 ° at the fast corner on the schematic, an
 ## Peer mirror out of step
 
 When M1, M2, M3 and M4 of `fvf_mirror` were widened, the conventional peer kept the old sizes, so the `mirror_rin` comparison was made against a different mirror (56 kΩ). The peer now has exactly the modified mirror's sizes again and reads 25 to 30 kΩ (`mirror_rin`, all three corners). The ratio still exceeds 47 at every corner.
+
+## Supply shift returned with the 3 µA OTA tail
+
+Narrowing the OTA's tail from 8 to 6.9 µm, for 3.0 µA in place of 3.8 µA, took the supply row from 0.09 to 0.45 °C at the slow corner with the old output stage (`signoff sim` of `supply`, extracted core). A scratch sweep of the blocks from 1.08 to 1.32 V split it. With the 8 µm tail the core and mirror moved vout by -0.56 mV at typical, and the follower by +0.49 mV, because its cascode MNfc has vdd on its drain and moved the follower's drain by 10 mV. The old row had met its limit by the two cancelling. With the 3 µA tail the core's part changed sign (+0.12 mV), so both added up.
+
+Making MNfc and the follower longer did not help, because the kit's NMOS shows about 30 mV/V of gate-source change against drain voltage at 1, 2 and 4 µm alike. The fix was to regulate the follower's drain. MNa, with its gate on the follower's drain and its source on vout, drives MNfc's gate, so the follower's drain sits one VGS of MNa above vout whatever vdd does. The follower's part fell to under 0.03 mV, and the row now reads 0.09 °C at typical, 0.19 °C at slow and 0.004 °C at fast (scratch `supply` runs on the extracted core). Because the follower's drain now follows vout over temperature as well, the fitted error at typical fell from 0.55 to 0.37 °C.
+
+## MOS capacitor for the output filter
+
+An sg13_lv_nmos capacitor of 10 x 10 µm gives 1.2 pF, eight times the density of cap_cmim, and keeps over 1.1 pF at the slow corner and -20 °C. Its gate current at 0.6 V is 6.2 nA at the fast corner and 85 °C, so the 20 pF filter would draw about 100 nA out of the node above Rout against a limit of 0.4 nA (0.01 % of the branch). The filter is cap_cmim (ngspice operating points of the kit's model, made while choosing).
+
+## Power-down current with clamps alone
+
+With only the clamps on `vg`, `vbn`, `iptat`, `vout` and `nk`, the sensor drew 27 nA with en low at typical and 27 °C, against 10 nA. The kit's NMOS leaks about 0.25 nA per µm of width at 1.2 V and 27 °C, a hundred times more than its PMOS, and three NMOS paths stayed between the rails: the follower and its cascode (13 nA), the OTA's input pair and tail from the clamped `vg` (5.9 nA), and the core's and mirror's sinks below the clamped mirror input (3.9 nA). Each carries microamps at a weak-inversion gate voltage, so no clamp can turn it off harder. A PMOS header from vdd to the sensor's rail `vdds` now cuts them all, and the power-down current is 0.3 nA at typical (`idd_off` bench).
