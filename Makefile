@@ -11,7 +11,7 @@ SWEEP := build/signoff/tsense.sim.tempsweep/spec/tempsweep/tt/tempsweep.dat
 DRAWN := ptat_core fvf_mirror
 GDS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BENCHES := tempsweep mirror_rin mirror_copy loop supply settle idd startup
+BENCHES := tempsweep mirror_rin mirror_copy loop supply settle idd startup psrr noise enable leakage idd_off
 DATASHEET_JOBS ?= 3
 DATASHEET_TEMPS := -20,27,85
 MODEL_FOLDER ?= build/signoff/tsense/spec/model

@@ -21,9 +21,11 @@ CORNERS = ("tt", "slow", "fast")
 UNITS = {"": "1", "ppm_per_k": "ppm/K", "ppm_per_k2": "ppm/K²", "kohm": "kΩ", "mv": "mV", "uv_per_k": "µV/K",
          "mv_per_v": "mV/V", "ua": "µA", "v": "V"}
 
-# configuration, its limits, and which netlist its rows ran on
+# configuration, its limits, and which netlist its rows ran on; the sensor's own
+# configuration adds rows of the project's own beside the specification's
 SOURCES = (
     ("tsense", "signoff/tsense.limits.toml", "extracted core"),
+    ("tsense", "signoff/tsense.toml", "extracted core, own row"),
     ("ptat_core", "signoff/ptat_core.limits.toml", "extracted ptat_core"),
     ("fvf_mirror", "signoff/fvf_mirror.limits.toml", "extracted fvf_mirror"),
 )
