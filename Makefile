@@ -92,8 +92,9 @@ model-sweep: $(PYTHON)
 datasheet: $(PYTHON) $(GDS) model-sweep
 	@sheet() { log=build/datasheet.$$1.log; shift; \
 	  signoff sim datasheet/tsense.toml "$$@" -j $(DATASHEET_JOBS) > $$log 2>&1 || { tail -20 $$log; exit 1; }; \
-	  grep -E '^(supply_step|currents|supply|row) ' $$log || true; }; \
+	  grep -E '^(supply_step|currents|supply|levels_off|row) ' $$log || true; }; \
 	sheet supply_step supply_step --corner tt && \
+	sheet levels_off levels_off --corner tt && \
 	sheet currents currents --corner tt,fast && \
 	sheet currents_schematic currents --corner tt,fast --schematic --at schematic=1 \
 	  --out build/signoff/datasheet.sim.currents.schematic && \

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and again later by a second reading of the plan and the specification. The supply change that cascodes the core's sources on ``vk`` (case C1) got a fresh review from the specification, the plan and the cells alone, without simulation results, which gave cases C2 to C7. Every case found there was low in severity. Each fault below was shown on a concrete case. The table keeps the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
+The plan was reviewed before design work, and again later by a second reading of the plan and the specification. The supply change that cascodes the core's sources on ``vk`` (case C1) got a fresh review from the specification, the plan and the cells alone, without simulation results, which gave cases C2 to C7. Every case found there was low in severity. The landed first version was then read with decks of the review's own on the extracted core (cases L1 and L2), and the plan of the second version, with its output filter, power-down pin and budget, by a reviewer who had only the specification, the plan and the first version's cells (cases V1 to V5). Case V3 belongs to the process monitor, which is not built yet. Each fault below was shown on a concrete case. The table keeps the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed before design work, and again later by a second reading of
    * - R1
      - Typical, 27 °C, vdd from 1.08 to 1.32 V. Uncascoded mirror bias sources whose drains follow vdd move about 12 nA each, which moves vout by about 3.6 °C against the 0.5 °C supply row.
      - high
-     - IB1 and IB2 are 0.5 µA, both cascoded, both copies of a cascoded ``vbn`` sink with matched drain conditions.
-     - ``supply`` bench at every corner, ``mirror_copy`` at the slow corner.
+     - IB1 and IB2 are small and cascoded, and both are copies of cascoded ``vbn`` sinks. They carry 0.373 and 0.375 µA at typical, not the planned 0.5 µA, and IB2's cascode has only about 50 mV across it, so it runs in triode and its drain is not matched to IB1's (case V4). Their difference is about 0.1 % of the input current.
+     - ``supply`` bench at every corner, ``mirror_copy`` at the slow corner, and the bias-source table of the datasheet (``currents`` deck, schematic run).
    * - R2
      - A signed figure against a lone maximum: a mirror copying 0.4 % low fails falsely, one at +0.2 % cold and -1.5 % hot passes falsely. A peer built by deleting M5 alone has a dead gate node and a megaohm input resistance.
      - high
@@ -45,7 +45,7 @@ The plan was reviewed before design work, and again later by a second reading of
    * - R7
      - Slow corner, load 0.3 V above vout. A 5 µm follower and replica put about 1.5 pF on the node above Rout (107 kΩ), which leaves 0.23 °C after 1 µs.
      - medium
-     - MNr and MNf are 1 µm long, and their gates put about 0.25 pF on the node above Rout (ngspice operating point at typical). The follower's drain cascode takes its gate from a diode stack on vss, fed by a ``vg`` PMOS copy.
+     - MNr and MNf are 1 µm long, and their gates put about 0.25 pF on the node above Rout (ngspice operating point at typical). Since the second version that node also carries the 20 pF filter (case L1), so the kick through MNf's gate is divided down further. The follower's drain cascode MNfc takes its gate from the regulator MNa, which holds the follower's drain one VGS above vout.
      - ``settle`` bench at every corner, load above and below.
    * - R8
      - Slow corner at 1.0 V. With the node above Rout at 0.80 V the mirror output has no margin at -20 °C.
@@ -70,7 +70,7 @@ The plan was reviewed before design work, and again later by a second reading of
    * - C2
      - 1.08 V at every corner. The cascode added on the follower cascode's gate feed (XMKqc on ``vk``) has only 40 to 50 mV across it, because the gate diode stack sits near 0.9 V. It runs in triode and rejects the supply about three times instead of about fifty.
      - low
-     - XMKqc is removed and the feed is a plain ``vg`` copy again. With the gate diode's units at 0.6 µm (see the design-failure notes, follower feed squeezed at a crossing) the supply row reads 0.04, 0.10 and 0.13 °C at typical, slow and fast on the drawn core, and at most 0.25 °C at the crossings.
+     - XMKqc is removed and the feed is a plain ``vg`` copy again. In the second version the diode stack is gone too, and the feed XMKq drives the regulator MNa, which sets ``nk`` (see the design-failure notes, supply shift returned with the 3 µA OTA tail).
      - ``supply`` bench at every corner and at the crossings.
    * - C3
      - Slow corner, -20 °C, 1.0 V. With ``vk`` from a 1/4 µm PMOS diode the core's bottom sources keep 0.15 V, which leaves their cascodes about 0.1 V at 1.0 V, at their saturation limit.
@@ -90,10 +90,40 @@ The plan was reviewed before design work, and again later by a second reading of
    * - C6
      - Three devices are longer than the 10 µm to which the kit's MOS model holds (XMKd at 24 µm, XMNk at 20 µm, the start-up pull-up at 60 µm).
      - low
-     - Each is a series stack of units of 10 µm or less (three 8 µm units, two and six 10 µm units).
+     - Each is a series stack of units of 10 µm or less (two and six 10 µm units). XMKd left the design with the second version's output stage.
      - ``tempsweep`` and ``startup`` at every corner.
    * - C7
      - The plan's block table lists ``out_stage`` without ``vk`` and its supply total leaves out the ``vk`` generator.
      - low
-     - With C2, ``out_stage`` has its old ports again. The supply current is taken from the ``idd`` bench, not from the plan's sum.
+     - With C2, ``out_stage`` has its old ports again, and the second version adds only ``enb``. The supply current is taken from the ``idd`` bench, not from the plan's sum.
      - ``idd`` at typical.
+   * - L1
+     - Every corner, ripple at the sensor's own vdd pin. Rejection was -17 dB at 1 MHz and -7 dB at 3.2 MHz at typical, near the mirror loop's unity-gain frequency, where ``n5`` follows the rail. A 120 mV rail step in 10 ns moved vout by 32 mV for 0.6 µs. The output noise into 2 pF was 0.74 °C rms, so a single sample scattered ±2.2 °C at 3σ. The datasheet's -32.9 dB at 1 MHz had been referred to the source behind the benches' 10 Ω and 100 nF.
+     - high
+     - A 20 pF cap_cmim from the node above Rout (``mout``) to vss in ``out_stage``. An sg13_lv_nmos capacitor was rejected for its gate current (design-failure notes). The ``psrr`` deck now puts the ripple at the pin, and the datasheet gives the 120 mV step.
+     - ``psrr`` (at least 30 dB) and ``noise`` (at most 0.3 °C rms) rows at every corner, the ``settle`` and ``startup`` rows with the capacitor in place, and the ``supply_step`` deck of ``make datasheet``.
+   * - L2
+     - Typical, 27 °C: 32.2 µA, 44 µA at fast and 85 °C. The follower's sink carried 9.5 µA, because its drains sat at vout against MNd's 0.2 V, and the OTA's tail 3.8 µA. IB1 and IB2 carried 0.375 µA, not 0.5 µA.
+     - medium
+     - The follower's sink is cascoded on a bias of its own (XMSc over eight ``vbn`` units, its gate from XMSq into the diode XMSb), which holds its drains at 0.14 to 0.21 V and gives 8.1 µA at typical. The OTA's tail is narrowed to 6.9 µm for 3.0 µA. The sensor draws 29.6 µA at typical and 40.8 µA at fast and 85 °C. The documents give the real bias currents (V4).
+     - ``idd`` and ``idd_budget`` (at most 30 µA at typical) rows, and the datasheet's current split from the ``currents`` deck at typical and 27 °C and at fast and 85 °C.
+   * - V1
+     - en low, typical, 27 °C, against 10 nA. With ``vbn`` clamped the start-up's sense device is off, the sense node rises, and the kick device pulls 0.3 to 0.6 µA out of the ``vg`` clamp.
+     - high
+     - The pull-up chain takes its gates from ``enb``, and XMNh1 to XMNh3 hold the sense node low in power-down. The header that was added for the power-down current (design-failure notes) also takes the start-up's supply away.
+     - ``idd_off`` row at typical, ``enable`` row at every corner, and the ``leakage`` bench's figure for the sense hold.
+   * - V2
+     - en falls at typical, 27 °C. The filter holds ``mout`` near 0.6 V for hundreds of microseconds, so the follower keeps driving the vout clamp, about 5 nA for good.
+     - medium
+     - XMKc clamps ``nk`` to vout, which XMco clamps to vss, so MNfc is off in power-down, and the header cuts the follower's supply. ``idd_off`` is averaged from 1.1 to 1.3 ms after en falls.
+     - ``idd_off`` row.
+   * - V4
+     - Slow corner, 1.08 V, -20 °C. Every device that sets IB1, IB2 and IB2's cascode gate lies inside the drawn ``fvf_mirror``, so bringing them to 0.5 µA with saturated cascodes means redrawing it.
+     - medium
+     - IB1 and IB2 stay as drawn. The datasheet gives their currents (0.373 and 0.375 µA at typical, 0.545 and 0.548 µA at fast and 85 °C) and IB2's cascode voltage (about 50 mV, in triode) from the ``currents`` deck on the mirror's schematic. They are mended when ``fvf_mirror`` is redrawn.
+     - ``mirror_copy`` row at the slow corner and the datasheet's bias-source table.
+   * - V5
+     - Every current scales with VT ln 8 / R1, so 30 µA at typical becomes about 40 µA at fast and 85 °C, and the plan's 40 µA left no room for the copies whose drains follow vdd.
+     - low
+     - The budget expects about 42 µA at fast and 85 °C. The sensor draws 40.8 µA there.
+     - The datasheet's current split at fast and 85 °C (``currents`` deck).

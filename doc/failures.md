@@ -79,3 +79,7 @@ An sg13_lv_nmos capacitor of 10 x 10 µm gives 1.2 pF, eight times the density o
 ## Power-down current with clamps alone
 
 With only the clamps on `vg`, `vbn`, `iptat`, `vout` and `nk`, the sensor drew 27 nA with en low at typical and 27 °C, against 10 nA. The kit's NMOS leaks about 0.25 nA per µm of width at 1.2 V and 27 °C, a hundred times more than its PMOS, and three NMOS paths stayed between the rails: the follower and its cascode (13 nA), the OTA's input pair and tail from the clamped `vg` (5.9 nA), and the core's and mirror's sinks below the clamped mirror input (3.9 nA). Each carries microamps at a weak-inversion gate voltage, so no clamp can turn it off harder. A PMOS header from vdd to the sensor's rail `vdds` now cuts them all, and the power-down current is 0.3 nA at typical (`idd_off` bench).
+
+## A mismatch draw with no cold operating point
+
+The first `make mismatch` run of the second version lost one of its 300 runs at the slow corner (sample 279). ngspice found no operating point at -20 °C, the first point of `tempsweep`, and stopped in an HBT of the extracted core with "timestep too small" after gmin and source stepping had failed. The same draw had converged before the start-up's sense hold became three devices, so the failure was numerical. `tempsweep` now sweeps from 85 down to -20 °C, reaching the cold end by continuation, and the same draw then converged (ngspice on that run's deck).
