@@ -35,6 +35,22 @@ def test_bad_table_fails(name, message):
         plots.read_data(CASES / name, "frequency", ["zin", "zin_peer"])
 
 
+def test_falling_sweep_is_turned_round():
+    temps, volts = plots.read_data(CASES / "plots_sweep_falling.dat", "temp", ["v(vout)"], falling=True)
+    assert list(temps) == [-20.0, 27.0, 85.0]
+    assert list(volts) == pytest.approx([0.308, 0.367, 0.44])
+
+
+def test_falling_sweep_without_the_option_fails():
+    with pytest.raises(plots.PlotError, match="does not rise"):
+        plots.read_data(CASES / "plots_sweep_falling.dat", "temp", ["v(vout)"])
+
+
+def test_mixed_order_fails_even_when_falling_is_allowed():
+    with pytest.raises(plots.PlotError, match="does not rise"):
+        plots.read_data(CASES / "plots_rin_falling.dat", "frequency", ["zin", "zin_peer"], falling=True)
+
+
 def test_missing_column_fails():
     with pytest.raises(plots.PlotError, match="no column 'onoise_spectrum'"):
         plots.read_data(CASES / "plots_rin.dat", "frequency", ["onoise_spectrum"])

@@ -41,11 +41,17 @@ class PlotError(Exception):
 
 # readers
 
-def read_data(path, scale, columns):
-    """The scale and the named columns of a wrdata table, with the scale rising."""
+def read_data(path, scale, columns, falling=False):
+    """The scale and the named columns of a wrdata table, with the scale rising.
+
+    With falling, a table whose scale falls from row to row is turned round first,
+    for sweeps run from the hot end down.
+    """
     arrays = read_table(path, scale, columns, PlotError)
     if len(arrays[0]) < 2:
         raise PlotError(f"{path}: {len(arrays[0])} data row, too few to draw")
+    if falling and np.all(np.diff(arrays[0]) < 0):
+        arrays = tuple(values[::-1] for values in arrays)
     if np.any(np.diff(arrays[0]) <= 0):
         raise PlotError(f"{path}: the {scale} column does not rise from row to row")
     return arrays
@@ -150,12 +156,12 @@ class Sources:
 # data for each plot
 
 def load_temperature(sources):
-    return {corner: read_data(sources.path("tempsweep", corner, "tempsweep.dat"), "temp", ["v(vout)"])
+    return {corner: read_data(sources.path("tempsweep", corner, "tempsweep.dat"), "temp", ["v(vout)"], falling=True)
             for corner in CORNERS}
 
 
 def fitted(path):
-    temps, volts = read_data(path, "temp", ["v(vout)"])
+    temps, volts = read_data(path, "temp", ["v(vout)"], falling=True)
     try:
         _, _, errors = fit_error(temps, volts)
     except FitError as error:
