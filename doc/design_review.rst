@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and again later by a second reading of the plan and the specification. The supply change that cascodes the core's sources on ``vk`` (case C1) got a fresh review from the specification, the plan and the cells alone, without simulation results, which gave cases C2 to C7. Every case found there was low in severity. The landed first version was then read with decks of the review's own on the extracted core (cases L1 and L2), and the plan of the second version, with its output filter, power-down pin and budget, by a reviewer who had only the specification, the plan and the first version's cells (cases V1 to V5). Case V3 belongs to the process monitor, which is not built yet. Each fault below was shown on a concrete case. The table keeps the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
+The plan was reviewed before design work, and again later by a second reading of the plan and the specification. The supply change that cascodes the core's sources on ``vk`` (case C1) got a fresh review from the specification, the plan and the cells alone, without simulation results, which gave cases C2 to C7. Every case found there was low in severity. The landed first version was then read with decks of the review's own on the extracted core (cases L1 and L2), and the plan of the second version, with its output filter, power-down pin and budget, by a reviewer who had only the specification, the plan and the first version's cells (cases V1 to V5). Case V3 belongs to the process monitor, which is not built yet. Each fault below was shown on a concrete case. The figures of the fixes of cases L1 to V5 come from the clean-clone CI run of commit 689b8c4 and its ``make datasheet``. The table keeps the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1

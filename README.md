@@ -37,7 +37,43 @@ A delta-VBE core (npn13G2 at 1:8 with an rppd resistor and a five-transistor OTA
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The tables below are `spec/table.md` from `make test` (which runs `signoff run` on each configuration in `signoff/`) in a fresh clone of commit 689b8c4 with an empty HOME, run with `bash .ci/run` on 2026-12-25. It passed in 2 min 32 s. The datasheet's tables and plots (`doc/datasheet.md`, `doc/plots/`) come from the same run.
+
+In the sensor's configuration, `signoff/tsense.toml`, every row runs on the extracted core: `ptat_core` and `fvf_mirror` come from their layouts, and the OTA, the start-up, the output stage and the power-down cell from their SPICE netlists. Sign-off labels a row "on the schematic" whenever any block of its run is simulated from its schematic, which is true of this mixed netlist, so the column below reads "met on the schematic" although the core is extracted in every row. The model row compares the Verilog-A model with that same extracted core. The last seven rows are the project's own, beyond the specification (noise, pin-referred supply rejection, the 30 µA budget, the power-down current, the follower cascode's loop, the enable time and the clamps' leakage). All three configurations end in SIGNOFF PASS, and only SIGNOFF PASS is signed off. `signoff run --release` on each of the three configurations, run in the same clone right after CI, also ended in SIGNOFF PASS. `signoff/pending` holds one `tool:` row about the kit's DRC deck, which is not a row of the specification, and the process monitor, which is not built yet.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| two-point fitted error, -20 to 85 degC | at most 2 | 0.36593 | degC | tt | 0.36593 | 0.36593 | met on the schematic |
+| two-point fitted error, -20 to 85 degC, extracted core; the main function at every corner | at most 2 | 0.42953 | degC | fast | 0.35805 | 0.42953 | met on the schematic |
+| every one of 40 fixed-seed mismatch runs | at most 2 | 0.49326 | degC | slow sample 10 | 0.2192 | 0.49326 | met on the schematic |
+| modified FVF mirror input resistance at its design current | at most 1000 | 641.52 | ohm | slow temp=27 | 365.32 | 641.52 | met on the schematic |
+| the same mirror without its feedback device shows the higher input resistance | at least 1 | 47.168 |  | slow temp=27 | 47.168 | 70.452 | met on the schematic |
+| systematic copy error, worst over -20 to 85 degC | at most 1 | 0.077304 | % | slow | 0.077304 | 0.077304 | met on the schematic |
+| output change from 1.08 to 1.32 V | at most 0.5 | 0.19286 | degC | slow temp=27 | 0.0039609 | 0.19286 | met on the schematic |
+| error 1 us after the 2 pF load, held 0.3 V away, is switched on | at most 0.1 | 0.0087496 | degC | slow | 0.0073893 | 0.0087496 | met on the schematic |
+| idd | at most 60 | 29.573 | uA | tt | 29.573 | 29.573 | met on the schematic |
+| phase margin of the core's OTA loop | at least 45 | 61.938 | deg | fast | 61.938 | 66.461 | met on the schematic |
+| phase margin of the mirror's feedback loop | at least 45 | 56.55 | deg | fast | 56.55 | 61.441 | met on the schematic |
+| output within 0.1 degC of its final value after the supply ramps up, fast and slow ramps | at most 100 | 27.117 | us | slow | 18.968 | 27.117 | met on the schematic |
+| Verilog-A model against the extracted transistors | at most 0.4 | 0.11664 | degC | slow | 0.10323 | 0.11664 | met on the schematic |
+| fit_error_stretch | at most 1.5 | 0.42953 | degC | fast | 0.35805 | 0.42953 | met on the schematic (stretch) |
+| operation at 1.0 V | at most 2 | 0.31575 | degC | fast vdd=1.0 | 0.19845 | 0.31575 | met on the schematic (stretch) |
+| output noise into 2 pF, 1 Hz to 1 GHz, in degC rms through the corner's slope (an estimate from .noise) | at most 0.3 | 0.26755 | degC | fast | 0.22184 | 0.26755 | met on the schematic |
+| least attenuation of a ripple at the vdd pin to vout, 1 kHz to 100 MHz | at least 30 | 34.378 | dB | fast | 34.378 | 38.026 | met on the schematic |
+| supply current in temperature mode | at most 30 | 29.573 | uA | tt | 29.573 | 29.573 | met on the schematic |
+| supply current with en low, averaged from 1.1 to 1.3 ms after en falls | at most 10 | 0.2799 | nA | tt | 0.2799 | 0.2799 | met on the schematic |
+| phase margin of the output stage's regulated cascode loop | at least 45 | 87.329 | deg | slow | 87.329 | 87.938 | met on the schematic |
+| output within 0.1 degC of its final value after en rises, following 1 us and 1 ms in power-down | at most 50 | 24.488 | us | slow | 17.649 | 24.488 | met on the schematic |
+| worst power-down clamp leakage with en high, against the current of the net it clamps | at most 0.01 | 0.0067987 | % | fast | 8.0933e-08 | 0.0067987 | met on the schematic |
+
+The two drawn cells pass their own configurations of kind analog (SIGNOFF PASS each): zero DRC errors in the kit's KLayout deck, an LVS match, and their row on the extracted cell, with the other blocks on their SPICE netlists.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| two-point fitted error, -20 to 85 degC, with the delta-VBE core drawn and extracted | at most 2 | 0.42961 | degC | fast | 0.35806 | 0.42961 | met |
+| modified FVF mirror input resistance at its design current, drawn and extracted | at most 1000 | 641.52 | ohm | slow temp=27 | 365.33 | 641.52 | met |
+
+Outside CI, `make crossings` ran every bench at eight crossings of the specification's ranges (`doc/crossings.md`), where every row was met, and `make mismatch` ran 300 mismatch draws at the slow corner (`doc/records/mismatch.md`), whose worst fitted error was 0.52 °C.
 
 ## Model and datasheet
 
@@ -73,7 +109,7 @@ Each fault is a patch in `tests/faults/` that sign-off applies to a copy of the 
 | nk_clamp_on_vss | tsense | the output stage's power-down clamp on `nk` returned to vss in place of vout | `clamp_leakage` at the fast corner, because the clamp then leaks with 0.75 V across it into vss |
 | core_ties_left_out | ptat_core | the substrate ties around the HBT array left out of the layout script | `make rules`, which reports LU.b violations at the HBTs |
 
-FAULTS_PLACEHOLDER
+All four were caught in the run of the results above (the faults check passed in `signoff/tsense.toml` and `signoff/ptat_core.toml`). `startup_sense_gate` gave 31.7 °C on `function_tt`, `follower_feed_on_vk` 2.2 to 6.7 °C on `model` against its 0.4 °C limit, and `nk_clamp_on_vss` 0.11 % at the fast corner on `clamp_leakage` against 0.01 %.
 
 ## Tools
 
@@ -116,7 +152,8 @@ Every target that runs a configuration builds the layouts it reads first. `.ci/r
 
 ## Design notes
 
-Where the design departs from the block descriptions of the Temperature sensor architecture (sections Blocks and Second version), it does so for a measured reason:
+Where the design departs from the block descriptions of the Temperature sensor architecture (sections Blocks and Second version), it does so for a measured reason. The figures in these notes come from the clean-clone run of the results above and its `make datasheet`, unless they name another run.
+
 
 - Power-down switches the sensor's own rail. The plan had only clamps on `vg`, `vbn`, `iptat` and `vout`, but with those alone the sensor drew 27 nA with en low at typical and 27 °C, because the kit's NMOS leaks about 0.25 nA per µm of width at 1.2 V and three NMOS paths stay between the rails (design-failure notes). A PMOS header XMh (40/0.3 µm) in the power-down cell feeds every other block from `vdds`, and drops 3 to 4 mV with en high. The clamps stay, and `vg` and `iptat` are clamped to `vdds`, because a clamp to vdd would forward-bias the drains of the PMOS devices whose wells sit on `vdds`. With en high the header is the one switch that is on. Every clamp is off, and its leakage at the fast corner is under 0.01 % of the current of its net (`clamp_leakage` row).
 - The follower's drain cascode MNfc is regulated. MNa, with its gate on the follower's drain and its source on vout, drives MNfc's gate `nk`, so the follower keeps one VGS of MNa across it over supply and temperature. The plan's diode-stack bias let MNfc's own drain sensitivity through, which the first version's supply row had hidden by cancelling it against the OTA (design-failure notes). The regulator's loop has its own row, `follower_loop`.
@@ -130,7 +167,7 @@ Where the design departs from the block descriptions of the Temperature sensor a
 - M3 runs at twice M1's current density, and M5 is 4 µm long (M5's and M1's headroom is in the datasheet's mirror operating point).
 - Devices longer than the 10 µm to which the kit's MOS model holds are series stacks of shorter units (the start-up pull-up and kick device).
 
-With en low every net of the sensor has a defined level. In an operating point at typical (`levels_off` deck of `make datasheet`), `enb` sits at vdd and every other net within about 1 mV of vss: LEVELS_PLACEHOLDER
+With en low every net of the sensor has a defined level. In an operating point at typical (`levels_off` deck of `make datasheet` in the run above), `enb` sits at vdd and every other net within about 1 mV of vss: `vdds` 0.73 mV, `va` 0.71 mV, `vb` 0.69 mV, the follower's drain `nd` 0.44 mV, the sink cascode's gate `ncs` 0.06 mV, and `vg`, `vk`, `vbn`, `iptat`, `mout`, `vout`, `nk` and the OTA's, start-up's and output stage's inner nets under 0.01 mV. The supply current there is 0.28 nA.
 
 The kit's `sg13_lv_nmos` has an Early voltage of only 1.5 to 2.5 V at 1 µA in weak inversion, so the NMOS copies whose current matters are cascoded or have their drains matched: the core's mirror sink MNc (its drain held at MNd's by a matched cascode), IB1 and IB2's reference sink, and the follower's sink. The others are not, because their current sets only a bias: the OTA's tail (sized for its current at its own drain voltage), the `vk` sink XMVs, IB2's cascode-bias sink XMY and the start-up's sense device XMNs. IB1 and IB2 carry 0.373 and 0.375 µA at typical, not the planned 0.5 µA, and IB2's cascode XMI2c has about 50 mV across it, so it runs in triode and IB2's drain is not matched to IB1's (design review case V4). Their difference is about 0.1 % of the mirror's input current, and the copy error stays at 0.08 to 0.14 % (datasheet, bias sources). `doc/failures.md` has the details.
 
