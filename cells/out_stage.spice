@@ -16,8 +16,9 @@ XR7 r7 r8 vss rppd w=1u l=34u
 XR8 r8 r9 vss rppd w=1u l=34u
 XR9 r9 vss vss rppd w=1u l=34u
 
-* output filter, 20 pF of cap_cmim on the node above Rout. An sg13_lv_nmos capacitor
-* would take an eighth of the area, but its gate leaks 100 nA at fast and 85 degC.
+* Output filter, 20 pF of cap_cmim on the node above Rout (13,300 um2). An sg13_lv_nmos
+* capacitor would take an eighth of the area and keep 95 % of its capacitance at the slow
+* corner and -20 degC, but its gate leaks about 100 nA at fast and 85 degC against 0.4 nA.
 XCf1 in vss cap_cmim w=57.7u l=57.7u
 XCf2 in vss cap_cmim w=57.7u l=57.7u
 XCf3 in vss cap_cmim w=57.7u l=57.7u
