@@ -105,7 +105,7 @@ The plan was reviewed before design work, and again later by a second reading of
    * - L2
      - Typical, 27 °C: 32.2 µA, 44 µA at fast and 85 °C. The follower's sink carried 9.5 µA, because its drains sat at vout against MNd's 0.2 V, and the OTA's tail 3.8 µA. IB1 and IB2 carried 0.375 µA, not 0.5 µA.
      - medium
-     - The follower's sink is cascoded on a bias of its own (XMSc over eight ``vbn`` units, its gate from XMSq into the diode XMSb), which holds its drains at 0.14 to 0.21 V and gives 8.1 µA at typical. The OTA's tail is narrowed to 6.9 µm for 3.0 µA. The sensor draws 29.6 µA at typical and 40.8 µA at fast and 85 °C. The documents give the real bias currents (V4).
+     - The follower's sink is cascoded on a bias of its own (XMSc over eight ``vbn`` units, its gate from XMSq into the diode XMSb), which holds its drains at 0.14 to 0.21 V over the corners (scratch operating points made while sizing it) and gives 8.1 µA at typical. The OTA's tail is narrowed to 6.9 µm for 3.0 µA. The sensor draws 29.6 µA at typical and 40.8 µA at fast and 85 °C. The documents give the real bias currents (V4).
      - ``idd`` and ``idd_budget`` (at most 30 µA at typical) rows, and the datasheet's current split from the ``currents`` deck at typical and 27 °C and at fast and 85 °C.
    * - V1
      - en low, typical, 27 °C, against 10 nA. With ``vbn`` clamped the start-up's sense device is off, the sense node rises, and the kick device pulls 0.3 to 0.6 µA out of the ``vg`` clamp.

@@ -155,9 +155,9 @@ Every target that runs a configuration builds the layouts it reads first. `.ci/r
 Where the design departs from the block descriptions of the Temperature sensor architecture (sections Blocks and Second version), it does so for a measured reason. The figures in these notes come from the clean-clone run of the results above and its `make datasheet`, unless they name another run.
 
 
-- Power-down switches the sensor's own rail. The plan had only clamps on `vg`, `vbn`, `iptat` and `vout`, but with those alone the sensor drew 27 nA with en low at typical and 27 °C, because the kit's NMOS leaks about 0.25 nA per µm of width at 1.2 V and three NMOS paths stay between the rails (design-failure notes). A PMOS header XMh (40/0.3 µm) in the power-down cell feeds every other block from `vdds`, and drops 3 to 4 mV with en high. The clamps stay, and `vg` and `iptat` are clamped to `vdds`, because a clamp to vdd would forward-bias the drains of the PMOS devices whose wells sit on `vdds`. With en high the header is the one switch that is on. Every clamp is off, and its leakage at the fast corner is under 0.01 % of the current of its net (`clamp_leakage` row).
+- Power-down switches the sensor's own rail. The plan had only clamps on `vg`, `vbn`, `iptat` and `vout`, but with those alone the sensor drew 27 nA with en low at typical and 27 °C, because the kit's NMOS leaks about 0.25 nA per µm of width at 1.2 V and three NMOS paths stay between the rails (design-failure notes). A PMOS header XMh (40/0.3 µm) in the power-down cell feeds every other block from `vdds`, and drops 3.4 mV at typical and 4.3 mV at fast and 85 °C with en high. The clamps stay, and `vg` and `iptat` are clamped to `vdds`, because a clamp to vdd would forward-bias the drains of the PMOS devices whose wells sit on `vdds`. With en high the header is the one switch that is on. Every clamp is off, and its leakage at the fast corner is under 0.01 % of the current of its net (`clamp_leakage` row).
 - The follower's drain cascode MNfc is regulated. MNa, with its gate on the follower's drain and its source on vout, drives MNfc's gate `nk`, so the follower keeps one VGS of MNa across it over supply and temperature. The plan's diode-stack bias let MNfc's own drain sensitivity through, which the first version's supply row had hidden by cancelling it against the OTA (design-failure notes). The regulator's loop has its own row, `follower_loop`.
-- The follower's sink is cascoded on a bias of its own (XMSq into the strong-inversion diode XMSb), which holds its drains at 0.14 to 0.21 V, near MNd's. A drain matched to MNd's would leave the cascode no room at the slow corner and -20 °C, where vout is 0.31 V and `vbn` 0.26 V.
+- The follower's sink is cascoded on a bias of its own (XMSq into the strong-inversion diode XMSb), which holds its drains at 0.14 to 0.21 V, near MNd's, over the three corners. A drain matched to MNd's would leave the cascode no room at the slow corner and -20 °C, where vout is 0.31 V and `vbn` 0.26 V (scratch operating points of the blocks at each corner, made while sizing the sink).
 - The OTA's tail is three `vbn` copies narrowed to 6.9 µm, for 3.0 µA at typical, because its drain sits near 0.45 V against MNd's 0.2 V.
 - The output stage takes `vg` as well as `vbn`, for its two small feeds.
 - M5's gate bias is referred to vss (a replica of M5 over a diode), not to vdd, so the mirror's input node and the drain of the core's sink MNc stay put when vdd moves.
