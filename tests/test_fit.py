@@ -1,12 +1,10 @@
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from commands import figures, run_module
 from tsense.fit import FitError, fit_error, read_sweep, vout_at
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,17 +26,7 @@ def bowed(temps, slope=SLOPE, bow=BOW):
 
 
 def run_fit(*arguments, signoff_dir=None):
-    env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    if signoff_dir is not None:
-        env["SIGNOFF_DIR"] = str(signoff_dir)
-    return subprocess.run([sys.executable, "-m", "tsense.fit", *map(str, arguments)],
-                          cwd=ROOT, env=env, capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    pairs = [line.split("=") for line in result.stdout.splitlines() if "=" in line]
-    return {name.strip(): float(value) for name, value in pairs}
+    return run_module("tsense.fit", *arguments, signoff_dir=signoff_dir)
 
 
 # straight line
@@ -155,7 +143,7 @@ BAD_CASES = {
     "no_hot_end.dat": "85 degC",
     "nan.dat": "nan",
     "inf.dat": "inf",
-    "two_points.dat": "at least three",
+    "two_points.dat": "needs at least 3",
     "inverted.dat": "slope",
 }
 

@@ -1,13 +1,13 @@
 import math
 import os
 import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from commands import figures, run_module
 from tsense.loop import (COLUMNS, LOOPS, SWEEP, LoopError, break_top, check_bias, loop_deck, margin_from_file,
                          phase_margin, probe_control, probe_elements, probe_runs, read_margins, read_probe,
                          split_gate, tian_gain)
@@ -38,14 +38,7 @@ def probe_readings(freqs, t0, p1, p2, share=0.6, r=1e6):
 
 
 def run_loop(*arguments, env=None):
-    return subprocess.run([sys.executable, "-m", "tsense.loop", *map(str, arguments)],
-                          cwd=ROOT, env=env, capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    pairs = [line.split("=") for line in result.stdout.splitlines() if "=" in line]
-    return {name.strip(): float(value) for name, value in pairs}
+    return run_module("tsense.loop", *arguments, env=env)
 
 
 # Tian's formula
@@ -132,7 +125,7 @@ def test_bad_frequencies():
         phase_margin(FREQS[::-1], two_pole(FREQS))
     with pytest.raises(LoopError, match="pair up"):
         phase_margin(FREQS[:-1], two_pole(FREQS))
-    with pytest.raises(LoopError, match="at least two"):
+    with pytest.raises(LoopError, match="needs at least 2"):
         phase_margin(FREQS[:1], two_pole(FREQS[:1]))
 
 

@@ -1,11 +1,10 @@
 import random
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from commands import figures, run_module
 from tsense.rules import RulesError, check
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -53,13 +52,11 @@ def counts_of(tmp_path, shapes, **options):
 
 
 def run_rules(*arguments):
-    return subprocess.run([sys.executable, "-m", "tsense.rules", *map(str, arguments)],
-                          cwd=ROOT, capture_output=True, text=True)
+    return run_module("tsense.rules", *arguments)
 
 
-def figures(result):
-    pairs = [line.split("=") for line in result.stdout.splitlines() if "=" in line]
-    return {name.strip(): int(value) for name, value in pairs}
+def counted(result):
+    return figures(result, int, succeeded=False)
 
 
 # clean block
@@ -242,7 +239,7 @@ def test_command_clean(tmp_path):
     path = write_gds(tmp_path / "block.gds", TIE + [nplus(5)])
     result = run_rules(path)
     assert result.returncode == 0, result.stderr
-    values = figures(result)
+    values = counted(result)
     assert values["lu_b_violations"] == 0
     assert values["substrate_ties"] == 1
     assert len([name for name in values if name.endswith("_violations")]) == 12
@@ -252,7 +249,7 @@ def test_command_violation(tmp_path):
     path = write_gds(tmp_path / "block.gds", TIE + [nplus(10, width=20)] + wide_and_thin(METAL1, 0.21))
     result = run_rules(path, "--cell", "TOP")
     assert result.returncode == 1, result.stderr
-    values = figures(result)
+    values = counted(result)
     assert values["lu_b_violations"] == 1
     assert values["m1_e_violations"] == 1
     assert "lu_b violation at x 22.000 to 30.000 um, y 0.000 to 2.000 um" in result.stdout

@@ -1,13 +1,11 @@
 import math
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from commands import figures, run_module
 from tsense.settling import (EVENTS, SettlingError, check_reference, edge_end, ramp_end, ramp_settling,
                              read_reference, read_ramp, settle_time)
 
@@ -24,17 +22,7 @@ LONG_OFF_US = 10 + 30 * (1 - 0.013)
 
 
 def run_settling(*arguments, signoff_dir=None):
-    env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"}
-    if signoff_dir is not None:
-        env["SIGNOFF_DIR"] = str(signoff_dir)
-    return subprocess.run([sys.executable, "-m", "tsense.settling", *map(str, arguments)],
-                          cwd=ROOT, env=env, capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    pairs = [line.split("=") for line in result.stdout.splitlines() if "=" in line]
-    return {name.strip(): float(value) for name, value in pairs}
+    return run_module("tsense.settling", *arguments, signoff_dir=signoff_dir)
 
 
 def decay(time_us, amplitude, tau_us):

@@ -2,11 +2,11 @@
 
 import argparse
 import os
-from pathlib import Path
 
 import numpy as np
 
-from tsense.wrdata import read_table
+from tsense.bench import in_run_folder
+from tsense.wrdata import checked_pair, read_table
 
 COLD_C = -20.0
 HOT_C = 85.0
@@ -31,14 +31,7 @@ def point_at(temps, target):
 
 
 def fit_error(temps, volts):
-    temps = np.asarray(temps, dtype=float)
-    volts = np.asarray(volts, dtype=float)
-    if temps.ndim != 1 or temps.shape != volts.shape:
-        raise FitError(f"temperatures {temps.shape} and voltages {volts.shape} do not pair up")
-    if temps.size < 3:
-        raise FitError(f"{temps.size} points; the fit needs at least three")
-    if not (np.isfinite(temps).all() and np.isfinite(volts).all()):
-        raise FitError("the sweep holds NaN or inf")
+    temps, volts = checked_pair(temps, volts, ("temperatures", "voltages"), 3, "the fit", FitError)
     if np.any(np.diff(np.sort(temps)) <= MATCH_C):
         raise FitError("the sweep repeats a temperature")
 
@@ -62,10 +55,7 @@ def sweep_path(argument):
     folder = os.environ.get("SIGNOFF_DIR")
     if argument is None and not folder:
         raise FitError(f"no sweep file given and SIGNOFF_DIR is not set to find {DEFAULT_NAME}")
-    path = Path(argument or DEFAULT_NAME)
-    if folder and not path.is_absolute():
-        path = Path(folder) / path
-    return path
+    return in_run_folder(argument or DEFAULT_NAME)
 
 
 def main(argv=None):

@@ -1,14 +1,14 @@
 """Phase margins of the core, mirror and follower loops."""
 
 import argparse
-import os
 import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from tsense.wrdata import read_table
+from tsense.bench import rail, required
+from tsense.wrdata import checked_pair, read_table
 
 COLUMNS = ("a_re", "a_im", "b_re", "b_im", "c_re", "c_im", "d_re", "d_im")
 
@@ -46,14 +46,7 @@ def tian_gain(a, b, c, d):
 
 def phase_margin(freqs, gain):
     """Worst phase margin over the unity-gain crossings, with its frequency."""
-    freqs = np.asarray(freqs, dtype=float)
-    gain = np.asarray(gain, dtype=complex)
-    if freqs.ndim != 1 or freqs.shape != gain.shape:
-        raise LoopError(f"frequencies {freqs.shape} and gain {gain.shape} do not pair up")
-    if freqs.size < 2:
-        raise LoopError(f"{freqs.size} points; a crossing needs at least two")
-    if not (np.isfinite(freqs).all() and np.isfinite(gain).all()):
-        raise LoopError("the loop gain holds NaN or inf")
+    freqs, gain = checked_pair(freqs, gain, ("frequencies", "gain"), 2, "a crossing", LoopError, complex)
     if freqs[0] <= 0 or np.any(np.diff(freqs) <= 0):
         raise LoopError("frequencies must be positive and rising")
     magnitude = np.abs(gain)
@@ -257,10 +250,7 @@ def loop_deck(header, netlist_path, netlist, top):
         *[line for copy in copies for line in (copy, "")],
         sensor,
         "",
-        "Vsup vsup 0 {vdd}",
-        "Rsup vsup vdd 10",
-        "Csup vdd 0 100n",
-        "Ren vsup en 1k",
+        *rail(),
         f"X1 vdd 0 en vout core_gate core_drive {probes} tsense_loop",
         "XCload vout 0 cap_cmim w=36.3u l=36.3u",
         "",
@@ -333,13 +323,6 @@ def read_margins(folder, loops=LOOPS):
     return {name: margin_from_file(Path(folder) / f"{name}.dat") for name in loops}
 
 
-def required(name):
-    value = os.environ.get(name)
-    if not value:
-        raise LoopError(f"{name} is not set; run this as a signoff command bench")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tsense.loop",
                                      description="Phase margins of the core, mirror and follower loops.")
@@ -356,9 +339,9 @@ def main(argv=None):
                 print(f"{name}_unity_khz = {unity / 1e3:.6g}")
             return
 
-        folder = required("SIGNOFF_DIR")
-        header = required("SIGNOFF_HEADER")
-        netlist = required("SIGNOFF_NETLIST")
+        folder = required("SIGNOFF_DIR", LoopError)
+        header = required("SIGNOFF_HEADER", LoopError)
+        netlist = required("SIGNOFF_NETLIST", LoopError)
         results, values = run_bench(folder, header, netlist, arguments.top)
     except (LoopError, OSError) as error:
         raise SystemExit(f"tsense.loop: {error}")

@@ -3,13 +3,13 @@
 import argparse
 import json
 import math
-import os
 import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
+from tsense.bench import rail, required
 from tsense.fit import fit_error
 from tsense.wrdata import read_table
 
@@ -211,17 +211,20 @@ def model_card(params):
     return f".model {CARD} {MODULE} area_ratio={AREA_RATIO} tnom={TNOM_C:g} {values}"
 
 
+def deck(title, circuit, control):
+    """A batch deck: title line, circuit, and a control section that writes tables with their names."""
+    return "\n".join([f"* {title}", *circuit, "", ".control", "set wr_singlescale", "set wr_vecnames",
+                      *control, ".endc", ".end", ""])
+
+
 def blocks_deck(header, netlist):
     rout = [f"XRo{unit} ro{unit} {f'ro{unit + 1}' if unit < ROUT_UNITS - 1 else '0'} 0 rppd w=1u l=34u"
             for unit in range(ROUT_UNITS)]
-    return "\n".join([
-        "* model parameters from the blocks",
+    return deck("model parameters from the blocks", [
         f".include {header}",
         f".include {netlist}",
         "",
-        "Vsup vsup 0 {vdd}",
-        "Rsup vsup vdd 10",
-        "Csup vdd 0 100n",
+        *rail(enable=False),
         "",
         "* en from the rail's source through 1 kOhm. Ven is 0 V until the power-down runs,",
         "* which set it to the rail's voltage to take en to 0 V.",
@@ -246,10 +249,7 @@ def blocks_deck(header, netlist):
         "XR1b r1b 0 0 rppd w=1u l=34u",
         f"Irout 0 ro0 dc {ROUT_TEST_A:g}",
         *rout,
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
+    ], [
         "save v(vout) v(vsup) i(vsup) i(ven) i(vin) i(vout) v(r1a) v(ro0)",
         "save @q.xcore.xq1.qnpn13g2[ic] @q.xcore.xq1.qnpn13g2[ib]",
         "dc temp -20 85 5",
@@ -280,67 +280,44 @@ def blocks_deck(header, netlist):
         f"dc iload {-LOAD_A:g} {LOAD_A:g} {LOAD_A / 5:g}",
         "let vout_v = v(vout)",
         "wrdata off_load.dat vout_v",
-        ".endc",
-        ".end",
-        "",
     ])
 
 
 def compare_deck(header, netlist, top, osdi, params):
-    return "\n".join([
-        "* Verilog-A model beside the transistor sensor",
+    return deck("Verilog-A model beside the transistor sensor", [
         f".include {header}",
         f".include {netlist}",
         f".include {top}",
         "",
         "* each on its own rail through the rail's source impedance, en held high from it",
-        "Vsup vsup 0 {vdd}",
-        "Rsup vsup vdd 10",
-        "Csup vdd 0 100n",
-        "Ren vsup en 1k",
+        *rail(),
         "X1 vdd 0 en vout tsense",
         "XCload vout 0 cap_cmim w=36.3u l=36.3u",
         "",
-        "Vsup_model vsup_model 0 {vdd}",
-        "Rsup_model vsup_model vdd_model 10",
-        "Csup_model vdd_model 0 100n",
-        "Ren_model vsup_model en_model 1k",
+        *rail("_model"),
         "Nmodel vdd_model 0 en_model vout_model " + CARD,
         "XCload_model vout_model 0 cap_cmim w=36.3u l=36.3u",
         model_card(params),
-        "",
-        ".control",
+    ], [
         f"pre_osdi {osdi}",
-        "set wr_singlescale",
-        "set wr_vecnames",
         "save v(vout) v(vout_model) i(vsup_model)",
         "dc temp -20 85 5",
         f"wrdata compare.dat {' '.join(COMPARE_COLUMNS)}",
         "let model_idd_ua = -i(vsup_model) * 1e6",
         "meas dc model_idd_27c_ua find model_idd_ua at=27",
-        ".endc",
-        ".end",
-        "",
     ])
 
 
 def sweep_deck(osdi, params, start, stop, step):
-    return "\n".join([
-        "* Verilog-A model alone over a wide temperature range, en tied high",
+    return deck("Verilog-A model alone over a wide temperature range, en tied high", [
         "Vsup vdd 0 {:g}".format(params["vnom"]),
         "Nmodel vdd 0 vdd vout " + CARD,
         "Cload vout 0 2p",
         model_card(params),
-        "",
-        ".control",
+    ], [
         f"pre_osdi {osdi}",
-        "set wr_singlescale",
-        "set wr_vecnames",
         f"dc temp {start:g} {stop:g} {step:g}",
         "wrdata sweep.dat v(vout)",
-        ".endc",
-        ".end",
-        "",
     ])
 
 
@@ -438,13 +415,6 @@ def sweep(corner_folder, out_folder, start=-40.0, stop=125.0, step=0.5):
 
 # command line
 
-def required(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ModelError(f"{name} is not set; run this as a signoff command bench")
-    return value
-
-
 def print_parameters(params):
     for name, (unit, scale, _) in PARAMETERS.items():
         label = f"{name}_{unit}" if unit else name
@@ -477,10 +447,10 @@ def main(argv=None):
                       f"{np.max(np.abs(errors)):.4g} degC from {temps[0]:g} to {temps[-1]:g} degC")
             return
 
-        folder = required("SIGNOFF_DIR")
-        header = required("SIGNOFF_HEADER")
-        netlist = required("SIGNOFF_NETLIST")
-        vdd = float(required("SIGNOFF_VDD"))
+        folder = required("SIGNOFF_DIR", ModelError)
+        header = required("SIGNOFF_HEADER", ModelError)
+        netlist = required("SIGNOFF_NETLIST", ModelError)
+        vdd = float(required("SIGNOFF_VDD", ModelError))
         figures, params = run_bench(folder, header, netlist, vdd)
     except (ModelError, OSError, ValueError) as error:
         raise SystemExit(f"tsense.model: {error}")

@@ -2,13 +2,13 @@
 
 import argparse
 import math
-import os
 from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from tsense.bench import in_run_folder
 from tsense.wrdata import read_table
 
 BAND_C = 0.1
@@ -144,14 +144,6 @@ def ramp_settling(path, reference, event=EVENTS["supply"]):
     return settled, True
 
 
-def in_folder(argument):
-    folder = os.environ.get("SIGNOFF_DIR")
-    path = Path(argument)
-    if folder and not path.is_absolute():
-        path = Path(folder) / path
-    return path
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tsense.settling",
                                      description="Settling time of vout after a supply ramp or a rising edge on en.")
@@ -165,9 +157,9 @@ def main(argv=None):
     event = EVENTS[arguments.start]
 
     try:
-        reference = read_reference(in_folder(arguments.reference))
+        reference = read_reference(in_run_folder(arguments.reference))
         check_reference(reference)
-        results = [(Path(ramp).stem, *ramp_settling(in_folder(ramp), reference, event))
+        results = [(Path(ramp).stem, *ramp_settling(in_run_folder(ramp), reference, event))
                    for ramp in arguments.ramps]
     except SettlingError as error:
         raise SystemExit(f"tsense.settling: {error}")

@@ -51,3 +51,16 @@ def read_table(path, scale, columns, error):
             row = int(np.argmax(bad))
             raise error(f"{path}:{rows[1 + row][0]}: {names[index]} is {table[row, index]} (NaN or inf)")
     return [table[:, index] for index in used]
+
+
+def checked_pair(scale, values, names, least, purpose, error, kind=float):
+    """A scale and its values as one-dimensional arrays of one length, finite and at least least long."""
+    scale = np.asarray(scale, dtype=float)
+    values = np.asarray(values, dtype=kind)
+    if scale.ndim != 1 or scale.shape != values.shape:
+        raise error(f"{names[0]} {scale.shape} and {names[1]} {values.shape} do not pair up")
+    if scale.size < least:
+        raise error(f"{scale.size} points; {purpose} needs at least {least}")
+    if not (np.isfinite(scale).all() and np.isfinite(values).all()):
+        raise error(f"the {names[0]} or {names[1]} hold NaN or inf")
+    return scale, values

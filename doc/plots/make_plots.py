@@ -269,14 +269,24 @@ def label(corner, *details):
     return f"{corner} ({', '.join(details)})" if details else corner
 
 
+def corner_curves(draw, curves, scale=1.0, temperature=False, **style):
+    """One curve a corner, in the corner's colour and named after its process and supply."""
+    for corner, (x, y) in curves.items():
+        details = (SUPPLY[corner], TEMPERATURE[corner]) if temperature else (SUPPLY[corner],)
+        draw(x, y * scale, color=COLOURS[corner], label=label(corner, *details), **style)
+
+
+def finished(figure, ax, xlabel, ylabel, **legend):
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.legend(**legend)
+    return figure
+
+
 def draw_temperature(data):
     figure, ax = axes()
-    for corner, (temps, volts) in data.items():
-        ax.plot(temps, volts * 1e3, color=COLOURS[corner], label=label(corner, SUPPLY[corner]))
-    ax.set_xlabel("Temperature (°C)")
-    ax.set_ylabel("Output voltage (mV)")
-    ax.legend()
-    return figure
+    corner_curves(ax.plot, data, scale=1e3)
+    return finished(figure, ax, "Temperature (°C)", "Output voltage (mV)")
 
 
 def draw_fit_error(data):
@@ -286,13 +296,10 @@ def draw_fit_error(data):
         name = f"slow, {len(samples)} mismatch runs" if number == 0 else None
         # Antialiased, these lines alone double the file's size.
         ax.plot(temps, errors, color="#a6c8e4", linewidth=0.8, antialiased=False, label=name)
-    for corner, (temps, errors) in corners.items():
-        ax.plot(temps, errors, color=COLOURS[corner], linewidth=2.0, label=label(corner, SUPPLY[corner]))
+    corner_curves(ax.plot, corners, linewidth=2.0)
     ax.axhline(0.0, color="0.5", linewidth=0.6)
-    ax.set_xlabel("Temperature (°C), fitted at -20 and 85 °C")
-    ax.set_ylabel("Error after two-point fit (°C)")
-    ax.legend(fontsize="small")
-    return figure
+    return finished(figure, ax, "Temperature (°C), fitted at -20 and 85 °C", "Error after two-point fit (°C)",
+                    fontsize="small")
 
 
 def draw_supply(data):
@@ -300,10 +307,7 @@ def draw_supply(data):
     for corner, (supply, volts) in data.items():
         ax.plot(supply, volts * 1e3, color=COLOURS[corner], marker=".", label=label(corner))
     plain(ax)
-    ax.set_xlabel("Supply at the source, before 10 Ω (V)")
-    ax.set_ylabel("Output voltage at 27 °C (mV)")
-    ax.legend()
-    return figure
+    return finished(figure, ax, "Supply at the source, before 10 Ω (V)", "Output voltage at 27 °C (mV)")
 
 
 def draw_settling(data):
@@ -332,10 +336,7 @@ def draw_mirror(data):
     figure, ax = axes()
     ax.loglog(frequency, modified, color="black", label="modified FVF mirror")
     ax.loglog(frequency, peer, color="tab:orange", label="conventional peer")
-    ax.set_xlabel("Frequency (Hz)")
-    ax.set_ylabel("Input resistance |Z| (Ω)")
-    ax.legend()
-    return figure
+    return finished(figure, ax, "Frequency (Hz)", "Input resistance |Z| (Ω)")
 
 
 def draw_startup(data):
@@ -357,36 +358,26 @@ def draw_startup(data):
 
 def draw_model(data):
     figure, ax = axes()
-    for corner, (temps, errors) in data.items():
-        ax.plot(temps, errors, color=COLOURS[corner], label=label(corner, SUPPLY[corner]))
+    corner_curves(ax.plot, data)
     ax.axvspan(-20, 85, color="0.93", zorder=0, label="specified range")
     ax.axhline(0.0, color="0.5", linewidth=0.6)
-    ax.set_xlabel("Temperature (°C), fitted at -20 and 85 °C")
-    ax.set_ylabel("Model's error after two-point fit (°C)")
-    ax.legend(fontsize="small")
-    return figure
+    return finished(figure, ax, "Temperature (°C), fitted at -20 and 85 °C", "Model's error after two-point fit (°C)",
+                    fontsize="small")
 
 
 def draw_psrr(data):
     curves, least = data
     figure, ax = axes()
-    for corner, (frequency, rejection) in curves.items():
-        ax.semilogx(frequency, rejection, color=COLOURS[corner], label=label(corner, SUPPLY[corner], TEMPERATURE[corner]))
+    corner_curves(ax.semilogx, curves, temperature=True)
     ax.axhline(least, color="tab:green", linestyle="--", linewidth=1.0, label=f"psrr row, at least {least:g} dB")
-    ax.set_xlabel("Ripple frequency at the vdd pin (Hz)")
-    ax.set_ylabel("Rejection from the vdd pin to vout (dB)")
-    ax.legend(fontsize="small")
-    return figure
+    return finished(figure, ax, "Ripple frequency at the vdd pin (Hz)", "Rejection from the vdd pin to vout (dB)",
+                    fontsize="small")
 
 
 def draw_noise(data):
     figure, ax = axes()
-    for corner, (frequency, density) in data.items():
-        ax.loglog(frequency, density, color=COLOURS[corner], label=label(corner, SUPPLY[corner], TEMPERATURE[corner]))
-    ax.set_xlabel("Frequency (Hz)")
-    ax.set_ylabel("Output noise density, 2 pF load (V/√Hz)")
-    ax.legend(fontsize="small")
-    return figure
+    corner_curves(ax.loglog, data, temperature=True)
+    return finished(figure, ax, "Frequency (Hz)", "Output noise density, 2 pF load (V/√Hz)", fontsize="small")
 
 
 def draw_step(data):

@@ -142,7 +142,7 @@ Every target that runs a configuration builds the layouts it reads first. `.ci/r
 | `cells/` | one hand-written SPICE subcircuit per block, and the top cell `tsense` |
 | `benches/` | the ngspice decks, one per row of the specification or of the project's own, and the datasheet's decks |
 | `layout/` | the Magic script of the drawn core, the EXTBlock step and the picture script |
-| `tsense/` | Python product code: the two-point fit, the loop-gain bench, the start-up and enable timing, the layout rule measurement, the model bench with its parameter fitting, and the datasheet's tables |
+| `tsense/` | Python product code: the two-point fit, the loop-gain bench, the start-up and enable timing, the layout rule measurement, the model bench with its parameter fitting, the datasheet's tables, and the pieces these share (table reading, the run folder, the benches' supply network) |
 | `model/` | the Verilog-A model of the sensor |
 | `datasheet/` | the configuration of the decks behind the datasheet's own tables |
 | `tests/` | pytest tests, with their own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
