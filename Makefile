@@ -11,7 +11,8 @@ SWEEP := build/signoff/tsense.sim.tempsweep/spec/tempsweep/tt/tempsweep.dat
 DRAWN := ptat_core fvf_mirror
 GDS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BENCHES := tempsweep mirror_rin mirror_copy loop supply settle idd startup psrr noise enable leakage idd_off
+BENCHES := tempsweep mirror_rin mirror_copy loop supply settle idd startup psrr noise enable leakage idd_off \
+  monitor mode_change
 DATASHEET_JOBS ?= 3
 DATASHEET_TEMPS := -20,27,85
 MODEL_FOLDER ?= build/signoff/tsense/spec/model
@@ -20,13 +21,17 @@ MISMATCH_OUT := build/signoff/tsense.mismatch
 MISMATCH_RUN ?= make mismatch at commit $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet HEAD \
   -- cells benches signoff layout 2>/dev/null || echo ' with uncommitted changes') on $(shell date +%F)
 MODEL_RUN := tt slow fast
+MONITOR_OUT := build/signoff/monitor.characterisation
+MONITOR_SWEEPS := $(MONITOR_OUT)/spec/monitor
+MONITOR_RUN ?= make monitor-coefficients at commit $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet \
+  HEAD -- cells benches signoff layout 2>/dev/null || echo ' with uncommitted changes') on $(shell date +%F)
 RUN_NAME ?= the sign-off run of commit $(shell git rev-parse --short HEAD 2>/dev/null) on $(shell date +%F)
 # e.g. PLOT_OPTIONS="--fallback build/signoff/tsense.sim.settle/spec" while no full run holds the data,
 # and TABLE_OPTIONS="--fallback ..." in the same way for the tables
 PLOT_OPTIONS ?=
 TABLE_OPTIONS ?=
 
-.PHONY: all sweep layout rules pictures test pytest signoff crossings model-sweep datasheet mismatch clean
+.PHONY: all sweep layout rules pictures test pytest signoff crossings model-sweep datasheet mismatch monitor-coefficients clean
 
 all: sweep
 
@@ -112,6 +117,18 @@ mismatch: $(PYTHON) $(GDS)
 	  --run "$(MISMATCH_RUN)" \
 	  --record doc/records/mismatch.md || status=1; \
 	exit $$status
+
+# The monitor's corner curves at 1.2 V, fitted into tsense/monitor_coefficients.py. The exit status of
+# signoff sim is ignored, because the bench's post step reads the module being written and the slow and
+# fast rows are judged at every corner of the run. The fit checks the sweeps itself.
+monitor-coefficients: $(PYTHON) $(GDS)
+	@rm -rf $(MONITOR_OUT); \
+	signoff sim signoff/tsense.toml monitor --corner tt,slow,fast --at vdd=1.2 --samples 0 -j $(DATASHEET_JOBS) \
+	  --out $(MONITOR_OUT) > build/monitor.characterisation.log 2>&1; \
+	grep -E '^monitor ' build/monitor.characterisation.log | cut -c1-300 || { tail -20 build/monitor.characterisation.log; exit 1; }
+	$(PYTHON) -m tsense.monitor coefficients --ss $(MONITOR_SWEEPS)/slow_vdd_1.2/monitor_sweep.dat \
+	  --tt $(MONITOR_SWEEPS)/tt_vdd_1.2/monitor_sweep.dat --ff $(MONITOR_SWEEPS)/fast_vdd_1.2/monitor_sweep.dat \
+	  --run "$(MONITOR_RUN)" --out tsense/monitor_coefficients.py
 
 clean:
 	rm -rf build

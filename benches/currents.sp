@@ -8,6 +8,9 @@ Csup vdd 0 100n
 * en held high from the rail's source through a logic driver's impedance
 Ren vsup en 1k
 
+* pm held low through a logic driver's impedance, for temperature mode
+Rpm pm 0 1k
+
 * The drawn cells are renumbered once extracted, so their device probes work only on the
 * schematic. Run the deck with --schematic --at schematic=1 for the figures that need them.
 .param schematic=0
@@ -23,6 +26,7 @@ Vota vdds ota_vdd 0
 Vstart vdds start_vdd 0
 Vmirror vdds mirror_vdd 0
 Vstage vdds stage_vdd 0
+Vmonitor vdds monitor_vdd 0
 
 * sensor built from its blocks, ammeters on the mirror's input, output and vss pin
 Xcore core_vdd 0 vg vk va vb vbn iptat ptat_core
@@ -32,7 +36,8 @@ Vin min iptat 0
 Vbias mirror_vss 0 0
 Xmirror mirror_vdd mirror_vss min mout vg vbn fvf_mirror
 Vmout mout stage_in 0
-Xout stage_vdd 0 stage_in vout vg vbn enb out_stage
+Xout stage_vdd 0 stage_in vt vg vbn enb out_stage
+Xmon vdd monitor_vdd 0 en pm vg vk vt vout monitor
 XCload vout 0 cap_cmim w=36.3u l=36.3u
 
 .control
@@ -50,9 +55,10 @@ let mirror_in_ua = i(vin) * 1e6
 let mirror_out_ua = i(vmout) * 1e6
 let mirror_bias_ua = i(vbias) * 1e6
 let stage_ua = i(vstage) * 1e6
+let monitor_ua = i(vmonitor) * 1e6
 let sink_ua = @n.xout.xmsc.nsg13_lv_nmos[ids] * 1e6
 let feeds_ua = (@n.xout.xmkq.nsg13_lv_pmos[ids] + @n.xout.xmsq.nsg13_lv_pmos[ids]) * 1e6
-let powerdown_ua = idd_ua - core_ua - ota_ua - startup_ua - mirror_ua - stage_ua
+let powerdown_ua = idd_ua - core_ua - ota_ua - startup_ua - mirror_ua - stage_ua - monitor_ua
 let ib2_cascode_vsd_mv = (v(xmirror.i2) - v(xmirror.n5)) * 1e3
 
 * a dead core draws little, so it must not reach the figures
@@ -70,6 +76,7 @@ else
   echo "mirror_out_ua = $&mirror_out_ua"
   echo "mirror_bias_ua = $&mirror_bias_ua"
   echo "stage_ua = $&stage_ua"
+  echo "monitor_ua = $&monitor_ua"
   echo "sink_ua = $&sink_ua"
   echo "feeds_ua = $&feeds_ua"
   echo "powerdown_ua = $&powerdown_ua"

@@ -14,7 +14,10 @@ Csup vdd 0 100n
 Ven ensrc 0 PWL(0 {vdd} 10u {vdd} 10.001u 0 {10.001e-6+hold} 0 {10.002e-6+hold} {vdd})
 Ren ensrc en 1k
 
-X1 vdd 0 en vout tsense
+* pm held low through a logic driver's impedance, for temperature mode
+Rpm pm 0 1k
+
+X1 vdd 0 en pm vout tsense
 XCload vout 0 cap_cmim w=36.3u l=36.3u
 
 .control

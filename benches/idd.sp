@@ -10,11 +10,15 @@ Csup vdd 0 100n
 * en held high from the rail's source through a logic driver's impedance
 Ren vsup en 1k
 
-X1 vdd 0 en vout tsense
+* pm from its own driver through a logic driver's impedance, low for temperature mode
+Vpm pmsrc 0 dc 0
+Rpm pmsrc pm 1k
+
+X1 vdd 0 en pm vout tsense
 XCload vout 0 cap_cmim w=36.3u l=36.3u
 
 .control
-save v(vout) i(vsup) @q.x1.xcore.xq1.qnpn13g2[ic]
+save v(vout) v(vsup) i(vsup) @q.x1.xcore.xq1.qnpn13g2[ic]
 
 * from the operating point, bounded step to catch any ringing
 tran 50n 100u 0 100n
@@ -32,6 +36,21 @@ if core_ua < 1.5
 else
   let idd_ua = -isup_avg * 1e6
   echo "idd_ua = $&idd_ua"
+end
+
+* monitor mode, pm high from the start
+let pm_high = v(vsup)[0]
+alter vpm dc = $&pm_high
+tran 50n 100u 0 100n
+meas tran isup_monitor avg i(vsup) from=50u to=100u
+meas tran core_monitor min @q.x1.xcore.xq1.qnpn13g2[ic] from=50u to=100u
+let core_monitor_ua = core_monitor * 1e6
+echo "core_monitor_ua = $&core_monitor_ua"
+if core_monitor_ua < 1.5
+  echo "Error: the core is off in monitor mode, Q1 collector $&core_monitor_ua uA"
+else
+  let idd_monitor_ua = -isup_monitor * 1e6
+  echo "idd_monitor_ua = $&idd_monitor_ua"
 end
 .endc
 .end

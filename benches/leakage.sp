@@ -8,6 +8,9 @@ Csup vdd 0 100n
 * en held high from the rail's source through a logic driver's impedance
 Ren vsup en 1k
 
+* pm held low through a logic driver's impedance, for temperature mode
+Rpm pm 0 1k
+
 * Sensor built from its blocks, because the drawn core and mirror are renumbered. The
 * ammeter reads the mirror input current, with the iptat clamp on the core's side.
 Xpd vdd 0 en enb vdds vg vbn iptat vout powerdown
@@ -16,7 +19,8 @@ Xota vdds 0 vb va vg vbn ota
 Xstart vdds 0 vg vbn enb startup
 Vin min iptat 0
 Xmirror vdds 0 min mout vg vbn fvf_mirror
-Xout vdds 0 mout vout vg vbn enb out_stage
+Xout vdds 0 mout vt vg vbn enb out_stage
+Xmon vdd vdds 0 en pm vg vk vt vout monitor
 XCload vout 0 cap_cmim w=36.3u l=36.3u
 
 .control

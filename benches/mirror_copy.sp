@@ -12,11 +12,13 @@ Xstart vdds 0 vg vbn enb startup
 Vin min iptat 0
 Xmirror vdds 0 min mout vg vbn fvf_mirror
 Vout mout sin 0
-Xout vdds 0 sin vout vg vbn enb out_stage
+Xout vdds 0 sin vt vg vbn enb out_stage
+Xmon vdd vdds 0 en pm vg vk vt vout monitor
 
 * power-down cell with en held high from the rail's source; its iptat clamp sits on the
 * core's side of the ammeter, so Vin reads the mirror's own input current
 Ren vsup en 1k
+Rpm pm 0 1k
 Xpd vdd 0 en enb vdds vg vbn iptat vout powerdown
 XCload vout 0 cap_cmim w=36.3u l=36.3u
 

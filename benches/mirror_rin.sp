@@ -5,6 +5,7 @@ mirror input resistance, modified FVF against the conventional peer
 .include cells/fvf_mirror.spice
 .include cells/out_stage.spice
 .include cells/powerdown.spice
+.include cells/monitor.spice
 .include cells/fvf_conventional.spice
 
 * supply through the rail's source impedance
@@ -15,6 +16,9 @@ Csup vdd 0 100n
 * en held high from the rail's source through a logic driver's impedance
 Ren vsup en 1k
 
+* pm held low through a logic driver's impedance, for temperature mode
+Rpm pm 0 1k
+
 * modified mirror in its own sensor
 Xcore vdds 0 vg vk va vb vbn iptat ptat_core
 Xota vdds 0 vb va vg vbn ota
@@ -22,7 +26,8 @@ Xstart vdds 0 vg vbn enb startup
 Vin min iptat 0
 Xmirror vdds 0 min mout vg vbn fvf_mirror
 Vout mout sin 0
-Xout vdds 0 sin vout vg vbn enb out_stage
+Xout vdds 0 sin vt vg vbn enb out_stage
+Xmon vdd vdds 0 en pm vg vk vt vout monitor
 Xpd vdd 0 en enb vdds vg vbn iptat vout powerdown
 XCload vout 0 cap_cmim w=36.3u l=36.3u
 Iac 0 min dc 0 ac 1
@@ -34,7 +39,8 @@ Xstart_peer vdds_peer 0 vg_peer vbn_peer enb_peer startup
 Vin_peer min_peer iptat_peer 0
 Xmirror_peer vdds_peer 0 min_peer mout_peer vg_peer vbn_peer fvf_conventional
 Vout_peer mout_peer sin_peer 0
-Xout_peer vdds_peer 0 sin_peer vout_peer vg_peer vbn_peer enb_peer out_stage
+Xout_peer vdds_peer 0 sin_peer vt_peer vg_peer vbn_peer enb_peer out_stage
+Xmon_peer vdd vdds_peer 0 en pm vg_peer vk_peer vt_peer vout_peer monitor
 Xpd_peer vdd 0 en enb_peer vdds_peer vg_peer vbn_peer iptat_peer vout_peer powerdown
 XCload_peer vout_peer 0 cap_cmim w=36.3u l=36.3u
 Iac_peer 0 min_peer dc 0 ac 0

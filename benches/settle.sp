@@ -10,7 +10,10 @@ Csup vdd 0 100n
 * en held high from the rail's source through a logic driver's impedance
 Ren vsup en 1k
 
-X1 vdd 0 en vout tsense
+* pm held low through a logic driver's impedance, for temperature mode
+Rpm pm 0 1k
+
+X1 vdd 0 en pm vout tsense
 Cwire vout 0 50f
 
 * sampling capacitor, pre-charged through its own switch

@@ -9,7 +9,10 @@ Rsup vsup vdd 10
 Csup vdd 0 100n
 
 * en tied to the rail, so the sensor runs as soon as the supply comes up
-X1 vdd 0 vdd vout tsense
+* pm held low through a logic driver's impedance, for temperature mode
+Rpm pm 0 1k
+
+X1 vdd 0 vdd pm vout tsense
 XCload vout 0 cap_cmim w=36.3u l=36.3u
 
 .control

@@ -10,7 +10,10 @@ Rsup vsup vdd 10
 * en held high from the rail's source through a logic driver's impedance
 Ren vsup en 1k
 
-X1 vdd 0 en vout tsense
+* pm held low through a logic driver's impedance, for temperature mode
+Rpm pm 0 1k
+
+X1 vdd 0 en pm vout tsense
 XCload vout 0 cap_cmim w=36.3u l=36.3u
 
 .control

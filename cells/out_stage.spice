@@ -1,5 +1,5 @@
 * output branch, source follower and output filter
-.subckt out_stage vdd vss in vout vg vbn enb
+.subckt out_stage vdd vss in out vg vbn enb
 
 * replica diode, 1 um and wide: deep weak inversion, DIBL kept low
 XMNr in in nr vss sg13_lv_nmos w=40u l=1u ng=8
@@ -25,19 +25,20 @@ XCf3 in vss cap_cmim w=57.7u l=57.7u
 XCf4 in vss cap_cmim w=57.7u l=57.7u
 
 * follower, two units of MNr at the same density and source voltage
-XMNfa nd in vout vss sg13_lv_nmos w=40u l=1u ng=8
-XMNfb nd in vout vss sg13_lv_nmos w=40u l=1u ng=8
+XMNfa nd in out vss sg13_lv_nmos w=40u l=1u ng=8
+XMNfb nd in out vss sg13_lv_nmos w=40u l=1u ng=8
 
-* Regulated drain cascode. MNa holds nd one VGS above vout, so the follower keeps
-* its drain-source voltage over supply and temperature. A plain cascode passes
-* 30 mV/V of MNfc's own drain sensitivity to nd, which moved vout by 0.4 mV.
+* Regulated drain cascode. MNa holds nd one VGS above the follower's source, so the
+* follower keeps its drain-source voltage over supply and temperature. A plain cascode
+* passes 30 mV/V of MNfc's own drain sensitivity to nd, which moved vout by 0.4 mV.
 XMNfc vdd nk nd vss sg13_lv_nmos w=80u l=1u ng=8
-XMNa nk nd vout vss sg13_lv_nmos w=4u l=2u
+XMNa nk nd out vss sg13_lv_nmos w=4u l=2u
 XMKq nk vg vdd vdd sg13_lv_pmos w=5u l=4u
 
-* nk clamp for power-down, returned to vout, which the power-down cell clamps to vss.
-* Its source sits at vout in normal operation, so it leaks almost nothing.
-XMKc nk enb vout vss sg13_lv_nmos w=0.15u l=0.13u
+* nk clamp for power-down, returned to the follower's source, which the mode switch
+* ties to vout in power-down and the power-down cell clamps to vss. Its source sits at
+* the follower's source in normal operation, so it leaks almost nothing.
+XMKc nk enb out vss sg13_lv_nmos w=0.15u l=0.13u
 
 * follower sink, eight vbn units, 8 uA at typical
 XMS1 ns vbn vss vss sg13_lv_nmos w=8u l=2u
@@ -50,8 +51,8 @@ XMS7 ns vbn vss vss sg13_lv_nmos w=8u l=2u
 XMS8 ns vbn vss vss sg13_lv_nmos w=8u l=2u
 
 * Sink cascode on a bias of its own. The strong-inversion diode puts ns at 0.14 to
-* 0.21 V, near MNd's drain and clear of vout at the slow corner and -20 degC.
-XMSc vout ncs ns vss sg13_lv_nmos w=32u l=1u ng=4
+* 0.21 V, near MNd's drain and clear of the output at the slow corner and -20 degC.
+XMSc out ncs ns vss sg13_lv_nmos w=32u l=1u ng=4
 XMSq ncs vg vdd vdd sg13_lv_pmos w=5u l=4u
 XMSb ncs ncs vss vss sg13_lv_nmos w=0.3u l=8u
 .ends out_stage

@@ -115,7 +115,7 @@ The plan was reviewed before design work, and again later by a second reading of
    * - V2
      - en falls at typical, 27 °C. The filter holds ``mout`` near 0.6 V for hundreds of microseconds, so the follower keeps driving the vout clamp, about 5 nA for good.
      - medium
-     - XMKc clamps ``nk`` to vout, which XMco clamps to vss, so MNfc is off in power-down, and the header cuts the follower's supply. ``idd_off`` is averaged from 1.1 to 1.3 ms after en falls.
+     - XMKc clamps ``nk`` to the follower's source, which the monitor's mode switch ties to vout whenever en is low, and XMco clamps vout to vss, so MNfc is off in power-down, and the header cuts the follower's supply. ``idd_off`` is averaged from 1.1 to 1.3 ms after en falls.
      - ``idd_off`` row.
    * - V4
      - Slow corner, 1.08 V, -20 °C. Every device that sets IB1, IB2 and IB2's cascode gate lies inside the drawn ``fvf_mirror``, so bringing them to 0.5 µA with saturated cascodes means redrawing it.

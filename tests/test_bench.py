@@ -40,8 +40,8 @@ def test_path_stays_without_a_run_folder(monkeypatch):
 
 # supply network
 
-def test_rail_with_en():
-    assert rail() == ["Vsup vsup 0 {vdd}", "Rsup vsup vdd 10", "Csup vdd 0 100n", "Ren vsup en 1k"]
+def test_rail_with_en_high_and_pm_low():
+    assert rail() == ["Vsup vsup 0 {vdd}", "Rsup vsup vdd 10", "Csup vdd 0 100n", "Ren vsup en 1k", "Rpm pm 0 1k"]
 
 
 def test_rail_of_a_second_sensor_without_en():

@@ -282,27 +282,28 @@ PROBES = "mirror_drive mirror_gate follower_drive follower_gate"
 def test_split_gate_on_the_output_stage():
     copy = split_gate((ROOT / "cells" / "out_stage.spice").read_text(), "out_stage", "nk", "out_stage_loop")
     lines = copy.splitlines()
-    assert lines[0] == ".subckt out_stage_loop vdd vss in vout vg vbn enb nk nk_gate"
+    assert lines[0] == ".subckt out_stage_loop vdd vss in out vg vbn enb nk nk_gate"
     assert "XMNfc vdd nk_gate nd vss sg13_lv_nmos w=80u l=1u ng=8" in lines
     assert [line.split()[0] for line in lines[1:] if "nk_gate" in line.split()] == ["XMNfc"]
-    assert "XMNa nk nd vout vss sg13_lv_nmos w=4u l=2u" in lines
+    assert "XMNa nk nd out vss sg13_lv_nmos w=4u l=2u" in lines
     assert "XMKq nk vg vdd vdd sg13_lv_pmos w=5u l=4u" in lines
 
 
 def test_split_gate_on_a_port_fails():
-    with pytest.raises(LoopError, match="vout is a port"):
-        split_gate((ROOT / "cells" / "out_stage.spice").read_text(), "out_stage", "vout")
+    with pytest.raises(LoopError, match="out is a port"):
+        split_gate((ROOT / "cells" / "out_stage.spice").read_text(), "out_stage", "out")
 
 
 def test_break_top_on_the_cell():
     text, gate_net = break_top(TOP, OTA)
     lines = text.splitlines()
     assert gate_net == "vg"
-    assert lines[0] == f".subckt tsense_loop vdd vss en vout vg core_drive {PROBES}"
+    assert lines[0] == f".subckt tsense_loop vdd vss en pm vout vg core_drive {PROBES}"
     assert lines[-1] == ".ends tsense_loop"
     assert "Xota vdds vss vb va core_drive vbn ota" in lines
     assert "Xmirror vdds vss iptat mout vg vbn mirror_drive mirror_gate fvf_mirror_loop" in lines
-    assert "Xout vdds vss mout vout vg vbn enb follower_drive follower_gate out_stage_loop" in lines
+    assert "Xout vdds vss mout vt vg vbn enb follower_drive follower_gate out_stage_loop" in lines
+    assert "Xmon vdd vdds vss en pm vg vk vt vout monitor" in lines
     assert "Xcore vdds vss vg vk va vb vbn iptat ptat_core" in lines
     assert "Xpd vdd vss en enb vdds vg vbn iptat vout powerdown" in lines
     assert any(line.startswith("Cw_vg vg ") for line in lines)
@@ -319,10 +320,13 @@ def test_break_top_needs_one_of_each():
         break_top(no_output, OTA)
 
 
-def test_break_top_needs_the_enable_port():
-    old = TOP.replace(".subckt tsense vdd vss en vout", ".subckt tsense vdd vss vout")
-    with pytest.raises(LoopError, match="ports are vdd vss vout, not vdd vss en vout"):
+def test_break_top_needs_the_enable_and_monitor_ports():
+    old = TOP.replace(".subckt tsense vdd vss en pm vout", ".subckt tsense vdd vss vout")
+    with pytest.raises(LoopError, match="ports are vdd vss vout, not vdd vss en pm vout"):
         break_top(old, OTA)
+    no_monitor = TOP.replace(".subckt tsense vdd vss en pm vout", ".subckt tsense vdd vss en vout")
+    with pytest.raises(LoopError, match="ports are vdd vss en vout, not vdd vss en pm vout"):
+        break_top(no_monitor, OTA)
     with pytest.raises(LoopError, match="no subcircuit tsense"):
         break_top(TOP.replace(".subckt tsense ", ".subckt other "), OTA)
 
@@ -331,7 +335,8 @@ def test_loop_deck_wires_every_probe():
     lines = loop_deck("header.spice", "cells.spice", CELLS, TOP).splitlines()
     assert LOOPS == ("core", "mirror", "follower")
     assert "Ren vsup en 1k" in lines
-    assert f"X1 vdd 0 en vout core_gate core_drive {PROBES} tsense_loop" in lines
+    assert "Rpm pm 0 1k" in lines
+    assert f"X1 vdd 0 en pm vout core_gate core_drive {PROBES} tsense_loop" in lines
     for loop in LOOPS:
         assert f"V{loop} {loop}_gate {loop}_drive dc 0 ac 0" in lines
         assert f"I{loop} {loop}_drive 0 dc 0 ac 0" in lines

@@ -22,10 +22,12 @@ def in_run_folder(path):
 
 
 def rail(suffix="", enable=True):
-    """The benches' supply network (10 ohm and 100 nF at the pin), with en held high from its source."""
+    """The benches' supply network (10 ohm and 100 nF at the pin), with en held high from its source
+    and pm held low, for temperature mode."""
     lines = [f"Vsup{suffix} vsup{suffix} 0 {{vdd}}",
              f"Rsup{suffix} vsup{suffix} vdd{suffix} 10",
              f"Csup{suffix} vdd{suffix} 0 100n"]
     if enable:
         lines.append(f"Ren{suffix} vsup{suffix} en{suffix} 1k")
+        lines.append(f"Rpm{suffix} pm{suffix} 0 1k")
     return lines

@@ -14,11 +14,11 @@ COLUMNS = ("a_re", "a_im", "b_re", "b_im", "c_re", "c_im", "d_re", "d_im")
 
 # cells cut open for a loop: the net split off its MOS gates, and the loop's name.
 # We cut the follower's regulated cascode at MNfc's gate (nk), not at MNa's gate. MNa's
-# source is vout, so a cut at its gate leaves a second loop through vout closed, and at
-# tt the probe there read a loop gain of -84 at 1 Hz.
+# source is the follower's source, so a cut at its gate leaves a second loop through that
+# node closed, and at tt the probe there read a loop gain of -84 at 1 Hz.
 SPLITS = {"fvf_mirror": ("n5", "mirror"), "out_stage": ("nk", "follower")}
 LOOPS = ("core", *(loop for _, loop in SPLITS.values()))
-TOP_PORTS = ("vdd", "vss", "en", "vout")
+TOP_PORTS = ("vdd", "vss", "en", "pm", "vout")
 SWEEP = "dec 40 1 10g"
 NEGATIVE_DEG = 90.0
 
@@ -251,7 +251,7 @@ def loop_deck(header, netlist_path, netlist, top):
         sensor,
         "",
         *rail(),
-        f"X1 vdd 0 en vout core_gate core_drive {probes} tsense_loop",
+        f"X1 vdd 0 en pm vout core_gate core_drive {probes} tsense_loop",
         "XCload vout 0 cap_cmim w=36.3u l=36.3u",
         "",
         *[line for loop in LOOPS for line in probe_elements(loop, f"{loop}_gate", f"{loop}_drive")],

@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from tsense.bench import rail, required
-from tsense.fit import fit_error
-from tsense.wrdata import read_table
+from tsense.fit import COLD_C, HOT_C, MATCH_C, FitError, fit_error
+from tsense.wrdata import checked_pair, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "tsense.va"
@@ -33,10 +33,14 @@ ROUT_UNITS = 10
 SUPPLY_V = (1.08, 1.32)
 LOAD_A = 0.5e-6
 
+# the core may carry this much more or less in monitor mode than the model's own current
+CORE_SHIFT = 0.01
+
 BLOCK_COLUMNS = ("q1_a", "iin_a", "iout_a", "vout_v", "idd_a", "r1_ohm", "rout_ohm")
 SUPPLY_COLUMNS = ("vout_v",)
 LOAD_COLUMNS = ("vout_v",)
 OFF_COLUMNS = ("ioff_a",)
+MONITOR_COLUMNS = ("vmon_v", "imon_a", "gmon_s", "q1_a", "idd_a")
 COMPARE_COLUMNS = ("v(vout)", "v(vout_model)")
 
 
@@ -63,6 +67,14 @@ PARAMETERS = {
     "idd": ("ua", 1e6, (5e-6, 100e-6)),
     "tcidd": ("ppm_per_k", 1e6, (-0.02, 0.02)),
     "vnom": ("v", 1.0, (1.0, 1.4)),
+    "vthm": ("mv", 1e3, (0.1, 0.7)),
+    "tcvthm": ("uv_per_k", 1e6, (-3e-3, -1e-4)),
+    "tc2vthm": ("uv_per_k2", 1e6, (-5e-6, 5e-6)),
+    "nm": ("", 1.0, (1.0, 2.0)),
+    "psrm": ("mv_per_v", 1e3, (-0.05, 0.05)),
+    "rom": ("kohm", 1e-3, (1e3, 100e3)),
+    "iddm": ("ua", 1e6, (5e-6, 100e-6)),
+    "tciddm": ("ppm_per_k", 1e6, (-0.02, 0.02)),
     "ioff": ("ua", 1e6, (1e-13, 1e-6)),
     "tcioff": ("ppm_per_k", 1e6, (0.0, 0.2)),
     "roff": ("kohm", 1e-3, (100.0, 1e6)),
@@ -102,25 +114,32 @@ def exponential(temps_c, values, name):
     return math.exp(log_value), slope
 
 
+def quadratic(temps_c, values, name):
+    """Value at TNOM_C with its first and second order coefficients per K."""
+    delta = np.asarray(temps_c, dtype=float) - TNOM_C
+    if delta.size < 4 or np.ptp(delta) <= 0:
+        raise ModelError(f"{name}: a quadratic needs four or more temperatures")
+    second, first, value = np.polyfit(delta, np.asarray(values, dtype=float), 2)
+    return float(value), float(first), float(second)
+
+
 def resistor(temps_c, ohms, name):
     """R at TNOM_C with its first and second order temperature coefficients."""
-    delta = np.asarray(temps_c, dtype=float) - TNOM_C
-    if delta.size < 4:
-        raise ModelError(f"{name}: a quadratic needs four or more temperatures")
-    second, first, value = np.polyfit(delta, np.asarray(ohms, dtype=float), 2)
+    value, first, second = quadratic(temps_c, ohms, name)
     if not value > 0:
         raise ModelError(f"{name} is {value:g} ohm at {TNOM_C:g} degC")
-    return float(value), float(first / value), float(second / value)
+    return value, first / value, second / value
 
 
-def fit_parameters(blocks, supply, load, off, vdd):
+def fit_parameters(blocks, supply, load, off, monitor, vdd):
     """Model parameters from the block sweeps.
 
     blocks holds arrays over temperature (temp and BLOCK_COLUMNS), supply the output
     against the supply at the corner's temperature (vdd, vout_v), load the output
     against a test current pushed into it (current, vout_v). off holds the same with
     en low: the supply current over temperature (temp, ioff_a) and the output against
-    a test current (current, vout_v).
+    a test current (current, vout_v). monitor holds the runs with pm high, as
+    fit_monitor reads them.
     """
     temps = np.asarray(blocks["temp"], dtype=float)
     q1 = np.asarray(blocks["q1_a"], dtype=float)
@@ -155,6 +174,43 @@ def fit_parameters(blocks, supply, load, off, vdd):
     # power-down: an exponential off current and a pull-down on vout
     params["ioff"], params["tcioff"] = exponential(off["temp"], off["ioff_a"], "off current")
     params["roff"] = slope_of(off["current"], off["vout_v"], "load sweep with en low")
+
+    params.update(fit_monitor(params, monitor))
+    return params
+
+
+def fit_monitor(core, monitor):
+    """Monitor parameters from the runs with pm high, over the core's fitted parameters.
+
+    monitor holds arrays over temperature (temp and MONITOR_COLUMNS), the reading
+    against the supply (vdd, supply_v) and against a test current (current, load_v).
+    MNm's slope factor comes from its own current over its conductance at TNOM_C, and
+    the threshold's quadratic in temperature takes what the subthreshold term leaves.
+    """
+    temps = np.asarray(monitor["temp"], dtype=float)
+    imon = np.asarray(monitor["imon_a"], dtype=float)
+    gmon = np.asarray(monitor["gmon_s"], dtype=float)
+    if np.any(imon <= 0) or np.any(gmon <= 0):
+        raise ModelError("the monitor current or its conductance is zero or reversed; the monitor is not running")
+
+    # the core keeps its current when pm rises
+    shift = np.asarray(monitor["q1_a"], dtype=float) / model_iptat(core, temps) - 1
+    worst = int(np.argmax(np.abs(shift)))
+    if not abs(shift[worst]) <= CORE_SHIFT:
+        raise ModelError(f"the core's current in monitor mode is {shift[worst] * 100:+.3g} % from the model's "
+                         f"at {temps[worst]:g} degC; the core does not run as in temperature mode")
+
+    params = {}
+    params["nm"], _ = line(temps, imon / (gmon * thermal_voltage(temps)), "monitor slope factor")
+
+    # threshold: what is left of the reading after the subthreshold term
+    ratio = model_iptat(core, temps) / model_iptat(core, TNOM_C)
+    threshold = np.asarray(monitor["vmon_v"], dtype=float) - params["nm"] * thermal_voltage(temps) * np.log(ratio)
+    params["vthm"], params["tcvthm"], params["tc2vthm"] = quadratic(temps, threshold, "monitor threshold")
+
+    params["psrm"] = slope_of(monitor["vdd"], monitor["supply_v"], "supply sweep in monitor mode")
+    params["rom"] = slope_of(monitor["current"], monitor["load_v"], "load sweep in monitor mode")
+    params["iddm"], params["tciddm"] = relative_line(temps, monitor["idd_a"], "supply current in monitor mode")
     return params
 
 
@@ -175,24 +231,42 @@ def check_ranges(params):
             raise ModelError(f"{name} = {value:g} lies outside its physical range {low:g} to {high:g}")
 
 
+def model_iptat(params, temps_c):
+    """The model's core current, delta-VBE over R1."""
+    delta = np.asarray(temps_c, dtype=float) - TNOM_C
+    rscale = 1 + params["tcr1"] * delta + params["tcr2"] * delta ** 2
+    dvbe = params["nf"] * (1 + params["tnf"] * delta) * thermal_voltage(temps_c) * math.log(AREA_RATIO)
+    return dvbe / (params["r1"] * rscale)
+
+
 def model_vout(params, temps_c, vdd=None):
-    """The model's open-circuit output, as model/tsense.va computes it."""
+    """The model's open-circuit output in temperature mode, as model/tsense.va computes it."""
     delta = np.asarray(temps_c, dtype=float) - TNOM_C
     vdd = params["vnom"] if vdd is None else vdd
     rscale = 1 + params["tcr1"] * delta + params["tcr2"] * delta ** 2
-    dvbe = params["nf"] * (1 + params["tnf"] * delta) * thermal_voltage(temps_c) * math.log(AREA_RATIO)
-    iout = (dvbe / (params["r1"] * rscale) * params["copy"] * (1 + params["tccopy"] * delta)
+    iout = (model_iptat(params, temps_c) * params["copy"] * (1 + params["tccopy"] * delta)
             * params["gain"] * (1 + params["tcgain"] * delta))
     return (iout * params["rout"] * rscale + params["vos"] + params["tcvos"] * delta
             + params["psr"] * (vdd - params["vnom"]))
 
 
-def model_idd(params, temps_c, enabled=True):
-    """The model's supply current with en high or low."""
+def model_vmon(params, temps_c, vdd=None):
+    """The model's open-circuit output in monitor mode, as model/tsense.va computes it."""
     delta = np.asarray(temps_c, dtype=float) - TNOM_C
-    if enabled:
-        return params["idd"] * (1 + params["tcidd"] * delta)
-    return params["ioff"] * np.exp(params["tcioff"] * delta)
+    vdd = params["vnom"] if vdd is None else vdd
+    ratio = model_iptat(params, temps_c) / model_iptat(params, TNOM_C)
+    return (params["vthm"] + params["tcvthm"] * delta + params["tc2vthm"] * delta ** 2
+            + params["nm"] * thermal_voltage(temps_c) * np.log(ratio) + params["psrm"] * (vdd - params["vnom"]))
+
+
+def model_idd(params, temps_c, enabled=True, monitor=False):
+    """The model's supply current with en high or low, and pm high or low."""
+    delta = np.asarray(temps_c, dtype=float) - TNOM_C
+    if not enabled:
+        return params["ioff"] * np.exp(params["tcioff"] * delta)
+    if monitor:
+        return params["iddm"] * (1 + params["tciddm"] * delta)
+    return params["idd"] * (1 + params["tcidd"] * delta)
 
 
 def agreement(temps, transistors, model):
@@ -202,6 +276,18 @@ def agreement(temps, transistors, model):
     if difference.shape != np.shape(temps):
         raise ModelError("the model and the transistors have different sweeps")
     return float(np.max(np.abs(difference)) / slope), slope
+
+
+def monitor_agreement(temps, transistors, model):
+    """Worst magnitude of model minus transistors in monitor mode, in mV, over a sweep from COLD_C to HOT_C."""
+    temps, transistors = checked_pair(temps, transistors, ("temperatures", "transistor readings"), 3,
+                                      "the monitor comparison", ModelError)
+    _, model = checked_pair(temps, model, ("temperatures", "model readings"), 3, "the monitor comparison",
+                            ModelError)
+    for end in (COLD_C, HOT_C):
+        if not np.any(np.abs(temps - end) <= MATCH_C):
+            raise ModelError(f"the monitor sweep has no point at {end:g} degC")
+    return float(np.max(np.abs(model - transistors))) * 1e3
 
 
 # decks
@@ -220,6 +306,7 @@ def deck(title, circuit, control):
 def blocks_deck(header, netlist):
     rout = [f"XRo{unit} ro{unit} {f'ro{unit + 1}' if unit < ROUT_UNITS - 1 else '0'} 0 rppd w=1u l=34u"
             for unit in range(ROUT_UNITS)]
+    mnm = "@n.xmon.xmnm.nsg13_lv_nmos"
     return deck("model parameters from the blocks", [
         f".include {header}",
         f".include {netlist}",
@@ -231,6 +318,10 @@ def blocks_deck(header, netlist):
         "Ven vsup ensrc dc 0",
         "Ren ensrc en 1k",
         "",
+        "* pm from its own source through 1 kOhm, low until the monitor runs",
+        "Vpm pmsrc 0 dc 0",
+        "Rpm pmsrc pm 1k",
+        "",
         "* the blocks wired as the top wires them, with an ammeter at each boundary",
         "Xpd vdd 0 en enb vdds vg vbn iptat vout powerdown",
         "Xcore vdds 0 vg vk va vb vbn iptat ptat_core",
@@ -239,7 +330,8 @@ def blocks_deck(header, netlist):
         "Vin min iptat 0",
         "Xmirror vdds 0 min mout vg vbn fvf_mirror",
         "Vout mout sin 0",
-        "Xout vdds 0 sin vout vg vbn enb out_stage",
+        "Xout vdds 0 sin vt vg vbn enb out_stage",
+        "Xmon vdd vdds 0 en pm vg vk vt vout monitor",
         "XCload vout 0 cap_cmim w=36.3u l=36.3u",
         "Iload 0 vout dc 0",
         "",
@@ -252,6 +344,7 @@ def blocks_deck(header, netlist):
     ], [
         "save v(vout) v(vsup) i(vsup) i(ven) i(vin) i(vout) v(r1a) v(ro0)",
         "save @q.xcore.xq1.qnpn13g2[ic] @q.xcore.xq1.qnpn13g2[ib]",
+        f"save {mnm}[ids] {mnm}[gm] {mnm}[gds]",
         "dc temp -20 85 5",
         "let q1_a = @q.xcore.xq1.qnpn13g2[ic] + @q.xcore.xq1.qnpn13g2[ib]",
         "let iin_a = i(vin)",
@@ -270,11 +363,31 @@ def blocks_deck(header, netlist):
         "let vout_v = v(vout)",
         "wrdata load.dat vout_v",
         "",
-        "* en low: supply current over temperature, load at the corner's temperature",
+        "* pm high: the reading, MNm's current and conductance over temperature, supply and load",
         "op",
         "let vsup_v = v(vsup)",
-        "alter ven dc = $&vsup_v",
+        "set supply = $&vsup_v",
+        "alter vpm dc = $supply",
         "dc temp -20 85 5",
+        "let vmon_v = v(vout)",
+        f"let imon_a = {mnm}[ids]",
+        f"let gmon_s = {mnm}[gm] + {mnm}[gds]",
+        "let q1_a = @q.xcore.xq1.qnpn13g2[ic] + @q.xcore.xq1.qnpn13g2[ib]",
+        "let idd_a = -i(vsup) - i(ven)",
+        f"wrdata monitor.dat {' '.join(MONITOR_COLUMNS)}",
+        f"dc vsup {SUPPLY_V[0]} {SUPPLY_V[1]} 0.02",
+        "let vmon_v = v(vout)",
+        "wrdata monitor_supply.dat vmon_v",
+        f"dc iload {-LOAD_A:g} {LOAD_A:g} {LOAD_A / 5:g}",
+        "let vmon_v = v(vout)",
+        "wrdata monitor_load.dat vmon_v",
+        "",
+        "* en low, pm low: supply current over temperature, load at the corner's temperature",
+        "* The temperature runs from the hot end down, because at the slow corner a sweep",
+        "* that starts at -20 degC with en low does not converge.",
+        "alter vpm dc = 0",
+        "alter ven dc = $supply",
+        "dc temp 85 -20 -5",
         "let ioff_a = -i(vsup) - i(ven)",
         "wrdata off.dat ioff_a",
         f"dc iload {-LOAD_A:g} {LOAD_A:g} {LOAD_A / 5:g}",
@@ -289,35 +402,53 @@ def compare_deck(header, netlist, top, osdi, params):
         f".include {netlist}",
         f".include {top}",
         "",
-        "* each on its own rail through the rail's source impedance, en held high from it",
-        *rail(),
-        "X1 vdd 0 en vout tsense",
+        "* each on its own rail through the rail's source impedance, en held high from it,",
+        "* pm from one source into both through 1 kOhm each, low until the monitor runs",
+        *rail(enable=False),
+        "Ren vsup en 1k",
+        "Vpm pmsrc 0 dc 0",
+        "Rpm pmsrc pm 1k",
+        "X1 vdd 0 en pm vout tsense",
         "XCload vout 0 cap_cmim w=36.3u l=36.3u",
         "",
-        *rail("_model"),
-        "Nmodel vdd_model 0 en_model vout_model " + CARD,
+        *rail("_model", enable=False),
+        "Ren_model vsup_model en_model 1k",
+        "Rpm_model pmsrc pm_model 1k",
+        f"Nmodel vdd_model 0 en_model pm_model vout_model {CARD}",
         "XCload_model vout_model 0 cap_cmim w=36.3u l=36.3u",
         model_card(params),
     ], [
         f"pre_osdi {osdi}",
-        "save v(vout) v(vout_model) i(vsup_model)",
+        "save v(vout) v(vout_model) v(vsup) i(vsup_model)",
         "dc temp -20 85 5",
         f"wrdata compare.dat {' '.join(COMPARE_COLUMNS)}",
         "let model_idd_ua = -i(vsup_model) * 1e6",
         "meas dc model_idd_27c_ua find model_idd_ua at=27",
+        "",
+        "* pm high",
+        "op",
+        "let vsup_v = v(vsup)",
+        "alter vpm dc = $&vsup_v",
+        "dc temp -20 85 5",
+        f"wrdata compare_monitor.dat {' '.join(COMPARE_COLUMNS)}",
+        "let model_idd_ua = -i(vsup_model) * 1e6",
+        "meas dc model_idd_monitor_27c_ua find model_idd_ua at=27",
     ])
 
 
 def sweep_deck(osdi, params, start, stop, step):
-    return deck("Verilog-A model alone over a wide temperature range, en tied high", [
+    return deck("Verilog-A model alone over a wide temperature range, en tied high, pm tied low and high", [
         "Vsup vdd 0 {:g}".format(params["vnom"]),
-        "Nmodel vdd 0 vdd vout " + CARD,
+        f"Nmodel vdd 0 vdd 0 vout {CARD}",
         "Cload vout 0 2p",
+        f"Nmonitor vdd 0 vdd vdd vout_monitor {CARD}",
+        "Cload_monitor vout_monitor 0 2p",
         model_card(params),
     ], [
         f"pre_osdi {osdi}",
         f"dc temp {start:g} {stop:g} {step:g}",
         "wrdata sweep.dat v(vout)",
+        "wrdata sweep_monitor.dat v(vout_monitor)",
     ])
 
 
@@ -364,17 +495,35 @@ def read_blocks(folder, vdd):
     off_temps, ioff = read_table(folder / "off.dat", "temp", OFF_COLUMNS, ModelError)
     off_current, off_load = read_table(folder / "off_load.dat", "i-sweep", LOAD_COLUMNS, ModelError)
     off = {"temp": off_temps, "ioff_a": ioff, "current": off_current, "vout_v": off_load}
-    return fit_parameters(blocks, {"vdd": volts, "vout_v": vout}, {"current": current, "vout_v": load}, off, vdd)
+
+    monitor_temps, *columns = read_table(folder / "monitor.dat", "temp", MONITOR_COLUMNS, ModelError)
+    monitor = {"temp": monitor_temps, **dict(zip(MONITOR_COLUMNS, columns))}
+    monitor["vdd"], monitor["supply_v"] = read_table(folder / "monitor_supply.dat", "v-sweep", ["vmon_v"], ModelError)
+    monitor["current"], monitor["load_v"] = read_table(folder / "monitor_load.dat", "i-sweep", ["vmon_v"],
+                                                       ModelError)
+    return fit_parameters(blocks, {"vdd": volts, "vout_v": vout}, {"current": current, "vout_v": load}, off,
+                          monitor, vdd)
 
 
-def read_compare(folder):
-    temps, transistors, model = read_table(Path(folder) / "compare.dat", "temp", COMPARE_COLUMNS, ModelError)
+def read_compare(folder, name="compare.dat"):
+    temps, transistors, model = read_table(Path(folder) / name, "temp", COMPARE_COLUMNS, ModelError)
     return temps, transistors, model
+
+
+def printed(log, name):
+    found = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
+    if not found:
+        raise ModelError(f"the compare run printed no {name}")
+    try:
+        return float(found.group(1))
+    except ValueError:
+        raise ModelError(f"the compare run printed {name} = {found.group(1)}") from None
 
 
 def run_bench(folder, header, netlist, vdd, top=TOP):
     folder = Path(folder)
-    for name in ("blocks.dat", "supply.dat", "load.dat", "off.dat", "off_load.dat", "compare.dat",
+    for name in ("blocks.dat", "supply.dat", "load.dat", "off.dat", "off_load.dat", "monitor.dat",
+                 "monitor_supply.dat", "monitor_load.dat", "compare.dat", "compare_monitor.dat",
                  "model_params.json"):
         (folder / name).unlink(missing_ok=True)
 
@@ -390,15 +539,18 @@ def run_bench(folder, header, netlist, vdd, top=TOP):
     error, slope = agreement(temps, transistors, model)
     model_fit, _, _ = fit_error(temps, model)
     transistor_fit, _, _ = fit_error(temps, transistors)
-    idd = re.search(r"^model_idd_27c_ua\s*=\s*(\S+)", log, re.MULTILINE)
-    if not idd:
-        raise ModelError("the compare run printed no model_idd_27c_ua")
-    return {"error_c": error, "slope_mv_per_c": slope * 1e3, "model_fit_error_c": model_fit,
-            "transistor_fit_error_c": transistor_fit, "model_idd_27c_ua": float(idd.group(1))}, params
+    monitor_error = monitor_agreement(*read_compare(folder, "compare_monitor.dat"))
+    return {"error_c": error, "monitor_error_mv": monitor_error, "slope_mv_per_c": slope * 1e3,
+            "model_fit_error_c": model_fit, "transistor_fit_error_c": transistor_fit,
+            "model_idd_27c_ua": printed(log, "model_idd_27c_ua"),
+            "model_idd_monitor_27c_ua": printed(log, "model_idd_monitor_27c_ua")}, params
 
 
 def sweep(corner_folder, out_folder, start=-40.0, stop=125.0, step=0.5):
-    """The model alone from start to stop at one corner, with that corner's parameters."""
+    """The model alone from start to stop at one corner, with that corner's parameters.
+
+    It returns the temperatures and the output with pm low and with pm high.
+    """
     corner_folder = Path(corner_folder)
     try:
         params = json.loads((corner_folder / "model_params.json").read_text())
@@ -410,7 +562,10 @@ def sweep(corner_folder, out_folder, start=-40.0, stop=125.0, step=0.5):
     osdi = compile_model(out_folder)
     ngspice(out_folder, "sweep.sp", sweep_deck(osdi.resolve(), params, start, stop, step))
     temps, volts = read_table(out_folder / "sweep.dat", "temp", ["v(vout)"], ModelError)
-    return temps, volts
+    monitor_temps, monitor = read_table(out_folder / "sweep_monitor.dat", "temp", ["v(vout_monitor)"], ModelError)
+    if not np.array_equal(temps, monitor_temps):
+        raise ModelError(f"{out_folder}: the two sweeps have different temperatures")
+    return temps, volts, monitor
 
 
 # command line
@@ -437,14 +592,15 @@ def main(argv=None):
         if arguments.command == "sweep":
             for corner in arguments.corners:
                 name = Path(corner).name
-                temps, volts = sweep(corner, Path(arguments.out) / name,
-                                     arguments.start, arguments.stop, arguments.step)
+                temps, volts, monitor = sweep(corner, Path(arguments.out) / name,
+                                              arguments.start, arguments.stop, arguments.step)
                 _, slope, errors = fit_error(temps, volts)
-                inside = (temps >= -20 - 1e-9) & (temps <= 85 + 1e-9)
+                inside = (temps >= COLD_C - MATCH_C) & (temps <= HOT_C + MATCH_C)
                 print(f"{name}: {temps.size} points from {temps[0]:g} to {temps[-1]:g} degC, "
                       f"slope {slope * 1e3:.4g} mV/degC, fitted at -20 and 85 degC; worst error "
                       f"{np.max(np.abs(errors[inside])):.4g} degC from -20 to 85 degC, "
-                      f"{np.max(np.abs(errors)):.4g} degC from {temps[0]:g} to {temps[-1]:g} degC")
+                      f"{np.max(np.abs(errors)):.4g} degC from {temps[0]:g} to {temps[-1]:g} degC; "
+                      f"monitor reading {monitor[0] * 1e3:.4g} to {monitor[-1] * 1e3:.4g} mV")
             return
 
         folder = required("SIGNOFF_DIR", ModelError)
@@ -452,7 +608,7 @@ def main(argv=None):
         netlist = required("SIGNOFF_NETLIST", ModelError)
         vdd = float(required("SIGNOFF_VDD", ModelError))
         figures, params = run_bench(folder, header, netlist, vdd)
-    except (ModelError, OSError, ValueError) as error:
+    except (ModelError, FitError, OSError, ValueError) as error:
         raise SystemExit(f"tsense.model: {error}")
 
     for name, value in figures.items():

@@ -1,4 +1,4 @@
-"""Settling time of the sensor output after the supply ramps up or en rises."""
+"""Settling time of the sensor output after the supply ramps up, en rises or pm changes."""
 
 import argparse
 import math
@@ -17,6 +17,9 @@ ALIVE_A = 1.5e-6
 SUPPLY_TOLERANCE_V = 1e-6
 # en rings by a few mV after its edge, so the edge ends once en is within 1% of its level
 EDGE_TOLERANCE = 0.01
+# Half the 1.0 V rail of the stretch row. A smaller swing on pm is not a logic edge, and
+# the solver's residue on a pm held still must not read as one.
+PM_SWING_V = 0.5
 DEFAULT_REFERENCE = "startup_op.txt"
 REFERENCE_NAMES = ("target_v", "slope_v_per_c", "core_a")
 
@@ -92,6 +95,25 @@ def edge_end(time, enable):
     return float(time[last + near[0]])
 
 
+def mode_edge_end(time, select):
+    """Time at which pm's last edge, in either direction, reaches its final level."""
+    low, high = float(np.min(select)), float(np.max(select))
+    swing = high - low
+    if not swing >= PM_SWING_V:
+        raise SettlingError(f"pm never changes: it spans {swing * 1e3:.4g} mV, "
+                            f"less than the {PM_SWING_V * 1e3:g} mV of a logic edge")
+    final = select[-1]
+    tolerance = EDGE_TOLERANCE * swing
+    if min(high - final, final - low) > tolerance:
+        raise SettlingError(f"pm ends at {final:.4g} V, between its levels {low:.4g} and {high:.4g} V")
+
+    above = select >= (low + high) / 2
+    crossings = np.flatnonzero(above[:-1] != above[1:]) + 1
+    last = int(crossings[-1])
+    near = np.flatnonzero(np.abs(select[last:] - final) <= tolerance)
+    return float(time[last + near[0]])
+
+
 @dataclass(frozen=True)
 class Event:
     column: str
@@ -105,6 +127,7 @@ class Event:
 EVENTS = {
     "supply": Event("v(vsup)", ramp_end, "the ramp", "settle_us", 200e-6),
     "en": Event("v(en)", edge_end, "en's rising edge", "enable_us", 100e-6),
+    "pm": Event("v(pm)", mode_edge_end, "pm's last edge", "mode_change_us", 10e-6),
 }
 
 
@@ -144,23 +167,42 @@ def ramp_settling(path, reference, event=EVENTS["supply"]):
     return settled, True
 
 
+def pair_references(paths, count):
+    """One reference path for each of count waveforms: a single one is shared, otherwise one each in order."""
+    if len(paths) == 1:
+        return paths * count
+    if len(paths) != count:
+        raise SettlingError(f"{len(paths)} references for {count} waveforms; "
+                            "give one for all of them or one for each, in order")
+    return list(paths)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tsense.settling",
-                                     description="Settling time of vout after a supply ramp or a rising edge on en.")
+                                     description="Settling time of vout after a supply ramp, a rising edge on en "
+                                                 "or an edge on pm.")
     parser.add_argument("ramps", nargs="+",
                         help="waveforms with time, v(vout) and the start's column, in SIGNOFF_DIR if set")
     parser.add_argument("--start", choices=sorted(EVENTS), default="supply",
-                        help="time from the end of the v(vsup) ramp (default) or of en's last rising edge (v(en))")
-    parser.add_argument("--reference", default=DEFAULT_REFERENCE,
-                        help=f"target_v, slope_v_per_c and core_a lines, default {DEFAULT_REFERENCE}")
+                        help="time from the end of the v(vsup) ramp (default), of en's last rising edge (v(en)) "
+                             "or of pm's last edge in either direction (v(pm))")
+    parser.add_argument("--reference", action="append",
+                        help="target_v, slope_v_per_c and core_a lines, once for every waveform or once for each "
+                             f"in order, default {DEFAULT_REFERENCE}")
     arguments = parser.parse_args(argv)
     event = EVENTS[arguments.start]
 
     try:
-        reference = read_reference(in_run_folder(arguments.reference))
-        check_reference(reference)
-        results = [(Path(ramp).stem, *ramp_settling(in_run_folder(ramp), reference, event))
-                   for ramp in arguments.ramps]
+        paths = pair_references(arguments.reference or [DEFAULT_REFERENCE], len(arguments.ramps))
+        references = {}
+        for path in dict.fromkeys(paths):
+            references[path] = read_reference(in_run_folder(path))
+            try:
+                check_reference(references[path])
+            except SettlingError as error:
+                raise SettlingError(f"{path}: {error}") from None
+        results = [(Path(ramp).stem, *ramp_settling(in_run_folder(ramp), references[path], event))
+                   for ramp, path in zip(arguments.ramps, paths)]
     except SettlingError as error:
         raise SystemExit(f"tsense.settling: {error}")
 
