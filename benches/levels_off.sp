@@ -10,8 +10,9 @@ Csup vdd 0 100n
 Ven ensrc 0 0
 Ren ensrc en 1k
 
-* pm held low through a logic driver's impedance, for temperature mode
-Rpm pm 0 1k
+* pm from its own driver through a logic driver's impedance, low first
+Vpm pmsrc 0 dc 0
+Rpm pmsrc pm 1k
 
 X1 vdd 0 en pm vout tsense
 XCload vout 0 cap_cmim w=36.3u l=36.3u
@@ -21,7 +22,7 @@ op
 let idd_off_na = -i(vsup) * 1e9
 echo "idd_off_na = $&idd_off_na"
 
-* every net of the top cell and of the undrawn blocks, in mV
+* every net of the top cell and of the undrawn blocks, in mV, with pm low
 let level_enb_mv = v(x1.enb) * 1e3
 let level_vdds_mv = v(x1.vdds) * 1e3
 let level_vg_mv = v(x1.vg) * 1e3
@@ -42,6 +43,18 @@ let level_out_nk_mv = v(x1.xout.nk) * 1e3
 let level_out_ns_mv = v(x1.xout.ns) * 1e3
 let level_out_ncs_mv = v(x1.xout.ncs) * 1e3
 let level_pd_cb_mv = v(x1.xpd.cb) * 1e3
+let level_vt_mv = v(x1.vt) * 1e3
+let level_mon_selb_mv = v(x1.xmon.selb) * 1e3
+let level_mon_sel_mv = v(x1.xmon.sel) * 1e3
+let level_mon_sa_mv = v(x1.xmon.sa) * 1e3
+let level_mon_s1_mv = v(x1.xmon.s1) * 1e3
+let level_mon_s2_mv = v(x1.xmon.s2) * 1e3
+let level_mon_mg_mv = v(x1.xmon.mg) * 1e3
+let level_mon_mm_mv = v(x1.xmon.mm) * 1e3
+let level_mon_vm_mv = v(x1.xmon.vm) * 1e3
+let level_mon_b1_mv = v(x1.xmon.b1) * 1e3
+let level_mon_b2_mv = v(x1.xmon.b2) * 1e3
+let level_mon_nb_mv = v(x1.xmon.nb) * 1e3
 echo "level_enb_mv = $&level_enb_mv"
 echo "level_vdds_mv = $&level_vdds_mv"
 echo "level_vg_mv = $&level_vg_mv"
@@ -62,5 +75,42 @@ echo "level_out_nk_mv = $&level_out_nk_mv"
 echo "level_out_ns_mv = $&level_out_ns_mv"
 echo "level_out_ncs_mv = $&level_out_ncs_mv"
 echo "level_pd_cb_mv = $&level_pd_cb_mv"
+echo "level_vt_mv = $&level_vt_mv"
+echo "level_mon_selb_mv = $&level_mon_selb_mv"
+echo "level_mon_sel_mv = $&level_mon_sel_mv"
+echo "level_mon_sa_mv = $&level_mon_sa_mv"
+echo "level_mon_s1_mv = $&level_mon_s1_mv"
+echo "level_mon_s2_mv = $&level_mon_s2_mv"
+echo "level_mon_mg_mv = $&level_mon_mg_mv"
+echo "level_mon_mm_mv = $&level_mon_mm_mv"
+echo "level_mon_vm_mv = $&level_mon_vm_mv"
+echo "level_mon_b1_mv = $&level_mon_b1_mv"
+echo "level_mon_b2_mv = $&level_mon_b2_mv"
+echo "level_mon_nb_mv = $&level_mon_nb_mv"
+
+* pm high: still powered down
+let pm_high = v(vsup)
+alter vpm dc = $&pm_high
+op
+let pm_idd_off_na = -i(vsup) * 1e9
+let pm_level_vout_mv = v(vout) * 1e3
+let pm_level_vdds_mv = v(x1.vdds) * 1e3
+let pm_level_vt_mv = v(x1.vt) * 1e3
+let pm_level_mon_selb_mv = v(x1.xmon.selb) * 1e3
+let pm_level_mon_sel_mv = v(x1.xmon.sel) * 1e3
+let pm_level_mon_sa_mv = v(x1.xmon.sa) * 1e3
+let pm_level_mon_mg_mv = v(x1.xmon.mg) * 1e3
+let pm_level_mon_vm_mv = v(x1.xmon.vm) * 1e3
+let pm_level_mon_nb_mv = v(x1.xmon.nb) * 1e3
+echo "pm_idd_off_na = $&pm_idd_off_na"
+echo "pm_level_vout_mv = $&pm_level_vout_mv"
+echo "pm_level_vdds_mv = $&pm_level_vdds_mv"
+echo "pm_level_vt_mv = $&pm_level_vt_mv"
+echo "pm_level_mon_selb_mv = $&pm_level_mon_selb_mv"
+echo "pm_level_mon_sel_mv = $&pm_level_mon_sel_mv"
+echo "pm_level_mon_sa_mv = $&pm_level_mon_sa_mv"
+echo "pm_level_mon_mg_mv = $&pm_level_mon_mg_mv"
+echo "pm_level_mon_vm_mv = $&pm_level_mon_vm_mv"
+echo "pm_level_mon_nb_mv = $&pm_level_mon_nb_mv"
 .endc
 .end

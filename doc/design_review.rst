@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and again later by a second reading of the plan and the specification. The supply change that cascodes the core's sources on ``vk`` (case C1) got a fresh review from the specification, the plan and the cells alone, without simulation results, which gave cases C2 to C7. Every case found there was low in severity. The landed first version was then read with decks of the review's own on the extracted core (cases L1 and L2), and the plan of the second version, with its output filter, power-down pin and budget, by a reviewer who had only the specification, the plan and the first version's cells (cases V1 to V5). Case V3 belongs to the process monitor, which is not built yet. Each fault below was shown on a concrete case. The figures of the fixes of cases L1 to V5 come from the clean-clone CI run of commit 689b8c4 and its ``make datasheet``. The table keeps the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
+The plan was reviewed before design work, and again later by a second reading of the plan and the specification. The supply change that cascodes the core's sources on ``vk`` (case C1) got a fresh review from the specification, the plan and the cells alone, without simulation results, which gave cases C2 to C7. Every case found there was low in severity. The landed first version was then read with decks of the review's own on the extracted core (cases L1 and L2), and the plan of the second version, with its output filter, power-down pin and budget, by a reviewer who had only the specification, the plan and the first version's cells (cases V1 to V5). Each fault below was shown on a concrete case. The figures of the fixes of cases L1 to V5 come from the clean-clone CI run of commit 689b8c4 and its ``make datasheet``. The table keeps the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +117,11 @@ The plan was reviewed before design work, and again later by a second reading of
      - medium
      - XMKc clamps ``nk`` to the follower's source, which the monitor's mode switch ties to vout whenever en is low, and XMco clamps vout to vss, so MNfc is off in power-down, and the header cuts the follower's supply. ``idd_off`` is averaged from 1.1 to 1.3 ms after en falls.
      - ``idd_off`` row.
+   * - V3
+     - pm high to low at typical, 85 °C, with the temperature follower parked by cutting its drain. Its source then sits at the monitor's level and its channel holds 50 to 150 fC, which returns to ``mout`` when pm falls: 2 to 6 °C that decays with the filter's 1.9 µs, so 0.1 °C takes 6 to 8 µs against 5 µs.
+     - medium
+     - Each follower keeps its own source node and sink, and the monitor cell's CMOS switches, which carry no DC current, put one of the two sources on vout, so the temperature follower and ``mout`` never move. Building it showed two more paths onto ``mout``, through ``vbn`` from a sink switched at its drain and through ``vg`` from the monitor's PTAT feed, and both are closed (design-failure notes). MNm has 2.6 µm² of gate and the replica and its follower 32 µm² each. The feed's cascode keeps its headroom over the replica and MNm at 1.08 V, -20 °C and the slow corner.
+     - ``mode_change`` row in both directions at every corner, ``monitor_tt`` in 40 mismatch runs, ``monitor_slow``, ``monitor_fast`` and ``monitor_headroom`` (the cascode's margin over saturation, at every corner).
    * - V4
      - Slow corner, 1.08 V, -20 °C. Every device that sets IB1, IB2 and IB2's cascode gate lies inside the drawn ``fvf_mirror``, so bringing them to 0.5 µA with saturated cascodes means redrawing it.
      - medium

@@ -83,3 +83,18 @@ With only the clamps on `vg`, `vbn`, `iptat`, `vout` and `nk`, the sensor drew 2
 ## A mismatch draw with no cold operating point
 
 The first `make mismatch` run of the second version lost one of its 300 runs at the slow corner (sample 279). ngspice found no operating point at -20 °C, the first point of `tempsweep`, and stopped in an HBT of the extracted core with "timestep too small" after gmin and source stepping had failed. The same draw had converged before the start-up's sense hold became three devices, so the failure was numerical. `tempsweep` now sweeps from 85 down to -20 °C, reaching the cold end by continuation, and the same draw then converged (ngspice on that run's deck).
+
+## Mode change kicked the filter
+
+With the first monitor cell, vout took 5.2 µs at typical and 5.7 µs at the slow corner to settle within 0.1 °C after pm fell, against 5 µs (`mode_change` bench at each corner). vout reached the temperature follower's source within 0.1 µs. The tail was the 20 pF filter on `mout`, which the mode change had moved by 1.1 to 1.6 mV (about 1 °C) and which recovers with its own 2 to 2.5 µs. Scratch runs of that deck, each holding one bias net with a 1 µF capacitor, traced the kick to `vbn`, and it took two changes to remove it.
+
+1. The monitor follower's sink was two `vbn` units switched at their drain. As that drain swung between 0 and 0.33 V, their gate charge moved `vbn` by about 3 mV, which the core's sink MNc passed on to the mirror's input. The sink now has a bias diode of its own, fed by a switched PTAT copy, and does not touch `vbn`. The slow corner still read 5.4 µs.
+2. The rest came through `vg`. The monitor's 2 µA feed was two of the core's 10/2 µm source units, and their gate charge changes as they enter and leave saturation, which moved `vg` by about 3 mV and the core's copy MPc, and with it `vbn`, for a fraction of a microsecond. The feed is now one 10/1 µm device under a 10/0.5 µm cascode, and the sink's bias a 5/1 µm one, a quarter of the gate area. The row reads 2.0 µs at slow, 2.4 µs at typical and 2.5 µs at fast (`signoff sim signoff/tsense.toml mode_change`, each corner), and the spread of the monitor reading in the 40 mismatch runs at typical went from 3.8 to 3.4 mV.
+
+## The monitor's slope factor
+
+A free least-squares fit of the model's monitor voltage as a threshold with a linear temperature coefficient plus nm VT ln(I / I(27 °C)) gave nm of -3.3 to -3.7 at every corner. The reading bends slightly the other way from the logarithm over -20 to 85 °C, where that term is nearly a straight line, so the fit traded one for the other. The `model` bench now takes nm from MNm's own current over its conductance at 27 °C and gives the threshold a quadratic term. The straight-line threshold with the same nm left 1.1 to 1.2 mV, the quadratic one 0.02 to 0.04 mV.
+
+## The model's power-down sweep at the slow corner
+
+Once the `monitor` cell was wired into the model's block deck, its power-down sweep over temperature stopped at the slow corner with "timestep too small" at -20 °C, its first point. It now sweeps from 85 down to -20 °C, as `tempsweep` does, and converges at every corner with the same figures at typical.
