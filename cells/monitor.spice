@@ -25,7 +25,11 @@ XMNm mm mm vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * replica diode on MNm and its follower, wide and 1 um long so the stack stays low
 XMNr mg mg mm vss sg13_lv_nmos w=16u l=1u ng=2
-XMNf vdds mg vm vss sg13_lv_nmos w=16u l=1u ng=2
+XMNf fd mg vm vss sg13_lv_nmos w=16u l=1u ng=2
+
+* Follower's drain switch. With its gate clamped the follower still leaked 0.3 uA
+* into the vm clamp at fast and 85 degC in temperature mode.
+XMFd fd selb vdds vdds sg13_lv_pmos w=2u l=0.13u
 
 * Follower sink, two units for the replica's 2 uA, on a 1 uA bias diode of its own. A
 * sink on vbn switched at its drain kicked vbn by 3 mV at every mode change.
