@@ -36,6 +36,16 @@ def test_mismatch_rows_take_the_median_as_typical():
     assert typical == ("median", 0.4)
 
 
+@pytest.mark.parametrize("found", [
+    [("tt sample 1", 0.02), ("tt sample 2", 0.25), ("tt sample 3", 0.1)],
+    [("tt sample 3", 0.1), ("tt sample 2", 0.25), ("tt sample 1", 0.02)],
+])
+def test_mismatch_rows_at_tt_take_the_median_as_typical(found):
+    row = {"name": "monitor_tt", "max": 0.3, "samples": 3}
+    worst, typical, best = summary(row, found)
+    assert (worst, typical, best) == (("tt sample 2", 0.25), ("median", 0.1), ("tt sample 1", 0.02))
+
+
 def test_tt_with_a_condition_is_typical():
     _, typical, _ = summary(MAX_ROW, [("slow temp=27", 0.1), ("tt temp=27", 0.2)])
     assert typical == ("tt temp=27", 0.2)
@@ -168,7 +178,7 @@ def currents_run(folder, extracted=None, schematic=None):
 def test_budget_lines_are_summed(tmp_path):
     currents_run(tmp_path)
     branches, budget, bias = characteristics.currents_tables(characteristics.read_currents(tmp_path))
-    # core: 9.6045 at ptat_core's pin less MPc's 2.0802
+    # core: 9.6043 at ptat_core's pin less MPc's 2.0802
     assert budget[2] == "| core | 6 | 7.52 | 7.52 | ptat_core less MPc |"
     assert "| mirror and its bias sources | 8 | 6.43 | 6.43 | MPc, mirror input and bias branches |" in budget
     assert "| whole sensor | 30 | 29.6 | 29.6 | vdd pin |" in budget
@@ -186,7 +196,7 @@ def test_a_budget_line_prefers_the_extracted_run():
 
 
 def test_blocks_that_miss_the_supply_current_fail(tmp_path):
-    currents_run(tmp_path, extracted=(CASES / "sheet_currents.log").read_text().replace("idd_ua = 29.5727", "idd_ua = 59.1454"))
+    currents_run(tmp_path, extracted=(CASES / "sheet_currents.log").read_text().replace("idd_ua = 29.5827", "idd_ua = 59.1654"))
     with pytest.raises(TableError, match="add up"):
         characteristics.currents_tables(characteristics.read_currents(tmp_path))
 
@@ -347,3 +357,205 @@ def test_the_record_is_written_and_a_failed_run_fails(tmp_path, monkeypatch):
     assert "`signoff sim signoff/tsense.toml tempsweep --corner slow --samples 3`" in text
     assert "| worst fitted error | 0.6 (slow sample 2) | degC |" in text
     assert "| slow sample 3 | Transient op failed, timestep too small |" in text
+
+
+def test_the_monitor_branch_is_tabled_and_summed(tmp_path):
+    currents_run(tmp_path)
+    branches, _, _ = characteristics.currents_tables(characteristics.read_currents(tmp_path))
+    assert ("| process monitor, off with pm low, at its vdds pin | uA | 0.0104 | 0.0104 "
+            "| extracted core and mirror |") in branches
+
+
+def test_a_monitor_counted_twice_fails(tmp_path):
+    # a deck whose rest still holds the monitor: 1 uA at the monitor's pin and again in the rest
+    text = (CASES / "sheet_currents.log").read_text()
+    currents_run(tmp_path, extracted=text.replace("monitor_ua = 0.0103999", "monitor_ua = 1.0103999"))
+    with pytest.raises(TableError, match="add up"):
+        characteristics.currents_tables(characteristics.read_currents(tmp_path))
+
+
+def test_currents_without_the_monitor_fail(tmp_path):
+    currents_run(tmp_path, extracted=(CASES / "sheet_currents.log").read_text().replace("monitor_ua = 0.0103999\n", ""))
+    with pytest.raises(TableError, match="0 lines 'monitor_ua"):
+        characteristics.read_currents(tmp_path)
+
+
+# process monitor
+
+MONITOR_SPECS = characteristics.read_specs(CASES, "sheet_monitor.toml")
+# (monitor_v, index) of the mismatch runs 1 to 3
+SAMPLES = [(0.320, 0.2), (0.330, -0.1), (0.325, 0.05)]
+
+
+def monitor_run(folder, samples=SAMPLES, values=None):
+    for corner in characteristics.CORNERS:
+        place(folder / "monitor" / corner / "post.log", (CASES / f"sheet_monitor_{corner}.log").read_text())
+    rows = values or (CASES / "sheet_monitor_values.csv").read_text()
+    for number, (reading, index) in enumerate(samples, 1):
+        place(folder / "monitor" / f"tt_sample_{number}" / "post.log",
+              f"calibrated_c = 27.1\nmonitor_v = {reading:g}\nindex = {index:g}\nindex_magnitude = {abs(index):g}\n")
+        rows += f"monitor_tt,tt sample {number},{abs(index):g},,schematic\n"
+    place(folder / "values.csv", rows)
+
+
+def test_monitor_figures_at_each_corner(tmp_path):
+    monitor_run(tmp_path)
+    lines = characteristics.monitor_tables(tmp_path, MONITOR_SPECS)
+    assert lines[0] == "| Figure | Unit | tt | slow | fast |"
+    assert "| monitor reading, vout with pm high | mV | 325.6 | 411.0 | 238.0 |" in lines
+    assert "| calibrated temperature, from vout with pm low | degC | 26.64 | -20.00 | 85.00 |" in lines
+    assert "| process index |  | 0.005 | -0.957 | 0.957 |" in lines
+    assert "| headroom of the monitor feed's cascode | mV | 389.6 | 153.8 | 622.4 |" in lines
+
+
+# the second order reverses the runs, so the least and greatest move to other runs
+@pytest.mark.parametrize("samples, first, last", [(SAMPLES, 1, 2), (SAMPLES[::-1], 3, 2)])
+def test_monitor_spread_over_the_mismatch_runs(tmp_path, samples, first, last):
+    monitor_run(tmp_path, samples=samples)
+    lines = characteristics.monitor_tables(tmp_path, MONITOR_SPECS)
+    assert "| Over 3 mismatch runs at tt | Unit | Least | Greatest | Standard deviation |" in lines
+    # standard deviations: 5 mV, and 0.15 for 0.2, -0.1 and 0.05
+    assert f"| monitor reading | mV | 320.0 (tt sample {first}) | 330.0 (tt sample {last}) | 5.00 |" in lines
+    assert f"| process index |  | -0.100 (tt sample {last}) | 0.200 (tt sample {first}) | 0.150 |" in lines
+
+
+@pytest.mark.parametrize("runs, least, greatest", [
+    ({"tt sample 1": 0.1, "tt sample 2": -0.3, "tt sample 3": 0.4}, ("tt sample 2", -0.3), ("tt sample 3", 0.4)),
+    ({"tt sample 1": 0.4, "tt sample 2": -0.3, "tt sample 3": 0.1}, ("tt sample 2", -0.3), ("tt sample 1", 0.4)),
+    ({"tt sample 3": -0.3, "tt sample 2": 0.4, "tt sample 1": 0.1}, ("tt sample 3", -0.3), ("tt sample 2", 0.4)),
+])
+def test_spread_picks_the_least_and_greatest(runs, least, greatest):
+    assert characteristics.spread(runs, 3)[:2] == (least, greatest)
+    assert characteristics.spread(runs, 3)[2] == pytest.approx(0.35119, abs=1e-5)
+
+
+@pytest.mark.parametrize("runs, samples, message", [
+    ({"tt sample 1": 0.1, "tt sample 2": "Transient op failed"}, 2,
+     "1 of 2 mismatch runs gave no value, first tt sample 2"),
+    ({"tt sample 1": 0.1, "tt sample 3": 0.2}, 2, "expected 1 to 2"),
+    ({"tt sample 1": 0.1}, 1, "too few"),
+    ({}, 40, "expected 1 to 40"),
+])
+def test_a_spread_without_every_run_fails(runs, samples, message):
+    with pytest.raises(TableError, match=message):
+        characteristics.spread(runs, samples)
+
+
+def test_a_failed_monitor_run_fails(tmp_path):
+    monitor_run(tmp_path)
+    (tmp_path / "monitor/tt_sample_2/post.log").unlink()
+    place(tmp_path / "monitor/tt_sample_2/run.log", "Error: no convergence in the monitor sweep\n")
+    with pytest.raises(TableError, match="tt sample 2: no convergence"):
+        characteristics.monitor_tables(tmp_path, MONITOR_SPECS)
+
+
+def test_a_missing_monitor_run_fails(tmp_path):
+    monitor_run(tmp_path, samples=SAMPLES[:2])
+    with pytest.raises(TableError, match="expected 1 to 3"):
+        characteristics.monitor_tables(tmp_path, MONITOR_SPECS)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("monitor_slow,slow,-0.957101", "monitor_slow,slow,0.957101", "slow/post.log: index"),
+    ("monitor_headroom,fast,622.442,mV,schematic\n", "", "no monitor.headroom_mv at fast"),
+    ("monitor_fast,fast,0.957236", "monitor_fast,fast,n/a", "not a number"),
+])
+def test_monitor_figures_that_disagree_with_values_fail(tmp_path, old, new, message):
+    text = (CASES / "sheet_monitor_values.csv").read_text()
+    assert old in text
+    monitor_run(tmp_path, values=text.replace(old, new))
+    with pytest.raises(TableError, match=message):
+        characteristics.monitor_tables(tmp_path, MONITOR_SPECS)
+
+
+def test_a_mismatch_index_that_disagrees_with_values_fails(tmp_path):
+    monitor_run(tmp_path)
+    values = tmp_path / "values.csv"
+    values.write_text(values.read_text().replace("monitor_tt,tt sample 2,0.1,", "monitor_tt,tt sample 2,0.2,"))
+    with pytest.raises(TableError, match="tt sample 2's index magnitude"):
+        characteristics.monitor_tables(tmp_path, MONITOR_SPECS)
+
+
+@pytest.mark.parametrize("corner, old, new, message", [
+    ("fast", "index = 0.957236\n", "", "0 lines 'index"),
+    ("tt", "monitor_v = 0.325567", "monitor_v = low", "low"),
+    ("slow", "calibrated_c = -20", "calibrated_c = nan", "nan"),
+])
+def test_a_garbled_monitor_log_fails(tmp_path, corner, old, new, message):
+    monitor_run(tmp_path)
+    log = tmp_path / "monitor" / corner / "post.log"
+    log.write_text(log.read_text().replace(old, new))
+    with pytest.raises(TableError, match=message):
+        characteristics.monitor_tables(tmp_path, MONITOR_SPECS)
+
+
+def test_a_monitor_run_without_a_corner_fails(tmp_path):
+    monitor_run(tmp_path)
+    (tmp_path / "monitor/slow/post.log").unlink()
+    with pytest.raises(TableError, match="slow/post.log: cannot read"):
+        characteristics.monitor_tables(tmp_path, MONITOR_SPECS)
+
+
+def test_monitor_tables_need_their_mismatch_row(tmp_path):
+    monitor_run(tmp_path)
+    specs = [spec for spec in MONITOR_SPECS if spec["name"] != "monitor_tt"]
+    with pytest.raises(TableError, match="no row of the configuration judges monitor.index_magnitude"):
+        characteristics.monitor_tables(tmp_path, specs)
+
+
+# the generated corner curves
+
+def test_coefficients_in_readable_units():
+    lines, run = characteristics.coefficients_table(CASES / "sheet_monitor_coefficients.py")
+    assert run == "make monitor-coefficients on a test run"
+    assert lines[2] == "| ss | slow | 0.38 | -0.8 | 1 |"
+    assert lines[3] == "| tt | tt | 0.33 | -0.7 | -0.5 |"
+    assert lines[4] == "| ff | fast | 0.29 | -0.6 | 2 |"
+
+
+@pytest.mark.parametrize("name, message", [
+    ("sheet_monitor_coefficients_no_run.py", "RUN must name the run"),
+    ("monitor_coefficients_garbled.py", "cannot load the coefficients"),
+    ("monitor_coefficients_crossed.py", "does not lie above"),
+    ("no_such_coefficients.py", "no coefficients"),
+])
+def test_bad_coefficients_fail(name, message):
+    with pytest.raises(TableError, match=message):
+        characteristics.coefficients_table(CASES / name)
+
+
+# modes
+
+def test_modes_carry_each_supply_current():
+    values = read_values(CASES / "sheet_monitor_values.csv")
+    lines = characteristics.modes_table(values, MONITOR_SPECS)
+    assert lines[2] == "| high | low | temperature | PTAT voltage | 29.6 uA |"
+    assert lines[3] == "| high | high | process monitor | gate-source voltage of MNm at about 2 uA | 34.3 uA |"
+    assert lines[4] == "| low | low or high | power-down | pulled to vss | 0.348 nA, with pm low |"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("idd_monitor,tt,34.3402,uA,schematic\n", "", "no idd.idd_monitor_ua at tt"),
+    ("idd_budget,tt,29.5829", "idd_budget,tt,31.2", "29.5829 in one row and 31.2 in row idd_budget"),
+    ("idd_off,tt,0.347844", "idd_off,tt,-0.347844", "idd_off.idd_off_na at tt is -0.347844"),
+    ("idd_off,tt,0.347844", "idd_off,slow,0.347844", "no idd_off.idd_off_na at tt"),
+])
+def test_a_missing_or_garbled_mode_current_fails(tmp_path, old, new, message):
+    path = tmp_path / "values.csv"
+    text = (CASES / "sheet_monitor_values.csv").read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(TableError, match=message):
+        characteristics.modes_table(read_values(path), MONITOR_SPECS)
+
+
+def test_a_figure_that_no_row_judges_fails():
+    with pytest.raises(TableError, match="no row of the configuration judges idd.idd_standby_ua"):
+        characteristics.figure_values({}, MONITOR_SPECS, "idd.idd_standby_ua")
+
+
+def test_the_datasheet_holds_the_monitor_parts():
+    document = Path(__file__).resolve().parents[1] / "doc" / "datasheet.md"
+    text = document.read_text()
+    for name in ("monitor", "monitor coefficients", "modes"):
+        assert "| new |" in characteristics.replaced(text, document, name, ["| new |"], "a run")

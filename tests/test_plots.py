@@ -4,6 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -193,3 +194,80 @@ def test_supply_step_needs_make_datasheet(tmp_path):
     (tmp_path / "run").mkdir()
     with pytest.raises(plots.PlotError, match="make datasheet runs the supply_step bench"):
         plots.load_step(plots.Sources(tmp_path / "run", datasheet=tmp_path))
+
+
+# process monitor
+
+def monitor_run(folder, samples=3):
+    for corner, curve in (("tt", "tt"), ("slow", "ss"), ("fast", "ff")):
+        (folder / "monitor" / corner).mkdir(parents=True)
+        shutil.copy(CASES / f"monitor_sweep_{curve}.dat", folder / "monitor" / corner / "monitor_sweep.dat")
+    for number in range(1, samples + 1):
+        where = folder / "monitor" / f"tt_sample_{number}"
+        where.mkdir(parents=True)
+        shutil.copy(CASES / "plots_monitor_sample.dat", where / "monitor_sweep.dat")
+
+
+def test_monitor_sweeps_and_curves_are_read(tmp_path):
+    monitor_run(tmp_path / "run", samples=10)
+    corners, samples, curves = plots.load_monitor(plots.Sources(tmp_path / "run"), CASES / "monitor_coefficients.py")
+    temps, volts = corners["slow"]
+    assert temps[0] == -20.0 and temps[-1] == 85.0
+    assert volts[0] == pytest.approx(0.419809) and volts[-1] == pytest.approx(0.336964)
+    assert corners["fast"][1][0] == pytest.approx(0.320409)
+    assert len(samples) == 10 and samples[9][1][0] == pytest.approx(0.36)
+    assert curves["ff"] == (0.29, -0.0006, 1e-6)
+
+
+def test_monitor_curves_are_drawn_in_their_corners_colours(tmp_path):
+    monitor_run(tmp_path / "run")
+    data = plots.load_monitor(plots.Sources(tmp_path / "run"), CASES / "monitor_coefficients.py")
+    figure = plots.draw_monitor(data)
+    lines = figure.axes[0].get_lines()
+    dashed = {line.get_color(): line for line in lines if line.get_linestyle() == "--" and len(line.get_xdata())}
+    # each curve at 27 degC in mV: ss 380, tt 330, ff 290
+    for corner, at_27 in (("slow", 380.0), ("tt", 330.0), ("fast", 290.0)):
+        line = dashed[plots.COLOURS[corner]]
+        assert np.interp(27.0, line.get_xdata(), line.get_ydata()) == pytest.approx(at_27, abs=1e-6)
+    solid = [line for line in lines if line.get_label().startswith("slow")]
+    assert solid[0].get_ydata()[0] == pytest.approx(419.809)
+    assert sum(line.get_color() == "0.7" for line in lines) == 3
+    plots.plt.close(figure)
+
+
+def test_monitor_without_its_mismatch_runs_fails(tmp_path):
+    monitor_run(tmp_path / "run", samples=0)
+    with pytest.raises(plots.PlotError, match="no tt_sample_\\* runs"):
+        plots.load_monitor(plots.Sources(tmp_path / "run"), CASES / "monitor_coefficients.py")
+
+
+def test_monitor_with_a_gap_in_its_runs_fails(tmp_path):
+    monitor_run(tmp_path / "run")
+    shutil.rmtree(tmp_path / "run/monitor/tt_sample_2")
+    with pytest.raises(plots.PlotError, match="no tt_sample_2 among 2 samples"):
+        plots.load_monitor(plots.Sources(tmp_path / "run"), CASES / "monitor_coefficients.py")
+
+
+def test_a_garbled_monitor_sweep_fails(tmp_path):
+    monitor_run(tmp_path / "run")
+    shutil.copy(CASES / "monitor_sweep_garbled.dat", tmp_path / "run/monitor/tt_sample_3/monitor_sweep.dat")
+    with pytest.raises(plots.PlotError, match="tt_sample_3/monitor_sweep.dat.*not a number"):
+        plots.load_monitor(plots.Sources(tmp_path / "run"), CASES / "monitor_coefficients.py")
+
+
+def test_a_monitor_run_without_a_corner_fails(tmp_path):
+    monitor_run(tmp_path / "run")
+    (tmp_path / "run/monitor/fast/monitor_sweep.dat").unlink()
+    with pytest.raises(plots.PlotError, match="fast/monitor_sweep.dat: missing"):
+        plots.load_monitor(plots.Sources(tmp_path / "run"), CASES / "monitor_coefficients.py")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("monitor_coefficients_crossed.py", "does not lie above"),
+    ("monitor_coefficients_no_ff.py", "no ff curve"),
+    ("no_such_coefficients.py", "no coefficients"),
+])
+def test_bad_monitor_curves_fail(tmp_path, name, message):
+    monitor_run(tmp_path / "run")
+    with pytest.raises(plots.PlotError, match=message):
+        plots.load_monitor(plots.Sources(tmp_path / "run"), CASES / name)

@@ -4,16 +4,16 @@
 #     --tt build/signoff/monitor.characterisation/spec/monitor/tt_vdd_1.2/monitor_sweep.dat \
 #     --ff build/signoff/monitor.characterisation/spec/monitor/fast_vdd_1.2/monitor_sweep.dat \
 #     --out tsense/monitor_coefficients.py
-# on the run: make monitor-coefficients at commit 738283b with uncommitted changes on 2026-12-25. Do not edit.
+# on the run: make monitor-coefficients at commit 326a857 on 2026-12-25. Do not edit.
 """Monitor voltage against temperature at the three process corners, at 1.2 V."""
 
-RUN = "make monitor-coefficients at commit 738283b with uncommitted changes on 2026-12-25"
+RUN = "make monitor-coefficients at commit 326a857 on 2026-12-25"
 
 # Each curve is v(vout) in V = c0 + c1 (T - 27) + c2 (T - 27)**2, with T in degC, fitted to the
 # monitor bench's sweep from -20 to 85 degC at the sign-off corner given beside it. The slow and
 # fast corners also put the resistors, capacitors and HBT at wcs and bcs.
 COEFFICIENTS = {
-    "ss": (0.38285350459219064, -0.0006752337916014343, -5.067703005929467e-07),  # slow, worst residual 0.0263 mV
-    "tt": (0.3255684745155437, -0.0006857860783879152, -4.486841089779484e-07),  # tt, worst residual 0.00497 mV
-    "ff": (0.27675487221198536, -0.0006753466575638031, -4.90306468379507e-07),  # fast, worst residual 0.0291 mV
+    "ss": (0.38281023167987094, -0.0006755230196426549, -5.070334688593029e-07),  # slow, worst residual 0.0264 mV
+    "tt": (0.325532077699846, -0.0006860252311466924, -4.489028442687468e-07),  # tt, worst residual 0.005 mV
+    "ff": (0.2767258150411955, -0.0006755372042185471, -4.905282272444402e-07),  # fast, worst residual 0.0291 mV
 }

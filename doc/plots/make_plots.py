@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from tsense.fit import FitError, fit_error  # noqa: E402
+from tsense.monitor import COEFFICIENTS_FILE, MonitorError, curve, load_coefficients  # noqa: E402
 from tsense.wrdata import read_table  # noqa: E402
 
 SCRIPT = "doc/plots/make_plots.py"
@@ -205,6 +206,20 @@ def load_model(sources):
     return {corner: fitted(sources.model_path(corner)) for corner in CORNERS}
 
 
+def load_monitor(sources, coefficients=COEFFICIENTS_FILE):
+    def sweep(where):
+        return read_data(sources.path("monitor", where, "monitor_sweep.dat"), "temp", ["v(vout)"], falling=True)
+
+    corners = {corner: sweep(corner) for corner in CORNERS}
+    samples = [sweep(where) for where in sources.samples("monitor", "tt")]
+    try:
+        curves = load_coefficients(coefficients)
+    except MonitorError as error:
+        raise PlotError(str(error)) from None
+    sources.used.add(Path(coefficients))
+    return corners, samples, curves
+
+
 def row_limit(config, name, bound):
     """A row's limit from a configuration, so that a plot draws the bar that sign-off holds."""
     try:
@@ -300,6 +315,25 @@ def draw_fit_error(data):
     ax.axhline(0.0, color="0.5", linewidth=0.6)
     return finished(figure, ax, "Temperature (°C), fitted at -20 and 85 °C", "Error after two-point fit (°C)",
                     fontsize="small")
+
+
+def draw_monitor(data):
+    corners, samples, curves = data
+    figure, ax = axes()
+    for number, (temps, volts) in enumerate(samples):
+        name = f"tt, {len(samples)} mismatch runs" if number == 0 else None
+        # not antialiased, as in the fit-error plot, to keep the file small
+        ax.plot(temps, volts * 1e3, color="0.7", linewidth=0.8, antialiased=False, label=name)
+    corner_curves(ax.plot, corners, scale=1e3, linewidth=2.0)
+
+    start = min(temps[0] for temps, _ in corners.values())
+    end = max(temps[-1] for temps, _ in corners.values())
+    grid = np.linspace(start, end, 106)
+    for corner in CORNERS:
+        ax.plot(grid, curve(curves[PROCESS[corner]], grid) * 1e3, color=COLOURS[corner], linewidth=0.8,
+                linestyle="--")
+    ax.plot([], [], color="0.4", linewidth=0.8, linestyle="--", label="ss, tt and ff curves at 1.2 V")
+    return finished(figure, ax, "Temperature (°C)", "Monitor voltage, vout with pm high (mV)", fontsize="small")
 
 
 def draw_supply(data):
@@ -410,6 +444,7 @@ PLOTS = (
     ("psrr", load_psrr, draw_psrr),
     ("noise", load_noise, draw_noise),
     ("supply_step", load_step, draw_step),
+    ("monitor_temperature", load_monitor, draw_monitor),
 )
 
 

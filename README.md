@@ -1,13 +1,14 @@
 # tsense
 
-tsense is an on-die temperature sensor for an image sensor on IHP SG13G2. With its enable `en` high it gives the column ADC a PTAT voltage, about 0.30 V at -20 °C and 0.44 V at 85 °C, from the 1.2 V logic rail (1.08 to 1.32 V). The firmware fits a line through the readings at -20 and 85 °C, and the error left after that fit must stay within ±2.0 °C. With `en` low the sensor is powered down: every branch is off and `vout` is pulled to vss. The sensor has no trim and no logic beyond the inverter that makes en's complement.
+tsense is an on-die temperature sensor for an image sensor on IHP SG13G2. With its enable `en` high it gives the column ADC a PTAT voltage, about 0.30 V at -20 °C and 0.44 V at 85 °C, from the 1.2 V logic rail (1.08 to 1.32 V). The firmware fits a line through the readings at -20 and 85 °C, and the error left after that fit must stay within ±2.0 °C. With `pm` high as well, `vout` carries the process monitor instead: the gate-source voltage of a minimum-length NMOS at a PTAT current, which the firmware turns into a process index (-1 at the slow corner, 0 at typical, +1 at the fast corner) with `tsense.monitor`. With `en` low the sensor is powered down whatever `pm` is: every branch is off and `vout` is pulled to vss. The sensor has no trim, and its only logic is the inverter that makes en's complement and the gate that selects the mode.
 
-| en | Mode | vout | Supply current, typical, 27 °C |
-|---|---|---|---|
-| high | temperature | PTAT voltage, 0.367 V and 1.26 mV/°C at 27 °C | 29.6 µA |
-| low | power-down | pulled to vss | 0.3 nA |
+| en | pm | Mode | vout | Supply current, typical, 27 °C |
+|---|---|---|---|---|
+| high | low | temperature | PTAT voltage, 0.367 V and 1.26 mV/°C at 27 °C | 29.6 µA |
+| high | high | process monitor | MNm's gate-source voltage, 0.326 V at 27 °C | 34.3 µA |
+| low | either | power-down | pulled to vss | 0.35 nA |
 
-A delta-VBE core (npn13G2 at 1:8 with an rppd resistor and a five-transistor OTA) sets a current proportional to absolute temperature. A modified flipped-voltage-follower (FVF) mirror copies it at a gain of two into an output resistor of the same rppd unit, a 20 pF capacitor on that node filters the noise and the rail's ripple, and a source follower drives the ADC's 2 pF sampling capacitor. The mirror's feedback device M5 divides the mirror's input resistance by its intrinsic gain, so the core's output node sees about 470 Ω at typical where a conventional FVF mirror of the same devices shows 28 kΩ (the `mirror_rin` bench in the run below). A power-down cell switches the sensor's own rail `vdds` with a PMOS header and clamps the bias nets.
+A delta-VBE core (npn13G2 at 1:8 with an rppd resistor and a five-transistor OTA) sets a current proportional to absolute temperature. A modified flipped-voltage-follower (FVF) mirror copies it at a gain of two into an output resistor of the same rppd unit, a 20 pF capacitor on that node filters the noise and the rail's ripple, and a source follower drives the ADC's 2 pF sampling capacitor. The mirror's feedback device M5 divides the mirror's input resistance by its intrinsic gain, so the core's output node sees about 470 Ω at typical where a conventional FVF mirror of the same devices shows 28 kΩ (the `mirror_rin` bench in the run below). A power-down cell switches the sensor's own rail `vdds` with a PMOS header and clamps the bias nets. The monitor cell holds the process monitor's own branch and follower and the mode switch, two CMOS switches that put either follower's source on `vout`.
 
 ```
                   en -->+-----------+  enb, vdds (header), clamps on vg vbn iptat vout
@@ -20,10 +21,16 @@ A delta-VBE core (npn13G2 at 1:8 with an rppd resistor and a five-transistor OTA
                         +------+------+            +------------+                  |
                    iptat, 2 uA |   vg and vbn bias every block                     |
                         +------v------+   4 uA   +-------------------+             |
-                        | fvf_mirror  +--------->| out_stage         +--> vout, 2 pF ADC load
-                        | modified x2 |   mout   | MNr + Rout, 20 pF |
-                        +-------------+          | MNf, sink         |
-                                                 +-------------------+
+                        | fvf_mirror  +--------->| out_stage         |             |
+                        | modified x2 |   mout   | MNr + Rout, 20 pF |             |
+                        +-------------+          | MNf, sink         |             |
+                                                 +---------+---------+             |
+                                                           | vt                    |
+                                          vg, vk  +--------v----------+            |
+                                    pm ---------->| monitor           +------------+--> vout, 2 pF ADC load
+                                                  | MNm, follower,    |
+                                                  | mode switch       |
+                                                  +-------------------+
 ```
 
 ## Ports
@@ -33,7 +40,8 @@ A delta-VBE core (npn13G2 at 1:8 with an rppd resistor and a five-transistor OTA
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | 0 V, also the substrate |
 | en | input | 1.2 V CMOS level from the same rail. High runs the sensor, low powers it down. It drives gates only. |
-| vout | output | PTAT voltage into the 2 pF sampling capacitor, 0.367 V and 1.26 mV/°C at 27 °C (typical, `tempsweep` bench of the run below) |
+| pm | input | 1.2 V CMOS level from the same rail. High puts the process monitor on vout, low the temperature. It drives gates only and does nothing while en is low. |
+| vout | output | PTAT voltage into the 2 pF sampling capacitor, 0.367 V and 1.26 mV/°C at 27 °C (typical, `tempsweep` bench of the run below). In monitor mode the monitor voltage, 0.238 V (fast, 85 °C) to 0.411 V (slow, -20 °C) at the sign-off corners (`monitor` bench). |
 
 ## Results
 
@@ -77,7 +85,7 @@ Outside CI, `make crossings` ran every bench at eight crossings of the specifica
 
 ## Model and datasheet
 
-`model/tsense.va` is an event-free Verilog-A model of the sensor for OpenVAF, with the ports `vdd vss en vout`. It computes the core current as n VT ln 8 / R1 with an ideality that drifts linearly with temperature, scales it by the copy ratio, the mirror's gain and Rout, adds the follower's offset and a supply term, and drives `vout` through the follower's output resistance while drawing the supply current. A smooth step of en against half the supply, with no event, blends that into power-down, where it draws its off current and pulls `vout` to vss. The `model` bench (`python3 -m tsense.model`) wires the leaf blocks itself, with an ammeter at every boundary, and takes each parameter from those block simulations at the corner, the off current and pull-down from runs with en low. It then compiles the model and sweeps it beside the transistor sensor from -20 to 85 °C in temperature mode. It prints `error_c`, the worst difference of the two outputs in degrees through the transistors' slope, with the model's own fitted error and every parameter. The block simulations never use the top cell, so a wiring slip there shows as a disagreement, which is what the second planted fault checks.
+`model/tsense.va` is an event-free Verilog-A model of the sensor for OpenVAF, with the ports `vdd vss en pm vout`. It computes the core current as n VT ln 8 / R1 with an ideality that drifts linearly with temperature, scales it by the copy ratio, the mirror's gain and Rout, adds the follower's offset and a supply term, and drives `vout` through the follower's output resistance while drawing the supply current. A smooth step of en against half the supply, with no event, blends that into power-down, where it draws its off current and pulls `vout` to vss. A second smooth step, of pm, blends in monitor mode, where `vout` follows the monitor's own equation: a threshold with first- and second-order temperature terms plus nm VT ln(I / I(27 °C)) at the model's PTAT current and a supply term, behind the monitor follower's output resistance, with monitor mode's own supply current. The `model` bench (`python3 -m tsense.model`) wires the leaf blocks itself, with an ammeter at every boundary, and takes each parameter from those block simulations at the corner, the off current and pull-down from runs with en low, and the monitor's parameters from runs with pm high (nm is MNm's own current over its conductance at 27 °C). It then compiles the model and sweeps it beside the transistor sensor from -20 to 85 °C in both modes. It prints `error_c`, the worst difference of the two outputs in temperature mode in degrees through the transistors' slope, and `monitor_error_mv`, the worst difference in monitor mode in millivolts, with the model's own fitted error and every parameter. The block simulations never use the top cell, so a wiring slip there shows as a disagreement, which is what the second planted fault checks.
 
 `doc/datasheet.md` is the integrator's document. Its characteristics, model, operating-point, current, supply and rejection tables and its plots are generated by `make datasheet` from the last full run and the datasheet decks, the model's -40 to 125 °C sweeps by `make model-sweep`, and the 300-run mismatch record by `make mismatch`.
 
@@ -105,11 +113,12 @@ Each fault is a patch in `tests/faults/` that sign-off applies to a copy of the 
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
 | startup_sense_gate | tsense | the start-up sense device's gate written on vss in place of vbn | `function_tt`, because the kick device keeps pulling `vg` and the core current bends. At the fast corner the slip turns the output's slope negative and the fit step stops with no figure, which sign-off counts as no value, so the fault is judged on the typical corner's row. |
-| follower_feed_on_vk | tsense | the top cell wires the output stage's `vg` pin to the core's cascode bias `vk` | `model`, because the output stage's two small feeds then run several times above their 0.28 µA, the regulator MNa passes the excess into vout in place of follower current, and vout rises by about 6 mV, which the block simulations behind the model never see and the two-point fit mostly takes out |
-| nk_clamp_on_vss | tsense | the output stage's power-down clamp on `nk` returned to vss in place of vout | `clamp_leakage` at the fast corner, because the clamp then leaks with 0.75 V across it into vss |
+| follower_feed_on_vk | tsense | the top cell wires the output stage's `vg` pin to the core's cascode bias `vk` | `model`, because the output stage's two small feeds then run several times above their 0.28 µA, the regulator MNa passes the excess into the follower's source in place of follower current, and vout rises by about 6 mV, which the block simulations behind the model never see and the two-point fit mostly takes out |
+| nk_clamp_on_vss | tsense | the output stage's power-down clamp on `nk` returned to vss in place of the follower's source | `clamp_leakage` at the fast corner, because the clamp then leaks with 0.75 V across it into vss |
+| monitor_feed_on_vk | tsense | the monitor's PTAT feed XMPa with its gate on `vk` in place of `vg`, its neighbour on the monitor's port list | `monitor_tt`, because the feed then runs many times its 2 µA, MNm's gate-source voltage rises by about 110 mV at typical, and the index reads about -2 |
 | core_ties_left_out | ptat_core | the substrate ties around the HBT array left out of the layout script | `make rules`, which reports LU.b violations at the HBTs |
 
-All four were caught in the run of the results above (the faults check passed in `signoff/tsense.toml` and `signoff/ptat_core.toml`). `startup_sense_gate` gave 31.7 °C on `function_tt`, `follower_feed_on_vk` 2.2 to 6.7 °C on `model` against its 0.4 °C limit, and `nk_clamp_on_vss` 0.11 % at the fast corner on `clamp_leakage` against 0.01 %.
+All five were caught in the run of the results above (the faults check passed in `signoff/tsense.toml` and `signoff/ptat_core.toml`). `startup_sense_gate` gave 31.7 °C on `function_tt`, `follower_feed_on_vk` 2.2 to 6.7 °C on `model` against its 0.4 °C limit, and `nk_clamp_on_vss` 0.11 % at the fast corner on `clamp_leakage` against 0.01 %.
 
 ## Tools
 
@@ -132,6 +141,7 @@ The project needs these on the machine:
 | `make mismatch` | `tempsweep` with 300 fixed-seed mismatch runs at the slow corner, recorded in `doc/records/mismatch.md` (outside CI) |
 | `make crossings` | every bench at the crossings of the specification's ranges that sign-off does not run, written to `doc/crossings.md` (outside CI) |
 | `make pictures` | the layout pictures in `doc/` |
+| `make monitor-coefficients` | the monitor's ss, tt and ff curves at 1.2 V from the `monitor` bench at the three sign-off corners, written to `tsense/monitor_coefficients.py` (run again after any change in the monitor's path) |
 
 Every target that runs a configuration builds the layouts it reads first. `.ci/run` installs what the project uses and calls `make test`. While designing, one bench at one corner runs with `signoff sim signoff/tsense.toml BENCH --corner tt`.
 
@@ -142,7 +152,7 @@ Every target that runs a configuration builds the layouts it reads first. `.ci/r
 | `cells/` | one hand-written SPICE subcircuit per block, and the top cell `tsense` |
 | `benches/` | the ngspice decks, one per row of the specification or of the project's own, and the datasheet's decks |
 | `layout/` | the Magic script of the drawn core, the EXTBlock step and the picture script |
-| `tsense/` | Python product code: the two-point fit, the loop-gain bench, the start-up and enable timing, the layout rule measurement, the model bench with its parameter fitting, the datasheet's tables, and the pieces these share (table reading, the run folder, the benches' supply network) |
+| `tsense/` | Python product code: the two-point fit, the process index with its generated corner curves, the loop-gain bench, the start-up and enable timing, the layout rule measurement, the model bench with its parameter fitting, the datasheet's tables, and the pieces these share (table reading, the run folder, the benches' supply network) |
 | `model/` | the Verilog-A model of the sensor |
 | `datasheet/` | the configuration of the decks behind the datasheet's own tables |
 | `tests/` | pytest tests, with their own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
@@ -156,7 +166,7 @@ Where the design departs from the block descriptions of the Temperature sensor a
 
 
 - Power-down switches the sensor's own rail. The plan had only clamps on `vg`, `vbn`, `iptat` and `vout`, but with those alone the sensor drew 27 nA with en low at typical and 27 °C, because the kit's NMOS leaks about 0.25 nA per µm of width at 1.2 V and three NMOS paths stay between the rails (design-failure notes). A PMOS header XMh (40/0.3 µm) in the power-down cell feeds every other block from `vdds`, and drops 3.4 mV at typical and 4.3 mV at fast and 85 °C with en high. The clamps stay, and `vg` and `iptat` are clamped to `vdds`, because a clamp to vdd would forward-bias the drains of the PMOS devices whose wells sit on `vdds`. With en high the header is the one switch that is on. Every clamp is off, and its leakage at the fast corner is under 0.01 % of the current of its net (`clamp_leakage` row).
-- The follower's drain cascode MNfc is regulated. MNa, with its gate on the follower's drain and its source on vout, drives MNfc's gate `nk`, so the follower keeps one VGS of MNa across it over supply and temperature. The plan's diode-stack bias let MNfc's own drain sensitivity through, which the first version's supply row had hidden by cancelling it against the OTA (design-failure notes). The regulator's loop has its own row, `follower_loop`.
+- The follower's drain cascode MNfc is regulated. MNa, with its gate on the follower's drain and its source on the follower's source, drives MNfc's gate `nk`, so the follower keeps one VGS of MNa across it over supply and temperature. The plan's diode-stack bias let MNfc's own drain sensitivity through, which the first version's supply row had hidden by cancelling it against the OTA (design-failure notes). The regulator's loop has its own row, `follower_loop`.
 - The follower's sink is cascoded on a bias of its own (XMSq into the strong-inversion diode XMSb), which holds its drains at 0.14 to 0.21 V, near MNd's, over the three corners. A drain matched to MNd's would leave the cascode no room at the slow corner and -20 °C, where vout is 0.31 V and `vbn` 0.26 V (scratch operating points of the blocks at each corner, made while sizing the sink).
 - The OTA's tail is three `vbn` copies narrowed to 6.9 µm, for 3.0 µA at typical, because its drain sits near 0.45 V against MNd's 0.2 V.
 - The output stage takes `vg` as well as `vbn`, for its two small feeds.
@@ -166,6 +176,10 @@ Where the design departs from the block descriptions of the Temperature sensor a
 - A 28 µm square MIM capacitor from vdd to `n5` (about 1.2 pF) makes `n5` the dominant pole of the mirror's loop.
 - M3 runs at twice M1's current density, and M5 is 4 µm long (M5's and M1's headroom is in the datasheet's mirror operating point).
 - Devices longer than the 10 µm to which the kit's MOS model holds are series stacks of shorter units (the start-up pull-up and kick device).
+- The process monitor has its own PTAT feed, replica diode, follower and sink in the `monitor` cell, and each follower keeps its source node (`vt` for the temperature, `vm` for the monitor). The mode switch, two CMOS switches that carry no DC current, puts one of them on vout, so the temperature follower and the filter on `mout` never move across a mode change (design review case V3). The temperature switch is closed whenever en or pm is low, which also gives `vt` and the nk clamp their level in power-down.
+- The monitor's sink has a bias diode of its own and its feed is one short device, because a sink on `vbn` switched at its drain, and then the gate charge of two of the core's source units, kicked the filter on `mout` at every mode change (design-failure notes). The sink's bias costs 1 µA in monitor mode only.
+- MNm is minimum length (20/0.13 µm, 2.6 µm² of gate), so it tracks the threshold of the readout's minimum-length logic and switches, short-channel roll-off included. Its corner spread at 27 °C is 57 mV to ss and 49 mV to ff (generated corner curves), against a spread of 3.4 mV rms in the 40 mismatch runs at typical. The replica and its follower are 16/1 µm, so MNm and the replica stack fit under the feed's cascode at 1.08 V, -20 °C and the slow corner with 154 mV over its saturation voltage (`monitor_headroom` row).
+- The monitor reading moves about 18 mV/V with vdd, because its follower's drain is on the rail and the kit's NMOS has a low Early voltage in weak inversion. Over 1.08 to 1.32 V that is ±2 mV, about ±0.04 in index. A longer replica and follower (32/2 µm) only brought it to 15 mV/V (a scratch run of the `monitor` deck's supply sweep at typical).
 
 With en low every net of the sensor has a defined level. In an operating point at typical (`levels_off` deck of `make datasheet` in the run above), `enb` sits at vdd and every other net within about 1 mV of vss: `vdds` 0.73 mV, `va` 0.71 mV, `vb` 0.69 mV, the follower's drain `nd` 0.44 mV, the sink cascode's gate `ncs` 0.06 mV, and `vg`, `vk`, `vbn`, `iptat`, `mout`, `vout`, `nk` and the OTA's, start-up's and output stage's inner nets under 0.01 mV. The supply current there is 0.28 nA.
 
