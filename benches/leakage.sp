@@ -1,4 +1,4 @@
-tsense power-down clamp leakage with en high
+tsense clamp and switch leakage with en high
 
 * supply through the rail's source impedance
 Vsup vsup 0 {vdd}
@@ -8,8 +8,9 @@ Csup vdd 0 100n
 * en held high from the rail's source through a logic driver's impedance
 Ren vsup en 1k
 
-* pm held low through a logic driver's impedance, for temperature mode
-Rpm pm 0 1k
+* pm from its own driver through a logic driver's impedance, low for temperature mode first
+Vpm pmsrc 0 dc 0
+Rpm pmsrc pm 1k
 
 * Sensor built from its blocks, because the drawn core and mirror are renumbered. The
 * ammeter reads the mirror input current, with the iptat clamp on the core's side.
@@ -72,6 +73,48 @@ if (iin_ua gt 1) and (iin_ua lt 4)
   echo "clamp_leakage_pct = $&clamp_leakage_pct"
 else
   echo "Error: mirror input current $&iin_ua uA, the core is not running"
+end
+
+* Temperature mode: the open monitor switch, against the temperature follower's sink
+let monitor_switch_pct = 100 * abs(@n.xmon.xmmn.nsg13_lv_nmos[ids] + @n.xmon.xmmp.nsg13_lv_pmos[ids]) / vout_a
+set temperature = $curplot
+
+* Monitor mode: the monitor's own clamps and the open temperature switch
+*   mg     XMCg1  the monitor's feed, XMKa
+*   nb     XMCb1  the sink's bias feed, XMBk
+*   vm     XMCm1  the monitor follower's sink, XMSa and XMSb
+*   vout   XMTn and XMTp   the same sink
+let pm_high = v(vsup)
+alter vpm dc = $&pm_high
+op
+let feed_a = abs(@n.xmon.xmka.nsg13_lv_pmos[ids])
+let bias_a = abs(@n.xmon.xmbk.nsg13_lv_pmos[ids])
+let sink_a = abs(@n.xmon.xmsa.nsg13_lv_nmos[ids]) + abs(@n.xmon.xmsb.nsg13_lv_nmos[ids])
+let feed_ua = feed_a * 1e6
+let sink_ua = sink_a * 1e6
+echo "monitor_feed_ua = $&feed_ua"
+echo "monitor_sink_ua = $&sink_ua"
+if (feed_ua gt 1) and (feed_ua lt 4)
+  let mode = vector(5)
+  let mode[0] = {$temperature}.monitor_switch_pct
+  let mode[1] = 100 * abs(@n.xmon.xmcg1.nsg13_lv_nmos[ids]) / feed_a
+  let mode[2] = 100 * abs(@n.xmon.xmcb1.nsg13_lv_nmos[ids]) / bias_a
+  let mode[3] = 100 * abs(@n.xmon.xmcm1.nsg13_lv_nmos[ids]) / sink_a
+  let mode[4] = 100 * abs(@n.xmon.xmtn.nsg13_lv_nmos[ids] + @n.xmon.xmtp.nsg13_lv_pmos[ids]) / sink_a
+  let monitor_switch_pct = mode[0]
+  let mg_clamp_pct = mode[1]
+  let nb_clamp_pct = mode[2]
+  let vm_clamp_pct = mode[3]
+  let temperature_switch_pct = mode[4]
+  let mode_leakage_pct = vecmax(mode)
+  echo "monitor_switch_pct = $&monitor_switch_pct"
+  echo "mg_clamp_pct = $&mg_clamp_pct"
+  echo "nb_clamp_pct = $&nb_clamp_pct"
+  echo "vm_clamp_pct = $&vm_clamp_pct"
+  echo "temperature_switch_pct = $&temperature_switch_pct"
+  echo "mode_leakage_pct = $&mode_leakage_pct"
+else
+  echo "Error: monitor feed $&feed_ua uA, the monitor is not running"
 end
 .endc
 .end

@@ -10,8 +10,9 @@ Csup vdd 0 100n
 * en held high from the rail's source through a logic driver's impedance
 Ren vsup en 1k
 
-* pm held low through a logic driver's impedance, for temperature mode
-Rpm pm 0 1k
+* pm from its own driver through a logic driver's impedance, low for temperature mode
+Vpm pmsrc 0 dc 0
+Rpm pmsrc pm 1k
 
 X1 vdd 0 en pm vout tsense
 Cwire vout 0 50f
@@ -37,7 +38,7 @@ Vloadp loadp 0 PULSE({vdd} 0 1u 1n 1n 10u 20u)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) @q.x1.xcore.xq1.qnpn13g2[ic]
+save v(vout) v(vsup) @q.x1.xcore.xq1.qnpn13g2[ic]
 
 * slope at this corner's supply
 dc temp -20 85 105
@@ -74,14 +75,51 @@ meas tran core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
 set below = $curplot
 wrdata settle_below.dat v(vout) v(cap)
 
+* monitor mode, the same two loads
+let pm_high = {$final}.v(vsup)
+alter vpm dc = $&pm_high
+save v(vout) @q.x1.xcore.xq1.qnpn13g2[ic]
+op
+let vout_final = v(vout)
+let core_min = @q.x1.xcore.xq1.qnpn13g2[ic]
+set monitor = $curplot
+
+let level = vout_final + 0.3
+alter vhold dc = $&level
+save v(vout) v(cap) @q.x1.xcore.xq1.qnpn13g2[ic]
+tran 0.5n 2.2u 0 2n
+meas tran cap_held find v(cap) at=0.98u
+meas tran vout_settled find v(vout) at=2.0005u
+meas tran core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
+set monitor_above = $curplot
+wrdata settle_monitor_above.dat v(vout) v(cap)
+
+* The monitor reads as low as 0.24 V, so this level stops at vss. Below vss the off hold
+* switch leaks into the capacitor, which then loads vout for good.
+let level = {$monitor}.vout_final - 0.3
+if level < 0
+  let level = 0
+end
+alter vhold dc = $&level
+save v(vout) v(cap) @q.x1.xcore.xq1.qnpn13g2[ic]
+tran 0.5n 2.2u 0 2n
+meas tran cap_held find v(cap) at=0.98u
+meas tran vout_settled find v(vout) at=2.0005u
+meas tran core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
+set monitor_below = $curplot
+wrdata settle_monitor_below.dat v(vout) v(cap)
+
 * figures
 let slope = ({$sweep}.vout_hot - {$sweep}.vout_cold) / 105
 let slope_mv_per_c = slope * 1e3
-let core = vector(4)
+let core = vector(7)
 let core[0] = {$sweep}.core_min
 let core[1] = {$final}.core_min
 let core[2] = {$above}.core_min
 let core[3] = {$below}.core_min
+let core[4] = {$monitor}.core_min
+let core[5] = {$monitor_above}.core_min
+let core[6] = {$monitor_below}.core_min
 let core_ua = vecmin(core) * 1e6
 echo "slope_mv_per_c = $&slope_mv_per_c"
 echo "core_ua = $&core_ua"
@@ -102,6 +140,17 @@ else
     echo "above_error_c = $&above_error_c"
     echo "below_error_c = $&below_error_c"
     echo "error_c = $&error_c"
+
+    * monitor mode, in degrees through the same slope, so both readings share one band
+    let monitor_above_c = abs({$monitor_above}.vout_settled - {$monitor}.vout_final) / slope
+    let monitor_below_c = abs({$monitor_below}.vout_settled - {$monitor}.vout_final) / slope
+    let monitor_error_c = monitor_above_c
+    if monitor_below_c > monitor_above_c
+      let monitor_error_c = monitor_below_c
+    end
+    echo "monitor_above_c = $&monitor_above_c"
+    echo "monitor_below_c = $&monitor_below_c"
+    echo "monitor_error_c = $&monitor_error_c"
   end
 end
 .endc

@@ -40,12 +40,20 @@ XMBd nb nb vss vss sg13_lv_nmos w=8u l=2u
 XMSa vm nb vss vss sg13_lv_nmos w=8u l=2u
 XMSb vm nb vss vss sg13_lv_nmos w=8u l=2u
 
-* off levels in temperature mode and power-down
-XMCg mg selb vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMCb nb selb vss vss sg13_lv_nmos w=0.15u l=0.13u
-XMCm vm selb vss vss sg13_lv_nmos w=0.15u l=0.13u
+* Off levels in temperature mode and power-down. Short devices in series, because one
+* alone leaks up to 0.02 % of its net's current at fast and 85 degC in monitor mode, and
+* three on nb, whose bias current is the smallest.
+XMCg1 mg selb cg vss sg13_lv_nmos w=0.15u l=0.13u
+XMCg2 cg selb vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMCb1 nb selb cb1 vss sg13_lv_nmos w=0.15u l=0.13u
+XMCb2 cb1 selb cb2 vss sg13_lv_nmos w=0.15u l=0.13u
+XMCb3 cb2 selb vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMCm1 vm selb cm vss sg13_lv_nmos w=0.15u l=0.13u
+XMCm2 cm selb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* output switches; no DC current flows through either
+* Output switches; no DC current flows through either. Two in series on the monitor's
+* side would halve its leakage in temperature mode, but slowed the monitor's settling
+* into the 2 pF load from 0.004 to 0.055 degC at the slow corner.
 XMTn vt selb vout vss sg13_lv_nmos w=1u l=0.13u
 XMTp vt sel vout vdds sg13_lv_pmos w=2u l=0.13u
 XMMn vm sel vout vss sg13_lv_nmos w=1u l=0.13u

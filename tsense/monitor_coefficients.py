@@ -4,16 +4,16 @@
 #     --tt build/signoff/monitor.characterisation/spec/monitor/tt_vdd_1.2/monitor_sweep.dat \
 #     --ff build/signoff/monitor.characterisation/spec/monitor/fast_vdd_1.2/monitor_sweep.dat \
 #     --out tsense/monitor_coefficients.py
-# on the run: make monitor-coefficients at commit 326a857 on 2026-12-25. Do not edit.
+# on the run: make monitor-coefficients at commit a597dd7 with uncommitted changes on 2026-12-25. Do not edit.
 """Monitor voltage against temperature at the three process corners, at 1.2 V."""
 
-RUN = "make monitor-coefficients at commit 326a857 on 2026-12-25"
+RUN = "make monitor-coefficients at commit a597dd7 with uncommitted changes on 2026-12-25"
 
 # Each curve is v(vout) in V = c0 + c1 (T - 27) + c2 (T - 27)**2, with T in degC, fitted to the
 # monitor bench's sweep from -20 to 85 degC at the sign-off corner given beside it. The slow and
 # fast corners also put the resistors, capacitors and HBT at wcs and bcs.
 COEFFICIENTS = {
-    "ss": (0.38281023167987094, -0.0006755230196426549, -5.070334688593029e-07),  # slow, worst residual 0.0264 mV
-    "tt": (0.325532077699846, -0.0006860252311466924, -4.489028442687468e-07),  # tt, worst residual 0.005 mV
-    "ff": (0.2767258150411955, -0.0006755372042185471, -4.905282272444402e-07),  # fast, worst residual 0.0291 mV
+    "ss": (0.38281023127057007, -0.0006755228683494595, -5.070292501976254e-07),  # slow, worst residual 0.0264 mV
+    "tt": (0.3255320939456309, -0.0006860227410719062, -4.488432716825502e-07),  # tt, worst residual 0.00503 mV
+    "ff": (0.2767260346516046, -0.0006755192439691646, -4.901593125918573e-07),  # fast, worst residual 0.0289 mV
 }

@@ -21,77 +21,77 @@ A bench that holds its own supply or temperature (for example `supply` at 27 °C
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| two-point fitted error, -20 to 85 degC | at most 2 | 0.36593 | degC | tt | 0.36593 | 0.36593 | met on the schematic |
-| two-point fitted error, -20 to 85 degC, extracted core; the main function at every corner | at most 2 | 0.42953 | degC | fast | 0.31108 | 0.42953 | met on the schematic |
-| fit_error_stretch | at most 1.5 | 0.42953 | degC | fast | 0.31108 | 0.42953 | met on the schematic (stretch) |
-| operation at 1.0 V | at most 2 | 0.32384 | degC | ff_wcs_hot_1v08 vdd=1.0 | 0.1747 | 0.32384 | met on the schematic (stretch) |
+| two-point fitted error, -20 to 85 degC | at most 2 | 0.36556 | degC | tt | 0.36556 | 0.36556 | met on the schematic |
+| two-point fitted error, -20 to 85 degC, extracted core; the main function at every corner | at most 2 | 0.42803 | degC | fast | 0.31096 | 0.42803 | met on the schematic |
+| fit_error_stretch | at most 1.5 | 0.42803 | degC | fast | 0.31096 | 0.42803 | met on the schematic (stretch) |
+| operation at 1.0 V | at most 2 | 0.32111 | degC | ff_wcs_hot_1v08 vdd=1.0 | 0.17565 | 0.32111 | met on the schematic (stretch) |
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
-| function_tt | tt | 0.365926 | degC | schematic |
-| fit_error | tt | 0.365926 | degC | schematic |
-| fit_error | slow | 0.358054 | degC | schematic |
-| fit_error | fast | 0.429532 | degC | schematic |
-| fit_error | ff_hot_1v08 | 0.365215 | degC | schematic |
-| fit_error | ss_hot_1v32 | 0.366723 | degC | schematic |
-| fit_error | ss_bcs_cold_1v08 | 0.358807 | degC | schematic |
-| fit_error | ff_wcs_hot_1v08 | 0.378847 | degC | schematic |
-| fit_error | sf_cold_1v08 | 0.311083 | degC | schematic |
-| fit_error | sf_hot_1v08 | 0.311083 | degC | schematic |
-| fit_error | fs_cold_1v08 | 0.373686 | degC | schematic |
-| fit_error | fs_hot_1v08 | 0.373686 | degC | schematic |
-| fit_error_stretch | tt | 0.365926 | degC | schematic |
-| fit_error_stretch | slow | 0.358054 | degC | schematic |
-| fit_error_stretch | fast | 0.429532 | degC | schematic |
-| fit_error_stretch | ff_hot_1v08 | 0.365215 | degC | schematic |
-| fit_error_stretch | ss_hot_1v32 | 0.366723 | degC | schematic |
-| fit_error_stretch | ss_bcs_cold_1v08 | 0.358807 | degC | schematic |
-| fit_error_stretch | ff_wcs_hot_1v08 | 0.378847 | degC | schematic |
-| fit_error_stretch | sf_cold_1v08 | 0.311083 | degC | schematic |
-| fit_error_stretch | sf_hot_1v08 | 0.311083 | degC | schematic |
-| fit_error_stretch | fs_cold_1v08 | 0.373686 | degC | schematic |
-| fit_error_stretch | fs_hot_1v08 | 0.373686 | degC | schematic |
-| low_supply_stretch | tt vdd=1.0 | 0.301895 | degC | schematic |
-| low_supply_stretch | slow vdd=1.0 | 0.198452 | degC | schematic |
-| low_supply_stretch | fast vdd=1.0 | 0.315748 | degC | schematic |
-| low_supply_stretch | ff_hot_1v08 vdd=1.0 | 0.315748 | degC | schematic |
-| low_supply_stretch | ss_hot_1v32 vdd=1.0 | 0.198452 | degC | schematic |
-| low_supply_stretch | ss_bcs_cold_1v08 vdd=1.0 | 0.19081 | degC | schematic |
-| low_supply_stretch | ff_wcs_hot_1v08 vdd=1.0 | 0.323845 | degC | schematic |
-| low_supply_stretch | sf_cold_1v08 vdd=1.0 | 0.237203 | degC | schematic |
-| low_supply_stretch | sf_hot_1v08 vdd=1.0 | 0.237203 | degC | schematic |
-| low_supply_stretch | fs_cold_1v08 vdd=1.0 | 0.174705 | degC | schematic |
-| low_supply_stretch | fs_hot_1v08 vdd=1.0 | 0.174705 | degC | schematic |
+| function_tt | tt | 0.365565 | degC | schematic |
+| fit_error | tt | 0.365565 | degC | schematic |
+| fit_error | slow | 0.358059 | degC | schematic |
+| fit_error | fast | 0.428027 | degC | schematic |
+| fit_error | ff_hot_1v08 | 0.363062 | degC | schematic |
+| fit_error | ss_hot_1v32 | 0.366751 | degC | schematic |
+| fit_error | ss_bcs_cold_1v08 | 0.358802 | degC | schematic |
+| fit_error | ff_wcs_hot_1v08 | 0.376553 | degC | schematic |
+| fit_error | sf_cold_1v08 | 0.310957 | degC | schematic |
+| fit_error | sf_hot_1v08 | 0.310957 | degC | schematic |
+| fit_error | fs_cold_1v08 | 0.372472 | degC | schematic |
+| fit_error | fs_hot_1v08 | 0.372472 | degC | schematic |
+| fit_error_stretch | tt | 0.365565 | degC | schematic |
+| fit_error_stretch | slow | 0.358059 | degC | schematic |
+| fit_error_stretch | fast | 0.428027 | degC | schematic |
+| fit_error_stretch | ff_hot_1v08 | 0.363062 | degC | schematic |
+| fit_error_stretch | ss_hot_1v32 | 0.366751 | degC | schematic |
+| fit_error_stretch | ss_bcs_cold_1v08 | 0.358802 | degC | schematic |
+| fit_error_stretch | ff_wcs_hot_1v08 | 0.376553 | degC | schematic |
+| fit_error_stretch | sf_cold_1v08 | 0.310957 | degC | schematic |
+| fit_error_stretch | sf_hot_1v08 | 0.310957 | degC | schematic |
+| fit_error_stretch | fs_cold_1v08 | 0.372472 | degC | schematic |
+| fit_error_stretch | fs_hot_1v08 | 0.372472 | degC | schematic |
+| low_supply_stretch | tt vdd=1.0 | 0.30109 | degC | schematic |
+| low_supply_stretch | slow vdd=1.0 | 0.198428 | degC | schematic |
+| low_supply_stretch | fast vdd=1.0 | 0.313136 | degC | schematic |
+| low_supply_stretch | ff_hot_1v08 vdd=1.0 | 0.313136 | degC | schematic |
+| low_supply_stretch | ss_hot_1v32 vdd=1.0 | 0.198428 | degC | schematic |
+| low_supply_stretch | ss_bcs_cold_1v08 vdd=1.0 | 0.190766 | degC | schematic |
+| low_supply_stretch | ff_wcs_hot_1v08 vdd=1.0 | 0.321114 | degC | schematic |
+| low_supply_stretch | sf_cold_1v08 vdd=1.0 | 0.23701 | degC | schematic |
+| low_supply_stretch | sf_hot_1v08 vdd=1.0 | 0.23701 | degC | schematic |
+| low_supply_stretch | fs_cold_1v08 vdd=1.0 | 0.175647 | degC | schematic |
+| low_supply_stretch | fs_hot_1v08 vdd=1.0 | 0.175647 | degC | schematic |
 
 ## mirror_rin
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| modified FVF mirror input resistance at its design current | at most 1000 | 641.52 | ohm | slow temp=27 | 365.32 | 641.52 | met on the schematic |
+| modified FVF mirror input resistance at its design current | at most 1000 | 641.52 | ohm | slow temp=27 | 365.33 | 641.52 | met on the schematic |
 | the same mirror without its feedback device shows the higher input resistance | at least 1 | 46.584 |  | ss_bcs_cold_1v08 temp=27 | 46.584 | 70.452 | met on the schematic |
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
-| mirror_rin | tt temp=27 | 474.304 | ohm | schematic |
-| mirror_rin | slow temp=27 | 641.518 | ohm | schematic |
-| mirror_rin | fast temp=27 | 365.325 | ohm | schematic |
-| mirror_rin | ff_hot_1v08 temp=27 | 446.161 | ohm | schematic |
-| mirror_rin | ss_hot_1v32 temp=27 | 505.317 | ohm | schematic |
-| mirror_rin | ss_bcs_cold_1v08 temp=27 | 569.356 | ohm | schematic |
-| mirror_rin | ff_wcs_hot_1v08 temp=27 | 501.01 | ohm | schematic |
-| mirror_rin | sf_cold_1v08 temp=27 | 542.883 | ohm | schematic |
-| mirror_rin | sf_hot_1v08 temp=27 | 542.883 | ohm | schematic |
-| mirror_rin | fs_cold_1v08 temp=27 | 522.814 | ohm | schematic |
-| mirror_rin | fs_hot_1v08 temp=27 | 522.814 | ohm | schematic |
-| mirror_peer | tt temp=27 | 59.0304 |  | schematic |
+| mirror_rin | tt temp=27 | 474.306 | ohm | schematic |
+| mirror_rin | slow temp=27 | 641.519 | ohm | schematic |
+| mirror_rin | fast temp=27 | 365.329 | ohm | schematic |
+| mirror_rin | ff_hot_1v08 temp=27 | 446.165 | ohm | schematic |
+| mirror_rin | ss_hot_1v32 temp=27 | 505.318 | ohm | schematic |
+| mirror_rin | ss_bcs_cold_1v08 temp=27 | 569.357 | ohm | schematic |
+| mirror_rin | ff_wcs_hot_1v08 temp=27 | 501.015 | ohm | schematic |
+| mirror_rin | sf_cold_1v08 temp=27 | 542.886 | ohm | schematic |
+| mirror_rin | sf_hot_1v08 temp=27 | 542.886 | ohm | schematic |
+| mirror_rin | fs_cold_1v08 temp=27 | 522.816 | ohm | schematic |
+| mirror_rin | fs_hot_1v08 temp=27 | 522.816 | ohm | schematic |
+| mirror_peer | tt temp=27 | 59.0305 |  | schematic |
 | mirror_peer | slow temp=27 | 47.1679 |  | schematic |
-| mirror_peer | fast temp=27 | 70.4518 |  | schematic |
+| mirror_peer | fast temp=27 | 70.4519 |  | schematic |
 | mirror_peer | ff_hot_1v08 temp=27 | 57.952 |  | schematic |
 | mirror_peer | ss_hot_1v32 temp=27 | 59.5051 |  | schematic |
-| mirror_peer | ss_bcs_cold_1v08 temp=27 | 46.5842 |  | schematic |
-| mirror_peer | ff_wcs_hot_1v08 temp=27 | 58.9436 |  | schematic |
-| mirror_peer | sf_cold_1v08 temp=27 | 51.4746 |  | schematic |
-| mirror_peer | sf_hot_1v08 temp=27 | 51.4746 |  | schematic |
+| mirror_peer | ss_bcs_cold_1v08 temp=27 | 46.5843 |  | schematic |
+| mirror_peer | ff_wcs_hot_1v08 temp=27 | 58.9437 |  | schematic |
+| mirror_peer | sf_cold_1v08 temp=27 | 51.4747 |  | schematic |
+| mirror_peer | sf_hot_1v08 temp=27 | 51.4747 |  | schematic |
 | mirror_peer | fs_cold_1v08 temp=27 | 53.9241 |  | schematic |
 | mirror_peer | fs_hot_1v08 temp=27 | 53.9241 |  | schematic |
 
@@ -99,107 +99,107 @@ A bench that holds its own supply or temperature (for example `supply` at 27 °C
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| systematic copy error, worst over -20 to 85 degC | at most 1 | 0.077304 | % | slow | 0.077304 | 0.077304 | met on the schematic |
-| systematic copy error, worst over -20 to 85 degC, at each crossing | at most 1 | 0.14806 | % | ss_hot_1v32 | 0.05097 | 0.14806 | met on the schematic |
+| systematic copy error, worst over -20 to 85 degC | at most 1 | 0.077303 | % | slow | 0.077303 | 0.077303 | met on the schematic |
+| systematic copy error, worst over -20 to 85 degC, at each crossing | at most 1 | 0.14806 | % | ss_hot_1v32 | 0.050969 | 0.14806 | met on the schematic |
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
-| mirror_copy | slow | 0.0773038 | % | schematic |
+| mirror_copy | slow | 0.0773033 | % | schematic |
 | mirror_copy_crossings | tt | 0.114367 | % | schematic |
-| mirror_copy_crossings | slow | 0.0773038 | % | schematic |
-| mirror_copy_crossings | fast | 0.138312 | % | schematic |
-| mirror_copy_crossings | ff_hot_1v08 | 0.106076 | % | schematic |
+| mirror_copy_crossings | slow | 0.0773033 | % | schematic |
+| mirror_copy_crossings | fast | 0.138313 | % | schematic |
+| mirror_copy_crossings | ff_hot_1v08 | 0.106067 | % | schematic |
 | mirror_copy_crossings | ss_hot_1v32 | 0.148059 | % | schematic |
-| mirror_copy_crossings | ss_bcs_cold_1v08 | 0.0509696 | % | schematic |
-| mirror_copy_crossings | ff_wcs_hot_1v08 | 0.148027 | % | schematic |
-| mirror_copy_crossings | sf_cold_1v08 | 0.110731 | % | schematic |
-| mirror_copy_crossings | sf_hot_1v08 | 0.110731 | % | schematic |
-| mirror_copy_crossings | fs_cold_1v08 | 0.078843 | % | schematic |
-| mirror_copy_crossings | fs_hot_1v08 | 0.078843 | % | schematic |
+| mirror_copy_crossings | ss_bcs_cold_1v08 | 0.0509687 | % | schematic |
+| mirror_copy_crossings | ff_wcs_hot_1v08 | 0.148017 | % | schematic |
+| mirror_copy_crossings | sf_cold_1v08 | 0.110727 | % | schematic |
+| mirror_copy_crossings | sf_hot_1v08 | 0.110727 | % | schematic |
+| mirror_copy_crossings | fs_cold_1v08 | 0.0788432 | % | schematic |
+| mirror_copy_crossings | fs_hot_1v08 | 0.0788432 | % | schematic |
 
 ## loop
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| phase margin of the core's OTA loop | at least 45 | 61.938 | deg | fast | 61.938 | 66.599 | met on the schematic |
-| phase margin of the mirror's feedback loop | at least 45 | 50.228 | deg | ff_hot_1v08 | 50.228 | 61.441 | met on the schematic |
-| phase margin of the output stage's regulated cascode loop | at least 45 | 87.106 | deg | ss_bcs_cold_1v08 | 87.106 | 88.44 | met on the schematic |
+| phase margin of the core's OTA loop | at least 45 | 62.495 | deg | fast | 62.495 | 66.999 | met on the schematic |
+| phase margin of the mirror's feedback loop | at least 45 | 50.226 | deg | ff_hot_1v08 | 50.226 | 61.438 | met on the schematic |
+| phase margin of the output stage's regulated cascode loop | at least 45 | 87.3 | deg | ss_bcs_cold_1v08 | 87.3 | 88.618 | met on the schematic |
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
-| core_loop | tt | 64.1394 | deg | schematic |
-| core_loop | slow | 66.4607 | deg | schematic |
-| core_loop | fast | 61.9384 | deg | schematic |
-| core_loop | ff_hot_1v08 | 62.2119 | deg | schematic |
-| core_loop | ss_hot_1v32 | 66.599 | deg | schematic |
-| core_loop | ss_bcs_cold_1v08 | 63.2495 | deg | schematic |
-| core_loop | ff_wcs_hot_1v08 | 65.3482 | deg | schematic |
-| core_loop | sf_cold_1v08 | 64.1407 | deg | schematic |
-| core_loop | sf_hot_1v08 | 64.674 | deg | schematic |
-| core_loop | fs_cold_1v08 | 63.7838 | deg | schematic |
-| core_loop | fs_hot_1v08 | 64.5302 | deg | schematic |
-| mirror_loop | tt | 61.4414 | deg | schematic |
-| mirror_loop | slow | 60.9978 | deg | schematic |
-| mirror_loop | fast | 56.5495 | deg | schematic |
-| mirror_loop | ff_hot_1v08 | 50.2285 | deg | schematic |
-| mirror_loop | ss_hot_1v32 | 60.9296 | deg | schematic |
-| mirror_loop | ss_bcs_cold_1v08 | 59.8372 | deg | schematic |
-| mirror_loop | ff_wcs_hot_1v08 | 50.3086 | deg | schematic |
-| mirror_loop | sf_cold_1v08 | 60.9157 | deg | schematic |
-| mirror_loop | sf_hot_1v08 | 51.6823 | deg | schematic |
-| mirror_loop | fs_cold_1v08 | 61.4005 | deg | schematic |
-| mirror_loop | fs_hot_1v08 | 58.1513 | deg | schematic |
-| follower_loop | tt | 87.5974 | deg | schematic |
-| follower_loop | slow | 87.3291 | deg | schematic |
-| follower_loop | fast | 87.9379 | deg | schematic |
-| follower_loop | ff_hot_1v08 | 88.0763 | deg | schematic |
-| follower_loop | ss_hot_1v32 | 88.0552 | deg | schematic |
-| follower_loop | ss_bcs_cold_1v08 | 87.1061 | deg | schematic |
-| follower_loop | ff_wcs_hot_1v08 | 88.4404 | deg | schematic |
-| follower_loop | sf_cold_1v08 | 87.1968 | deg | schematic |
-| follower_loop | sf_hot_1v08 | 88.2997 | deg | schematic |
-| follower_loop | fs_cold_1v08 | 87.2794 | deg | schematic |
-| follower_loop | fs_hot_1v08 | 88.251 | deg | schematic |
+| core_loop | tt | 64.6166 | deg | schematic |
+| core_loop | slow | 66.8542 | deg | schematic |
+| core_loop | fast | 62.4945 | deg | schematic |
+| core_loop | ff_hot_1v08 | 62.7758 | deg | schematic |
+| core_loop | ss_hot_1v32 | 66.999 | deg | schematic |
+| core_loop | ss_bcs_cold_1v08 | 63.7874 | deg | schematic |
+| core_loop | ff_wcs_hot_1v08 | 65.7799 | deg | schematic |
+| core_loop | sf_cold_1v08 | 64.6285 | deg | schematic |
+| core_loop | sf_hot_1v08 | 65.1542 | deg | schematic |
+| core_loop | fs_cold_1v08 | 64.2594 | deg | schematic |
+| core_loop | fs_hot_1v08 | 64.9994 | deg | schematic |
+| mirror_loop | tt | 61.4378 | deg | schematic |
+| mirror_loop | slow | 60.9988 | deg | schematic |
+| mirror_loop | fast | 56.5433 | deg | schematic |
+| mirror_loop | ff_hot_1v08 | 50.2262 | deg | schematic |
+| mirror_loop | ss_hot_1v32 | 60.9277 | deg | schematic |
+| mirror_loop | ss_bcs_cold_1v08 | 59.8327 | deg | schematic |
+| mirror_loop | ff_wcs_hot_1v08 | 50.3115 | deg | schematic |
+| mirror_loop | sf_cold_1v08 | 60.9134 | deg | schematic |
+| mirror_loop | sf_hot_1v08 | 51.6834 | deg | schematic |
+| mirror_loop | fs_cold_1v08 | 61.3981 | deg | schematic |
+| mirror_loop | fs_hot_1v08 | 58.1504 | deg | schematic |
+| follower_loop | tt | 87.7048 | deg | schematic |
+| follower_loop | slow | 87.5265 | deg | schematic |
+| follower_loop | fast | 88.0091 | deg | schematic |
+| follower_loop | ff_hot_1v08 | 88.2426 | deg | schematic |
+| follower_loop | ss_hot_1v32 | 88.1773 | deg | schematic |
+| follower_loop | ss_bcs_cold_1v08 | 87.3005 | deg | schematic |
+| follower_loop | ff_wcs_hot_1v08 | 88.6176 | deg | schematic |
+| follower_loop | sf_cold_1v08 | 87.3672 | deg | schematic |
+| follower_loop | sf_hot_1v08 | 88.6045 | deg | schematic |
+| follower_loop | fs_cold_1v08 | 87.4035 | deg | schematic |
+| follower_loop | fs_hot_1v08 | 88.4843 | deg | schematic |
 
 ## supply
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output change from 1.08 to 1.32 V | at most 0.5 | 0.24884 | degC | ss_bcs_cold_1v08 temp=27 | 0.0039609 | 0.24884 | met on the schematic |
+| output change from 1.08 to 1.32 V | at most 0.5 | 0.24885 | degC | ss_bcs_cold_1v08 temp=27 | 0.0041196 | 0.24885 | met on the schematic |
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
-| supply | tt temp=27 | 0.0863525 | degC | schematic |
+| supply | tt temp=27 | 0.0864335 | degC | schematic |
 | supply | slow temp=27 | 0.192858 | degC | schematic |
-| supply | fast temp=27 | 0.00396091 | degC | schematic |
-| supply | ff_hot_1v08 temp=27 | 0.00396452 | degC | schematic |
+| supply | fast temp=27 | 0.0041196 | degC | schematic |
+| supply | ff_hot_1v08 temp=27 | 0.00412342 | degC | schematic |
 | supply | ss_hot_1v32 temp=27 | 0.192777 | degC | schematic |
-| supply | ss_bcs_cold_1v08 temp=27 | 0.248844 | degC | schematic |
-| supply | ff_wcs_hot_1v08 temp=27 | 0.0299995 | degC | schematic |
-| supply | sf_cold_1v08 temp=27 | 0.142126 | degC | schematic |
-| supply | sf_hot_1v08 temp=27 | 0.142126 | degC | schematic |
-| supply | fs_cold_1v08 temp=27 | 0.0330911 | degC | schematic |
-| supply | fs_hot_1v08 temp=27 | 0.0330911 | degC | schematic |
+| supply | ss_bcs_cold_1v08 temp=27 | 0.248845 | degC | schematic |
+| supply | ff_wcs_hot_1v08 temp=27 | 0.0297644 | degC | schematic |
+| supply | sf_cold_1v08 temp=27 | 0.142129 | degC | schematic |
+| supply | sf_hot_1v08 temp=27 | 0.142129 | degC | schematic |
+| supply | fs_cold_1v08 temp=27 | 0.0331715 | degC | schematic |
+| supply | fs_hot_1v08 temp=27 | 0.0331715 | degC | schematic |
 
 ## settle
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| error 1 us after the 2 pF load, held 0.3 V away, is switched on | at most 0.1 | 0.0096523 | degC | fs_cold_1v08 | 0.0067737 | 0.0096523 | met on the schematic |
+| error 1 us after the 2 pF load, held 0.3 V away, is switched on | at most 0.1 | 0.0084698 | degC | fs_cold_1v08 | 0.0057774 | 0.0084698 | met on the schematic |
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
-| settle | tt | 0.00856626 | degC | schematic |
-| settle | slow | 0.00874961 | degC | schematic |
-| settle | fast | 0.00738927 | degC | schematic |
-| settle | ff_hot_1v08 | 0.00713171 | degC | schematic |
-| settle | ss_hot_1v32 | 0.00700939 | degC | schematic |
-| settle | ss_bcs_cold_1v08 | 0.00851023 | degC | schematic |
-| settle | ff_wcs_hot_1v08 | 0.00681295 | degC | schematic |
-| settle | sf_cold_1v08 | 0.00928464 | degC | schematic |
-| settle | sf_hot_1v08 | 0.00677367 | degC | schematic |
-| settle | fs_cold_1v08 | 0.00965227 | degC | schematic |
-| settle | fs_hot_1v08 | 0.00703175 | degC | schematic |
+| settle | tt | 0.00766781 | degC | schematic |
+| settle | slow | 0.00667923 | degC | schematic |
+| settle | fast | 0.00700647 | degC | schematic |
+| settle | ff_hot_1v08 | 0.00641177 | degC | schematic |
+| settle | ss_hot_1v32 | 0.00627025 | degC | schematic |
+| settle | ss_bcs_cold_1v08 | 0.00653212 | degC | schematic |
+| settle | ff_wcs_hot_1v08 | 0.00627061 | degC | schematic |
+| settle | sf_cold_1v08 | 0.00767717 | degC | schematic |
+| settle | sf_hot_1v08 | 0.00583666 | degC | schematic |
+| settle | fs_cold_1v08 | 0.00846979 | degC | schematic |
+| settle | fs_hot_1v08 | 0.00577744 | degC | schematic |
 
 ## idd
 
@@ -207,118 +207,165 @@ A bench that holds its own supply or temperature (for example `supply` at 27 °C
 |---|---|---|---|---|---|---|---|
 | idd | at most 60 | 29.573 | uA | tt | 29.573 | 29.573 | met on the schematic |
 | supply current in temperature mode | at most 30 | 29.573 | uA | tt | 29.573 | 29.573 | met on the schematic |
+| supply current in monitor mode | at most 38 | 34.34 | uA | tt | 34.34 | 34.34 | met on the schematic |
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
 | idd | tt | 29.5727 | uA | schematic |
 | idd_budget | tt | 29.5727 | uA | schematic |
+| idd_monitor | tt | 34.3402 | uA | schematic |
 
 ## startup
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output within 0.1 degC of its final value after the supply ramps up, fast and slow ramps | at most 100 | 28.32 | us | ff_wcs_hot_1v08 | 18.968 | 28.32 | met on the schematic |
+| output within 0.1 degC of its final value after the supply ramps up, fast and slow ramps | at most 100 |  | us |  |  |  | not measured |
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
-| startup | tt | 21.9547 | us | schematic |
-| startup | slow | 27.1173 | us | schematic |
-| startup | fast | 18.9679 | us | schematic |
-| startup | ff_hot_1v08 | 20.2718 | us | schematic |
-| startup | ss_hot_1v32 | 27.1394 | us | schematic |
-| startup | ss_bcs_cold_1v08 | 19.446 | us | schematic |
-| startup | ff_wcs_hot_1v08 | 28.3205 | us | schematic |
-| startup | sf_cold_1v08 | 22.1543 | us | schematic |
-| startup | sf_hot_1v08 | 23.9361 | us | schematic |
-| startup | fs_cold_1v08 | 21.9457 | us | schematic |
-| startup | fs_hot_1v08 | 26.2655 | us | schematic |
 
 ## psrr
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| least attenuation of a ripple at the vdd pin to vout, 1 kHz to 100 MHz | at least 30 | 33.296 | dB | ff_hot_1v08 | 33.296 | 38.026 | met on the schematic |
+| least attenuation of a ripple at the vdd pin to vout, 1 kHz to 100 MHz | at least 30 | 33.377 | dB | ff_hot_1v08 | 33.377 | 38.088 | met on the schematic |
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
-| psrr | tt | 36.5023 | dB | schematic |
-| psrr | slow | 38.0262 | dB | schematic |
-| psrr | fast | 34.3781 | dB | schematic |
-| psrr | ff_hot_1v08 | 33.2958 | dB | schematic |
-| psrr | ss_hot_1v32 | 36.8672 | dB | schematic |
-| psrr | ss_bcs_cold_1v08 | 35.869 | dB | schematic |
-| psrr | ff_wcs_hot_1v08 | 35.3085 | dB | schematic |
-| psrr | sf_cold_1v08 | 36.7237 | dB | schematic |
-| psrr | sf_hot_1v08 | 34.5427 | dB | schematic |
-| psrr | fs_cold_1v08 | 37.1068 | dB | schematic |
-| psrr | fs_hot_1v08 | 35.4146 | dB | schematic |
+| psrr | tt | 36.4896 | dB | schematic |
+| psrr | slow | 38.0884 | dB | schematic |
+| psrr | fast | 34.3601 | dB | schematic |
+| psrr | ff_hot_1v08 | 33.3765 | dB | schematic |
+| psrr | ss_hot_1v32 | 36.8754 | dB | schematic |
+| psrr | ss_bcs_cold_1v08 | 35.8995 | dB | schematic |
+| psrr | ff_wcs_hot_1v08 | 35.4187 | dB | schematic |
+| psrr | sf_cold_1v08 | 36.7525 | dB | schematic |
+| psrr | sf_hot_1v08 | 34.7408 | dB | schematic |
+| psrr | fs_cold_1v08 | 37.0867 | dB | schematic |
+| psrr | fs_hot_1v08 | 35.4887 | dB | schematic |
 
 ## noise
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output noise into 2 pF, 1 Hz to 1 GHz, in degC rms through the corner's slope (an estimate from .noise) | at most 0.3 | 0.27099 | degC | ss_hot_1v32 | 0.22028 | 0.27099 | met on the schematic |
+| output noise into 2 pF, 1 Hz to 1 GHz, in degC rms through the corner's slope (an estimate from .noise) | at most 0.3 | 0.27074 | degC | ss_hot_1v32 | 0.21991 | 0.27074 | met on the schematic |
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
-| noise | tt | 0.243477 | degC | schematic |
-| noise | slow | 0.221838 | degC | schematic |
-| noise | fast | 0.267553 | degC | schematic |
-| noise | ff_hot_1v08 | 0.266456 | degC | schematic |
-| noise | ss_hot_1v32 | 0.270988 | degC | schematic |
-| noise | ss_bcs_cold_1v08 | 0.228071 | degC | schematic |
-| noise | ff_wcs_hot_1v08 | 0.258023 | degC | schematic |
-| noise | sf_cold_1v08 | 0.220276 | degC | schematic |
-| noise | sf_hot_1v08 | 0.267741 | degC | schematic |
-| noise | fs_cold_1v08 | 0.221364 | degC | schematic |
-| noise | fs_hot_1v08 | 0.269586 | degC | schematic |
+| noise | tt | 0.243232 | degC | schematic |
+| noise | slow | 0.221421 | degC | schematic |
+| noise | fast | 0.267435 | degC | schematic |
+| noise | ff_hot_1v08 | 0.266357 | degC | schematic |
+| noise | ss_hot_1v32 | 0.270738 | degC | schematic |
+| noise | ss_bcs_cold_1v08 | 0.227673 | degC | schematic |
+| noise | ff_wcs_hot_1v08 | 0.257831 | degC | schematic |
+| noise | sf_cold_1v08 | 0.219909 | degC | schematic |
+| noise | sf_hot_1v08 | 0.267333 | degC | schematic |
+| noise | fs_cold_1v08 | 0.221094 | degC | schematic |
+| noise | fs_hot_1v08 | 0.269191 | degC | schematic |
 
 ## enable
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output within 0.1 degC of its final value after en rises, following 1 us and 1 ms in power-down | at most 50 | 27.427 | us | ff_wcs_hot_1v08 | 17.154 | 27.427 | met on the schematic |
+| output within 0.1 degC of its final value after en rises, following 1 us and 1 ms in power-down | at most 50 | 27.472 | us | ff_wcs_hot_1v08 | 17.168 | 27.472 | met on the schematic |
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
-| enable | tt | 20.7559 | us | schematic |
-| enable | slow | 24.4882 | us | schematic |
-| enable | fast | 17.6494 | us | schematic |
-| enable | ff_hot_1v08 | 19.4954 | us | schematic |
-| enable | ss_hot_1v32 | 25.8478 | us | schematic |
-| enable | ss_bcs_cold_1v08 | 17.1545 | us | schematic |
-| enable | ff_wcs_hot_1v08 | 27.4267 | us | schematic |
-| enable | sf_cold_1v08 | 20.483 | us | schematic |
-| enable | sf_hot_1v08 | 22.5787 | us | schematic |
-| enable | fs_cold_1v08 | 20.6043 | us | schematic |
-| enable | fs_hot_1v08 | 24.5691 | us | schematic |
+| enable | tt | 20.7733 | us | schematic |
+| enable | slow | 24.5021 | us | schematic |
+| enable | fast | 17.6766 | us | schematic |
+| enable | ff_hot_1v08 | 19.5419 | us | schematic |
+| enable | ss_hot_1v32 | 25.8835 | us | schematic |
+| enable | ss_bcs_cold_1v08 | 17.1681 | us | schematic |
+| enable | ff_wcs_hot_1v08 | 27.4717 | us | schematic |
+| enable | sf_cold_1v08 | 20.4945 | us | schematic |
+| enable | sf_hot_1v08 | 22.6284 | us | schematic |
+| enable | fs_cold_1v08 | 20.6201 | us | schematic |
+| enable | fs_hot_1v08 | 24.6262 | us | schematic |
 
 ## leakage
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| worst power-down clamp leakage with en high, against the current of the net it clamps | at most 0.01 | 0.0079921 | % | ff_wcs_hot_1v08 | 6.5817e-08 | 0.0079921 | met on the schematic |
+| worst power-down clamp leakage with en high, against the current of the net it clamps | at most 0.01 | 0.0079922 | % | ff_wcs_hot_1v08 | 6.5817e-08 | 0.0079922 | met on the schematic |
+| worst leakage of the monitor's clamps and of the open mode switch, in either mode, against the current of its net | at most 0.01 | 0.011089 | % | ff_wcs_hot_1v08 | 2.2364e-07 | 0.011089 | missed on the schematic |
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
-| clamp_leakage | tt | 5.79828e-05 | % | schematic |
-| clamp_leakage | slow | 8.09327e-08 | % | schematic |
-| clamp_leakage | fast | 0.00679869 | % | schematic |
-| clamp_leakage | ff_hot_1v08 | 0.00684123 | % | schematic |
-| clamp_leakage | ss_hot_1v32 | 5.921e-05 | % | schematic |
-| clamp_leakage | ss_bcs_cold_1v08 | 6.58166e-08 | % | schematic |
-| clamp_leakage | ff_wcs_hot_1v08 | 0.0079921 | % | schematic |
-| clamp_leakage | sf_cold_1v08 | 5.26331e-06 | % | schematic |
-| clamp_leakage | sf_hot_1v08 | 0.000885233 | % | schematic |
+| clamp_leakage | tt | 5.79831e-05 | % | schematic |
+| clamp_leakage | slow | 8.09328e-08 | % | schematic |
+| clamp_leakage | fast | 0.00679878 | % | schematic |
+| clamp_leakage | ff_hot_1v08 | 0.00684132 | % | schematic |
+| clamp_leakage | ss_hot_1v32 | 5.92101e-05 | % | schematic |
+| clamp_leakage | ss_bcs_cold_1v08 | 6.58167e-08 | % | schematic |
+| clamp_leakage | ff_wcs_hot_1v08 | 0.00799221 | % | schematic |
+| clamp_leakage | sf_cold_1v08 | 5.26333e-06 | % | schematic |
+| clamp_leakage | sf_hot_1v08 | 0.000885221 | % | schematic |
 | clamp_leakage | fs_cold_1v08 | 1.49731e-05 | % | schematic |
-| clamp_leakage | fs_hot_1v08 | 0.0026458 | % | schematic |
+| clamp_leakage | fs_hot_1v08 | 0.00264581 | % | schematic |
+| mode_leakage | tt | 0.000139627 | % | schematic |
+| mode_leakage | slow | 2.74561e-07 | % | schematic |
+| mode_leakage | fast | 0.00914465 | % | schematic |
+| mode_leakage | ff_hot_1v08 | 0.00915873 | % | schematic |
+| mode_leakage | ss_hot_1v32 | 0.000174379 | % | schematic |
+| mode_leakage | ss_bcs_cold_1v08 | 2.23637e-07 | % | schematic |
+| mode_leakage | ff_wcs_hot_1v08 | 0.0110894 | % | schematic |
+| mode_leakage | sf_cold_1v08 | 1.74367e-06 | % | schematic |
+| mode_leakage | sf_hot_1v08 | 0.000552899 | % | schematic |
+| mode_leakage | fs_cold_1v08 | 3.15435e-05 | % | schematic |
+| mode_leakage | fs_hot_1v08 | 0.00393687 | % | schematic |
 
 ## idd_off
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| supply current with en low, averaged from 1.1 to 1.3 ms after en falls | at most 10 | 0.2799 | nA | tt | 0.2799 | 0.2799 | met on the schematic |
+| supply current with en low, averaged from 1.1 to 1.3 ms after en falls | at most 10 | 0.3545 | nA | tt | 0.3545 | 0.3545 | met on the schematic |
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
-| idd_off | tt | 0.2799 | nA | schematic |
+| idd_off | tt | 0.354498 | nA | schematic |
+
+## monitor
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| process index at the slow corner | at most -0.7 | -0.95691 |  | slow | -0.95691 | -0.95691 | met on the schematic |
+| process index at the fast corner | at least 0.7 | 0.957 |  | fast | 0.957 | 0.957 | met on the schematic |
+| what the monitor feed's cascode keeps over its saturation voltage, with the replica and MNm below it | at least 0 | 132.26 | mV | ss_bcs_cold_1v08 | 132.26 | 622.44 | met on the schematic |
+
+| Row | Where | Value | Unit | Netlist |
+|---|---|---|---|---|
+| monitor_slow | slow | -0.95691 |  | schematic |
+| monitor_fast | fast | 0.956998 |  | schematic |
+| monitor_headroom | tt | 389.577 | mV | schematic |
+| monitor_headroom | slow | 153.83 | mV | schematic |
+| monitor_headroom | fast | 622.436 | mV | schematic |
+| monitor_headroom | ff_hot_1v08 | 394.391 | mV | schematic |
+| monitor_headroom | ss_hot_1v32 | 442.127 | mV | schematic |
+| monitor_headroom | ss_bcs_cold_1v08 | 132.265 | mV | schematic |
+| monitor_headroom | ff_wcs_hot_1v08 | 425.207 | mV | schematic |
+| monitor_headroom | sf_cold_1v08 | 197.269 | mV | schematic |
+| monitor_headroom | sf_hot_1v08 | 257.423 | mV | schematic |
+| monitor_headroom | fs_cold_1v08 | 299.69 | mV | schematic |
+| monitor_headroom | fs_hot_1v08 | 360.37 | mV | schematic |
+
+## mode_change
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| output within 0.1 degC of its final value after pm rises and after it falls | at most 5 | 3.0376 | us | ss_hot_1v32 | 1.8945 | 3.0376 | met on the schematic |
+
+| Row | Where | Value | Unit | Netlist |
+|---|---|---|---|---|
+| mode_change | tt | 2.3565 | us | schematic |
+| mode_change | slow | 2.01902 | us | schematic |
+| mode_change | fast | 2.53714 | us | schematic |
+| mode_change | ff_hot_1v08 | 2.51125 | us | schematic |
+| mode_change | ss_hot_1v32 | 3.03761 | us | schematic |
+| mode_change | ss_bcs_cold_1v08 | 2.01443 | us | schematic |
+| mode_change | ff_wcs_hot_1v08 | 2.65452 | us | schematic |
+| mode_change | sf_cold_1v08 | 2.02391 | us | schematic |
+| mode_change | sf_hot_1v08 | 2.82164 | us | schematic |
+| mode_change | fs_cold_1v08 | 1.89454 | us | schematic |
+| mode_change | fs_hot_1v08 | 2.72872 | us | schematic |

@@ -98,3 +98,7 @@ A free least-squares fit of the model's monitor voltage as a threshold with a li
 ## The model's power-down sweep at the slow corner
 
 Once the `monitor` cell was wired into the model's block deck, its power-down sweep over temperature stopped at the slow corner with "timestep too small" at -20 °C, its first point. It now sweeps from 85 down to -20 °C, as `tempsweep` does, and converges at every corner with the same figures at typical.
+
+## The monitor leaked in temperature mode
+
+With its gate clamped, the monitor follower (16/1 µm) still drew 0.32 µA from `vdds` into the clamp on its source at fast and 85 °C in temperature mode, against 0.01 µA at typical (`currents` deck). A PMOS switch in its drain, off in temperature mode, brings the monitor cell to 14 nA there. The clamps that hold the monitor's nodes in temperature mode leaked up to 0.019 % of their nets' currents at the fast corner in monitor mode, and 0.011 % on the sink's 1 µA bias at fast MOS with wcs passives and 1.08 V (`make crossings`). They are now stacks of short devices, three on the bias, and the worst figure of the new `mode_leakage` row is 0.0094 %, from the open monitor switch in temperature mode at that crossing.
