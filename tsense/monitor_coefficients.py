@@ -4,10 +4,10 @@
 #     --tt build/signoff/monitor.characterisation/spec/monitor/tt_vdd_1.2/monitor_sweep.dat \
 #     --ff build/signoff/monitor.characterisation/spec/monitor/fast_vdd_1.2/monitor_sweep.dat \
 #     --out tsense/monitor_coefficients.py
-# on the run: make monitor-coefficients at commit a597dd7 with uncommitted changes on 2026-12-25. Do not edit.
+# on the run: make monitor-coefficients at commit 82cf7d0 on 2026-12-25. Do not edit.
 """Monitor voltage against temperature at the three process corners, at 1.2 V."""
 
-RUN = "make monitor-coefficients at commit a597dd7 with uncommitted changes on 2026-12-25"
+RUN = "make monitor-coefficients at commit 82cf7d0 on 2026-12-25"
 
 # Each curve is v(vout) in V = c0 + c1 (T - 27) + c2 (T - 27)**2, with T in degC, fitted to the
 # monitor bench's sweep from -20 to 85 degC at the sign-off corner given beside it. The slow and
