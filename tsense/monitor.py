@@ -12,7 +12,7 @@ import numpy as np
 from tsense.bench import in_run_folder
 from tsense.fit import COLD_C, HOT_C, MATCH_C, FitError, fit_error, point_at
 from tsense.settling import ALIVE_A
-from tsense.wrdata import read_table
+from tsense.wrdata import read_printed, read_table
 
 COEFFICIENTS_FILE = Path(__file__).resolve().with_name("monitor_coefficients.py")
 REFERENCE_C = 27.0
@@ -138,29 +138,7 @@ def process_index(temp_c, monitor_v, coefficients=None):
 # post step of the monitor bench
 
 def read_op(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MonitorError(f"{path}: cannot read the operating point ({error.strerror or error})") from None
-
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        name, _, value = line.partition("=")
-        try:
-            value = float(value)
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise MonitorError(f"{path}:{number}: expected 'name = number', got {line.strip()!r}")
-        found[name.strip().lower()] = value
-
-    missing = [name for name in OP_NAMES if name not in found]
-    if missing:
-        raise MonitorError(f"{path}: no {', '.join(missing)}")
-    return {name: found[name] for name in OP_NAMES}
+    return read_printed(path, OP_NAMES, MonitorError, "operating point")
 
 
 def calibrated_temperature(temps, volts, vout):

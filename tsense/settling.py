@@ -1,7 +1,6 @@
 """Settling time of the sensor output after the supply ramps up, en rises or pm changes."""
 
 import argparse
-import math
 from collections.abc import Callable
 from dataclasses import dataclass
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from tsense.bench import in_run_folder
-from tsense.wrdata import read_table
+from tsense.wrdata import read_printed, read_table
 
 BAND_C = 0.1
 # half of Q1's 3 uA design current
@@ -38,29 +37,7 @@ def read_ramp(path, columns):
 
 
 def read_reference(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SettlingError(f"{path}: cannot read the reference ({error.strerror or error})") from None
-
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        name, _, value = line.partition("=")
-        try:
-            value = float(value)
-        except ValueError:
-            value = math.nan
-        if not np.isfinite(value):
-            raise SettlingError(f"{path}:{number}: expected 'name = number', got {line.strip()!r}")
-        found[name.strip().lower()] = value
-
-    missing = [name for name in REFERENCE_NAMES if name not in found]
-    if missing:
-        raise SettlingError(f"{path}: no {', '.join(missing)}")
-    return {name: found[name] for name in REFERENCE_NAMES}
+    return read_printed(path, REFERENCE_NAMES, SettlingError, "reference")
 
 
 def check_reference(reference):

@@ -1,5 +1,6 @@
-"""Tables written by ngspice's wrdata with wr_singlescale and wr_vecnames."""
+"""Tables written by ngspice's wrdata with wr_singlescale and wr_vecnames, and the lines of its print."""
 
+import math
 from pathlib import Path
 
 import numpy as np
@@ -64,3 +65,30 @@ def checked_pair(scale, values, names, least, purpose, error, kind=float):
     if not (np.isfinite(scale).all() and np.isfinite(values).all()):
         raise error(f"the {names[0]} or {names[1]} hold NaN or inf")
     return scale, values
+
+
+def read_printed(path, names, error, what):
+    """The named values of 'name = number' lines, as ngspice's print writes them to a file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as fault:
+        raise error(f"{path}: cannot read the {what} ({fault.strerror or fault})") from None
+
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        name, _, value = line.partition("=")
+        try:
+            value = float(value)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise error(f"{path}:{number}: expected 'name = number', got {line.strip()!r}")
+        found[name.strip().lower()] = value
+
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise error(f"{path}: no {', '.join(missing)}")
+    return {name: found[name] for name in names}
