@@ -22,46 +22,46 @@ A bench that holds its own supply or temperature (for example `supply` at 27 °C
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | two-point fitted error, -20 to 85 degC | at most 2 | 0.36556 | degC | tt | 0.36556 | 0.36556 | met on the schematic |
-| two-point fitted error, -20 to 85 degC, extracted core; the main function at every corner | at most 2 | 0.42803 | degC | fast | 0.31096 | 0.42803 | met on the schematic |
-| fit_error_stretch | at most 1.5 | 0.42803 | degC | fast | 0.31096 | 0.42803 | met on the schematic (stretch) |
+| two-point fitted error, -20 to 85 degC, extracted core; the main function at every corner | at most 2 | 0.42804 | degC | fast | 0.31096 | 0.42804 | met on the schematic |
+| fit_error_stretch | at most 1.5 | 0.42804 | degC | fast | 0.31096 | 0.42804 | met on the schematic (stretch) |
 | operation at 1.0 V | at most 2 | 0.32111 | degC | ff_wcs_hot_1v08 vdd=1.0 | 0.17565 | 0.32111 | met on the schematic (stretch) |
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
-| function_tt | tt | 0.365565 | degC | schematic |
-| fit_error | tt | 0.365565 | degC | schematic |
-| fit_error | slow | 0.358059 | degC | schematic |
-| fit_error | fast | 0.428027 | degC | schematic |
-| fit_error | ff_hot_1v08 | 0.363062 | degC | schematic |
-| fit_error | ss_hot_1v32 | 0.366751 | degC | schematic |
+| function_tt | tt | 0.365558 | degC | schematic |
+| fit_error | tt | 0.365558 | degC | schematic |
+| fit_error | slow | 0.358053 | degC | schematic |
+| fit_error | fast | 0.428041 | degC | schematic |
+| fit_error | ff_hot_1v08 | 0.363058 | degC | schematic |
+| fit_error | ss_hot_1v32 | 0.36674 | degC | schematic |
 | fit_error | ss_bcs_cold_1v08 | 0.358802 | degC | schematic |
-| fit_error | ff_wcs_hot_1v08 | 0.376553 | degC | schematic |
+| fit_error | ff_wcs_hot_1v08 | 0.376563 | degC | schematic |
 | fit_error | sf_cold_1v08 | 0.310957 | degC | schematic |
 | fit_error | sf_hot_1v08 | 0.310957 | degC | schematic |
-| fit_error | fs_cold_1v08 | 0.372472 | degC | schematic |
-| fit_error | fs_hot_1v08 | 0.372472 | degC | schematic |
-| fit_error_stretch | tt | 0.365565 | degC | schematic |
-| fit_error_stretch | slow | 0.358059 | degC | schematic |
-| fit_error_stretch | fast | 0.428027 | degC | schematic |
-| fit_error_stretch | ff_hot_1v08 | 0.363062 | degC | schematic |
-| fit_error_stretch | ss_hot_1v32 | 0.366751 | degC | schematic |
+| fit_error | fs_cold_1v08 | 0.37248 | degC | schematic |
+| fit_error | fs_hot_1v08 | 0.37248 | degC | schematic |
+| fit_error_stretch | tt | 0.365558 | degC | schematic |
+| fit_error_stretch | slow | 0.358053 | degC | schematic |
+| fit_error_stretch | fast | 0.428041 | degC | schematic |
+| fit_error_stretch | ff_hot_1v08 | 0.363058 | degC | schematic |
+| fit_error_stretch | ss_hot_1v32 | 0.36674 | degC | schematic |
 | fit_error_stretch | ss_bcs_cold_1v08 | 0.358802 | degC | schematic |
-| fit_error_stretch | ff_wcs_hot_1v08 | 0.376553 | degC | schematic |
+| fit_error_stretch | ff_wcs_hot_1v08 | 0.376563 | degC | schematic |
 | fit_error_stretch | sf_cold_1v08 | 0.310957 | degC | schematic |
 | fit_error_stretch | sf_hot_1v08 | 0.310957 | degC | schematic |
-| fit_error_stretch | fs_cold_1v08 | 0.372472 | degC | schematic |
-| fit_error_stretch | fs_hot_1v08 | 0.372472 | degC | schematic |
-| low_supply_stretch | tt vdd=1.0 | 0.30109 | degC | schematic |
-| low_supply_stretch | slow vdd=1.0 | 0.198428 | degC | schematic |
-| low_supply_stretch | fast vdd=1.0 | 0.313136 | degC | schematic |
-| low_supply_stretch | ff_hot_1v08 vdd=1.0 | 0.313136 | degC | schematic |
-| low_supply_stretch | ss_hot_1v32 vdd=1.0 | 0.198428 | degC | schematic |
+| fit_error_stretch | fs_cold_1v08 | 0.37248 | degC | schematic |
+| fit_error_stretch | fs_hot_1v08 | 0.37248 | degC | schematic |
+| low_supply_stretch | tt vdd=1.0 | 0.301082 | degC | schematic |
+| low_supply_stretch | slow vdd=1.0 | 0.198423 | degC | schematic |
+| low_supply_stretch | fast vdd=1.0 | 0.313137 | degC | schematic |
+| low_supply_stretch | ff_hot_1v08 vdd=1.0 | 0.313137 | degC | schematic |
+| low_supply_stretch | ss_hot_1v32 vdd=1.0 | 0.198423 | degC | schematic |
 | low_supply_stretch | ss_bcs_cold_1v08 vdd=1.0 | 0.190766 | degC | schematic |
-| low_supply_stretch | ff_wcs_hot_1v08 vdd=1.0 | 0.321114 | degC | schematic |
-| low_supply_stretch | sf_cold_1v08 vdd=1.0 | 0.23701 | degC | schematic |
-| low_supply_stretch | sf_hot_1v08 vdd=1.0 | 0.23701 | degC | schematic |
-| low_supply_stretch | fs_cold_1v08 vdd=1.0 | 0.175647 | degC | schematic |
-| low_supply_stretch | fs_hot_1v08 vdd=1.0 | 0.175647 | degC | schematic |
+| low_supply_stretch | ff_wcs_hot_1v08 vdd=1.0 | 0.321107 | degC | schematic |
+| low_supply_stretch | sf_cold_1v08 vdd=1.0 | 0.237016 | degC | schematic |
+| low_supply_stretch | sf_hot_1v08 vdd=1.0 | 0.237016 | degC | schematic |
+| low_supply_stretch | fs_cold_1v08 vdd=1.0 | 0.175654 | degC | schematic |
+| low_supply_stretch | fs_hot_1v08 vdd=1.0 | 0.175654 | degC | schematic |
 
 ## mirror_rin
 
@@ -89,7 +89,7 @@ A bench that holds its own supply or temperature (for example `supply` at 27 °C
 | mirror_peer | ff_hot_1v08 temp=27 | 57.952 |  | schematic |
 | mirror_peer | ss_hot_1v32 temp=27 | 59.5051 |  | schematic |
 | mirror_peer | ss_bcs_cold_1v08 temp=27 | 46.5843 |  | schematic |
-| mirror_peer | ff_wcs_hot_1v08 temp=27 | 58.9437 |  | schematic |
+| mirror_peer | ff_wcs_hot_1v08 temp=27 | 58.9436 |  | schematic |
 | mirror_peer | sf_cold_1v08 temp=27 | 51.4747 |  | schematic |
 | mirror_peer | sf_hot_1v08 temp=27 | 51.4747 |  | schematic |
 | mirror_peer | fs_cold_1v08 temp=27 | 53.9241 |  | schematic |
@@ -104,18 +104,18 @@ A bench that holds its own supply or temperature (for example `supply` at 27 °C
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
-| mirror_copy | slow | 0.0773033 | % | schematic |
-| mirror_copy_crossings | tt | 0.114367 | % | schematic |
-| mirror_copy_crossings | slow | 0.0773033 | % | schematic |
-| mirror_copy_crossings | fast | 0.138313 | % | schematic |
-| mirror_copy_crossings | ff_hot_1v08 | 0.106067 | % | schematic |
-| mirror_copy_crossings | ss_hot_1v32 | 0.148059 | % | schematic |
-| mirror_copy_crossings | ss_bcs_cold_1v08 | 0.0509687 | % | schematic |
-| mirror_copy_crossings | ff_wcs_hot_1v08 | 0.148017 | % | schematic |
-| mirror_copy_crossings | sf_cold_1v08 | 0.110727 | % | schematic |
-| mirror_copy_crossings | sf_hot_1v08 | 0.110727 | % | schematic |
-| mirror_copy_crossings | fs_cold_1v08 | 0.0788432 | % | schematic |
-| mirror_copy_crossings | fs_hot_1v08 | 0.0788432 | % | schematic |
+| mirror_copy | slow | 0.0773031 | % | schematic |
+| mirror_copy_crossings | tt | 0.114366 | % | schematic |
+| mirror_copy_crossings | slow | 0.0773031 | % | schematic |
+| mirror_copy_crossings | fast | 0.138311 | % | schematic |
+| mirror_copy_crossings | ff_hot_1v08 | 0.106066 | % | schematic |
+| mirror_copy_crossings | ss_hot_1v32 | 0.148056 | % | schematic |
+| mirror_copy_crossings | ss_bcs_cold_1v08 | 0.050969 | % | schematic |
+| mirror_copy_crossings | ff_wcs_hot_1v08 | 0.148018 | % | schematic |
+| mirror_copy_crossings | sf_cold_1v08 | 0.110724 | % | schematic |
+| mirror_copy_crossings | sf_hot_1v08 | 0.110724 | % | schematic |
+| mirror_copy_crossings | fs_cold_1v08 | 0.078844 | % | schematic |
+| mirror_copy_crossings | fs_hot_1v08 | 0.078844 | % | schematic |
 
 ## loop
 
@@ -170,12 +170,12 @@ A bench that holds its own supply or temperature (for example `supply` at 27 °C
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
 | supply | tt temp=27 | 0.0864335 | degC | schematic |
-| supply | slow temp=27 | 0.192858 | degC | schematic |
+| supply | slow temp=27 | 0.192779 | degC | schematic |
 | supply | fast temp=27 | 0.0041196 | degC | schematic |
 | supply | ff_hot_1v08 temp=27 | 0.00412342 | degC | schematic |
-| supply | ss_hot_1v32 temp=27 | 0.192777 | degC | schematic |
+| supply | ss_hot_1v32 temp=27 | 0.192698 | degC | schematic |
 | supply | ss_bcs_cold_1v08 temp=27 | 0.248845 | degC | schematic |
-| supply | ff_wcs_hot_1v08 temp=27 | 0.0297644 | degC | schematic |
+| supply | ff_wcs_hot_1v08 temp=27 | 0.0296853 | degC | schematic |
 | supply | sf_cold_1v08 temp=27 | 0.142129 | degC | schematic |
 | supply | sf_hot_1v08 temp=27 | 0.142129 | degC | schematic |
 | supply | fs_cold_1v08 temp=27 | 0.0331715 | degC | schematic |
@@ -185,21 +185,33 @@ A bench that holds its own supply or temperature (for example `supply` at 27 °C
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| error 1 us after the 2 pF load, held 0.3 V away, is switched on | at most 0.1 | 0.0084698 | degC | fs_cold_1v08 | 0.0057774 | 0.0084698 | met on the schematic |
+| error 1 us after the 2 pF load, held 0.3 V away, is switched on | at most 0.1 | 0.0084581 | degC | fs_cold_1v08 | 0.0057736 | 0.0084581 | met on the schematic |
+| monitor mode: error 1 us after the 2 pF load, held 0.3 V away (at vss at least), is switched on, in degC through the corner's slope | at most 0.1 | 0.018532 | degC | ff_wcs_hot_1v08 | 5.1844e-05 | 0.018532 | met on the schematic |
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
-| settle | tt | 0.00766781 | degC | schematic |
-| settle | slow | 0.00667923 | degC | schematic |
-| settle | fast | 0.00700647 | degC | schematic |
-| settle | ff_hot_1v08 | 0.00641177 | degC | schematic |
-| settle | ss_hot_1v32 | 0.00627025 | degC | schematic |
-| settle | ss_bcs_cold_1v08 | 0.00653212 | degC | schematic |
-| settle | ff_wcs_hot_1v08 | 0.00627061 | degC | schematic |
-| settle | sf_cold_1v08 | 0.00767717 | degC | schematic |
-| settle | sf_hot_1v08 | 0.00583666 | degC | schematic |
-| settle | fs_cold_1v08 | 0.00846979 | degC | schematic |
-| settle | fs_hot_1v08 | 0.00577744 | degC | schematic |
+| settle | tt | 0.00766872 | degC | schematic |
+| settle | slow | 0.0066825 | degC | schematic |
+| settle | fast | 0.00700581 | degC | schematic |
+| settle | ff_hot_1v08 | 0.00649111 | degC | schematic |
+| settle | ss_hot_1v32 | 0.00626402 | degC | schematic |
+| settle | ss_bcs_cold_1v08 | 0.00654519 | degC | schematic |
+| settle | ff_wcs_hot_1v08 | 0.00627039 | degC | schematic |
+| settle | sf_cold_1v08 | 0.0076743 | degC | schematic |
+| settle | sf_hot_1v08 | 0.00584348 | degC | schematic |
+| settle | fs_cold_1v08 | 0.00845809 | degC | schematic |
+| settle | fs_hot_1v08 | 0.00577356 | degC | schematic |
+| settle_monitor | tt | 0.000173012 | degC | schematic |
+| settle_monitor | slow | 0.00369223 | degC | schematic |
+| settle_monitor | fast | 0.0139033 | degC | schematic |
+| settle_monitor | ff_hot_1v08 | 0.0162484 | degC | schematic |
+| settle_monitor | ss_hot_1v32 | 0.000628406 | degC | schematic |
+| settle_monitor | ss_bcs_cold_1v08 | 5.18439e-05 | degC | schematic |
+| settle_monitor | ff_wcs_hot_1v08 | 0.0185319 | degC | schematic |
+| settle_monitor | sf_cold_1v08 | 8.43013e-05 | degC | schematic |
+| settle_monitor | sf_hot_1v08 | 0.000674044 | degC | schematic |
+| settle_monitor | fs_cold_1v08 | 0.000161593 | degC | schematic |
+| settle_monitor | fs_hot_1v08 | 0.00841518 | degC | schematic |
 
 ## idd
 
@@ -219,27 +231,38 @@ A bench that holds its own supply or temperature (for example `supply` at 27 °C
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output within 0.1 degC of its final value after the supply ramps up, fast and slow ramps | at most 100 |  | us |  |  |  | not measured |
+| output within 0.1 degC of its final value after the supply ramps up, fast and slow ramps | at most 100 | 28.373 | us | ff_wcs_hot_1v08 | 18.999 | 28.373 | met on the schematic |
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
+| startup | tt | 21.9716 | us | schematic |
+| startup | slow | 27.1444 | us | schematic |
+| startup | fast | 18.9992 | us | schematic |
+| startup | ff_hot_1v08 | 20.3258 | us | schematic |
+| startup | ss_hot_1v32 | 27.1762 | us | schematic |
+| startup | ss_bcs_cold_1v08 | 19.473 | us | schematic |
+| startup | ff_wcs_hot_1v08 | 28.3726 | us | schematic |
+| startup | sf_cold_1v08 | 22.1731 | us | schematic |
+| startup | sf_hot_1v08 | 23.9855 | us | schematic |
+| startup | fs_cold_1v08 | 21.9644 | us | schematic |
+| startup | fs_hot_1v08 | 26.3213 | us | schematic |
 
 ## psrr
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| least attenuation of a ripple at the vdd pin to vout, 1 kHz to 100 MHz | at least 30 | 33.377 | dB | ff_hot_1v08 | 33.377 | 38.088 | met on the schematic |
+| least attenuation of a ripple at the vdd pin to vout, 1 kHz to 100 MHz | at least 30 | 33.376 | dB | ff_hot_1v08 | 33.376 | 38.088 | met on the schematic |
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
 | psrr | tt | 36.4896 | dB | schematic |
 | psrr | slow | 38.0884 | dB | schematic |
-| psrr | fast | 34.3601 | dB | schematic |
-| psrr | ff_hot_1v08 | 33.3765 | dB | schematic |
+| psrr | fast | 34.36 | dB | schematic |
+| psrr | ff_hot_1v08 | 33.3764 | dB | schematic |
 | psrr | ss_hot_1v32 | 36.8754 | dB | schematic |
 | psrr | ss_bcs_cold_1v08 | 35.8995 | dB | schematic |
-| psrr | ff_wcs_hot_1v08 | 35.4187 | dB | schematic |
-| psrr | sf_cold_1v08 | 36.7525 | dB | schematic |
+| psrr | ff_wcs_hot_1v08 | 35.4186 | dB | schematic |
+| psrr | sf_cold_1v08 | 36.7524 | dB | schematic |
 | psrr | sf_hot_1v08 | 34.7408 | dB | schematic |
 | psrr | fs_cold_1v08 | 37.0867 | dB | schematic |
 | psrr | fs_hot_1v08 | 35.4887 | dB | schematic |
@@ -272,15 +295,15 @@ A bench that holds its own supply or temperature (for example `supply` at 27 °C
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
-| enable | tt | 20.7733 | us | schematic |
-| enable | slow | 24.5021 | us | schematic |
-| enable | fast | 17.6766 | us | schematic |
-| enable | ff_hot_1v08 | 19.5419 | us | schematic |
-| enable | ss_hot_1v32 | 25.8835 | us | schematic |
-| enable | ss_bcs_cold_1v08 | 17.1681 | us | schematic |
-| enable | ff_wcs_hot_1v08 | 27.4717 | us | schematic |
-| enable | sf_cold_1v08 | 20.4945 | us | schematic |
-| enable | sf_hot_1v08 | 22.6284 | us | schematic |
+| enable | tt | 20.7731 | us | schematic |
+| enable | slow | 24.5023 | us | schematic |
+| enable | fast | 17.6767 | us | schematic |
+| enable | ff_hot_1v08 | 19.5421 | us | schematic |
+| enable | ss_hot_1v32 | 25.8838 | us | schematic |
+| enable | ss_bcs_cold_1v08 | 17.1682 | us | schematic |
+| enable | ff_wcs_hot_1v08 | 27.4716 | us | schematic |
+| enable | sf_cold_1v08 | 20.4946 | us | schematic |
+| enable | sf_hot_1v08 | 22.6283 | us | schematic |
 | enable | fs_cold_1v08 | 20.6201 | us | schematic |
 | enable | fs_hot_1v08 | 24.6262 | us | schematic |
 
@@ -289,7 +312,7 @@ A bench that holds its own supply or temperature (for example `supply` at 27 °C
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | worst power-down clamp leakage with en high, against the current of the net it clamps | at most 0.01 | 0.0079922 | % | ff_wcs_hot_1v08 | 6.5817e-08 | 0.0079922 | met on the schematic |
-| worst leakage of the monitor's clamps and of the open mode switch, in either mode, against the current of its net | at most 0.01 | 0.011089 | % | ff_wcs_hot_1v08 | 2.2364e-07 | 0.011089 | missed on the schematic |
+| worst leakage of the monitor's clamps and of the open mode switch, in either mode, against the current of its net | at most 0.01 | 0.0094125 | % | ff_wcs_hot_1v08 | 2.2364e-07 | 0.0094125 | met on the schematic |
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
@@ -306,11 +329,11 @@ A bench that holds its own supply or temperature (for example `supply` at 27 °C
 | clamp_leakage | fs_hot_1v08 | 0.00264581 | % | schematic |
 | mode_leakage | tt | 0.000139627 | % | schematic |
 | mode_leakage | slow | 2.74561e-07 | % | schematic |
-| mode_leakage | fast | 0.00914465 | % | schematic |
-| mode_leakage | ff_hot_1v08 | 0.00915873 | % | schematic |
+| mode_leakage | fast | 0.00772398 | % | schematic |
+| mode_leakage | ff_hot_1v08 | 0.00772701 | % | schematic |
 | mode_leakage | ss_hot_1v32 | 0.000174379 | % | schematic |
 | mode_leakage | ss_bcs_cold_1v08 | 2.23637e-07 | % | schematic |
-| mode_leakage | ff_wcs_hot_1v08 | 0.0110894 | % | schematic |
+| mode_leakage | ff_wcs_hot_1v08 | 0.00941252 | % | schematic |
 | mode_leakage | sf_cold_1v08 | 1.74367e-06 | % | schematic |
 | mode_leakage | sf_hot_1v08 | 0.000552899 | % | schematic |
 | mode_leakage | fs_cold_1v08 | 3.15435e-05 | % | schematic |
@@ -320,24 +343,27 @@ A bench that holds its own supply or temperature (for example `supply` at 27 °C
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| supply current with en low, averaged from 1.1 to 1.3 ms after en falls | at most 10 | 0.3545 | nA | tt | 0.3545 | 0.3545 | met on the schematic |
+| supply current with en low, averaged from 1.1 to 1.3 ms after en falls | at most 10 | 0.35555 | nA | tt | 0.35555 | 0.35555 | met on the schematic |
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
-| idd_off | tt | 0.354498 | nA | schematic |
+| idd_off | tt | 0.355547 | nA | schematic |
 
 ## monitor
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | process index at the slow corner | at most -0.7 | -0.95691 |  | slow | -0.95691 | -0.95691 | met on the schematic |
-| process index at the fast corner | at least 0.7 | 0.957 |  | fast | 0.957 | 0.957 | met on the schematic |
+| process index at the fast corner | at least 0.7 | 0.95707 |  | fast | 0.95707 | 0.95707 | met on the schematic |
 | what the monitor feed's cascode keeps over its saturation voltage, with the replica and MNm below it | at least 0 | 132.26 | mV | ss_bcs_cold_1v08 | 132.26 | 622.44 | met on the schematic |
+| process index magnitude at each crossing, within half a corner spread beyond the characterised curves | at most 1.5 | 1.2138 |  | ff_wcs_hot_1v08 | 0.0050999 | 1.2138 | met on the schematic |
+| process index with slow NMOS and fast PMOS | at most -0.3 | -0.48168 |  | sf_cold_1v08 | -0.48245 | -0.48168 | met on the schematic |
+| process index with fast NMOS and slow PMOS | at least 0.3 | 0.57012 |  | fs_cold_1v08 | 0.57012 | 0.59113 | met on the schematic |
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
 | monitor_slow | slow | -0.95691 |  | schematic |
-| monitor_fast | fast | 0.956998 |  | schematic |
+| monitor_fast | fast | 0.957069 |  | schematic |
 | monitor_headroom | tt | 389.577 | mV | schematic |
 | monitor_headroom | slow | 153.83 | mV | schematic |
 | monitor_headroom | fast | 622.436 | mV | schematic |
@@ -349,23 +375,38 @@ A bench that holds its own supply or temperature (for example `supply` at 27 °C
 | monitor_headroom | sf_hot_1v08 | 257.423 | mV | schematic |
 | monitor_headroom | fs_cold_1v08 | 299.69 | mV | schematic |
 | monitor_headroom | fs_hot_1v08 | 360.37 | mV | schematic |
+| monitor_index_crossings | tt | 0.00509991 |  | schematic |
+| monitor_index_crossings | slow | 0.95691 |  | schematic |
+| monitor_index_crossings | fast | 0.957069 |  | schematic |
+| monitor_index_crossings | ff_hot_1v08 | 1.04936 |  | schematic |
+| monitor_index_crossings | ss_hot_1v32 | 1.04445 |  | schematic |
+| monitor_index_crossings | ss_bcs_cold_1v08 | 1.05139 |  | schematic |
+| monitor_index_crossings | ff_wcs_hot_1v08 | 1.21376 |  | schematic |
+| monitor_index_crossings | sf_cold_1v08 | 0.481678 |  | schematic |
+| monitor_index_crossings | sf_hot_1v08 | 0.482454 |  | schematic |
+| monitor_index_crossings | fs_cold_1v08 | 0.570118 |  | schematic |
+| monitor_index_crossings | fs_hot_1v08 | 0.591132 |  | schematic |
+| monitor_nmos_slow | sf_cold_1v08 | -0.481678 |  | schematic |
+| monitor_nmos_slow | sf_hot_1v08 | -0.482454 |  | schematic |
+| monitor_nmos_fast | fs_cold_1v08 | 0.570118 |  | schematic |
+| monitor_nmos_fast | fs_hot_1v08 | 0.591132 |  | schematic |
 
 ## mode_change
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| output within 0.1 degC of its final value after pm rises and after it falls | at most 5 | 3.0376 | us | ss_hot_1v32 | 1.8945 | 3.0376 | met on the schematic |
+| output within 0.1 degC of its final value after pm rises and after it falls | at most 5 | 3.0377 | us | ss_hot_1v32 | 1.8945 | 3.0377 | met on the schematic |
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
-| mode_change | tt | 2.3565 | us | schematic |
-| mode_change | slow | 2.01902 | us | schematic |
-| mode_change | fast | 2.53714 | us | schematic |
-| mode_change | ff_hot_1v08 | 2.51125 | us | schematic |
-| mode_change | ss_hot_1v32 | 3.03761 | us | schematic |
-| mode_change | ss_bcs_cold_1v08 | 2.01443 | us | schematic |
-| mode_change | ff_wcs_hot_1v08 | 2.65452 | us | schematic |
-| mode_change | sf_cold_1v08 | 2.02391 | us | schematic |
-| mode_change | sf_hot_1v08 | 2.82164 | us | schematic |
-| mode_change | fs_cold_1v08 | 1.89454 | us | schematic |
-| mode_change | fs_hot_1v08 | 2.72872 | us | schematic |
+| mode_change | tt | 2.35621 | us | schematic |
+| mode_change | slow | 2.01934 | us | schematic |
+| mode_change | fast | 2.53739 | us | schematic |
+| mode_change | ff_hot_1v08 | 2.51124 | us | schematic |
+| mode_change | ss_hot_1v32 | 3.03767 | us | schematic |
+| mode_change | ss_bcs_cold_1v08 | 2.01453 | us | schematic |
+| mode_change | ff_wcs_hot_1v08 | 2.65323 | us | schematic |
+| mode_change | sf_cold_1v08 | 2.02352 | us | schematic |
+| mode_change | sf_hot_1v08 | 2.82172 | us | schematic |
+| mode_change | fs_cold_1v08 | 1.89455 | us | schematic |
+| mode_change | fs_hot_1v08 | 2.73052 | us | schematic |
