@@ -89,7 +89,7 @@ The first `make mismatch` run of the second version lost one of its 300 runs at 
 With the first monitor cell, vout took 5.2 µs at typical and 5.7 µs at the slow corner to settle within 0.1 °C after pm fell, against 5 µs (`mode_change` bench at each corner). vout reached the temperature follower's source within 0.1 µs. The tail was the 20 pF filter on `mout`, which the mode change had moved by 1.1 to 1.6 mV (about 1 °C) and which recovers with its own 2 to 2.5 µs. Scratch runs of that deck, each holding one bias net with a 1 µF capacitor, traced the kick to `vbn`, and it took two changes to remove it.
 
 1. The monitor follower's sink was two `vbn` units switched at their drain. As that drain swung between 0 and 0.33 V, their gate charge moved `vbn` by about 3 mV, which the core's sink MNc passed on to the mirror's input. The sink now has a bias diode of its own, fed by a switched PTAT copy, and does not touch `vbn`. The slow corner still read 5.4 µs.
-2. The rest came through `vg`. The monitor's 2 µA feed was two of the core's 10/2 µm source units, and their gate charge changes as they enter and leave saturation, which moved `vg` by about 3 mV and the core's copy MPc, and with it `vbn`, for a fraction of a microsecond. The feed is now one 10/1 µm device under a 10/0.5 µm cascode, and the sink's bias a 5/1 µm one, a quarter of the gate area. The row reads 2.0 µs at slow, 2.4 µs at typical and 2.5 µs at fast (`signoff sim signoff/tsense.toml mode_change`, each corner), and the spread of the monitor reading in the 40 mismatch runs at typical went from 3.8 to 3.4 mV.
+2. The rest came through `vg`. The monitor's 2 µA feed was two of the core's 10/2 µm source units, and their gate charge changes as they enter and leave saturation, which moved `vg` by about 3 mV and the core's copy MPc, and with it `vbn`, for a fraction of a microsecond. The feed is now one 10/1 µm device under a 10/0.5 µm cascode, and the sink's bias a 5/1 µm one, a quarter of the gate area. The row reads 2.0 µs at slow, 2.4 µs at typical and 2.5 µs at fast (`signoff sim signoff/tsense.toml mode_change`, each corner), and the spread of the monitor reading in the 40 mismatch runs at typical went from 3.8 to 3.4 mV rms (`monitor` bench with `--samples 40` at typical, before and after).
 
 ## The monitor's slope factor
 
