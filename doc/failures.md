@@ -93,7 +93,7 @@ With the first monitor cell, vout took 5.2 µs at typical and 5.7 µs at the slo
 
 ## The monitor's slope factor
 
-A free least-squares fit of the model's monitor voltage as a threshold with a linear temperature coefficient plus nm VT ln(I / I(27 °C)) gave nm of -3.3 to -3.7 at every corner. The reading bends slightly the other way from the logarithm over -20 to 85 °C, where that term is nearly a straight line, so the fit traded one for the other. The `model` bench now takes nm from MNm's own current over its conductance at 27 °C and gives the threshold a quadratic term. The straight-line threshold with the same nm left 1.1 to 1.2 mV, the quadratic one 0.02 to 0.04 mV.
+A free least-squares fit of the model's monitor voltage as a threshold with a linear temperature coefficient plus nm VT ln(I / I(27 °C)) gave nm of -3.3 to -3.7 at every corner (the `model` bench at each corner, with that fit in place). The reading bends slightly the other way from the logarithm over -20 to 85 °C, where that term is nearly a straight line, so the fit traded one for the other. The `model` bench now takes nm from MNm's own current over its conductance at 27 °C and gives the threshold a quadratic term. The straight-line threshold with the same nm left 1.1 to 1.2 mV between model and transistors (the same bench, with that form), and the quadratic one leaves 0.02 to 0.04 mV (`model_monitor` row of the run in the README).
 
 ## The model's power-down sweep at the slow corner
 
