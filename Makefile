@@ -9,6 +9,8 @@ export PDK_ROOT
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SWEEP := build/signoff/tsense.sim.tempsweep/spec/tempsweep/tt/tempsweep.dat
 DRAWN := ptat_core fvf_mirror
+# drawn cells with rppd units, which need EXTBlock
+RESISTOR_CELLS := ptat_core
 GDS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCHES := tempsweep mirror_rin mirror_copy loop supply settle idd startup psrr noise enable leakage idd_off \
@@ -46,14 +48,15 @@ sweep: $(PYTHON) $(GDS)
 	@echo
 	@column -t $(SWEEP)
 
-# drawn core
+# drawn cells, one Magic script each; EXTBlock goes over the rppd units of the cells that have them
 layout: $(GDS)
 
-$(GDS) &: layout/draw.tcl layout/extblock.py cells/ptat_core.spice cells/fvf_mirror.spice $(PYTHON)
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py cells/%.spice $(PYTHON)
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl < /dev/null > build/layout/magic.log 2>&1 \
-	  || { tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON) layout/extblock.py build/layout/ptat_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 \
+	  || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@ || { tail -20 build/layout/$*.log; echo "layout: magic wrote no $@"; exit 1; }
+	$(if $(filter $*,$(RESISTOR_CELLS)),$(PYTHON) layout/extblock.py $@)
 
 # the project's own LU.b and wide-metal spacing measurement
 rules: $(GDS) $(PYTHON)

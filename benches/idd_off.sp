@@ -1,5 +1,12 @@
 tsense supply current in power-down
 .include cells/tsense.spice
+.include cells/ptat_core.spice
+.include cells/ota.spice
+.include cells/startup.spice
+.include cells/fvf_mirror.spice
+.include cells/out_stage.spice
+.include cells/powerdown.spice
+.include cells/monitor.spice
 .option noinit
 
 * supply through the rail's source impedance

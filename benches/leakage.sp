@@ -1,4 +1,11 @@
 tsense clamp and switch leakage with en high
+.include cells/ptat_core.spice
+.include cells/ota.spice
+.include cells/startup.spice
+.include cells/fvf_mirror.spice
+.include cells/out_stage.spice
+.include cells/powerdown.spice
+.include cells/monitor.spice
 
 * supply through the rail's source impedance
 Vsup vsup 0 {vdd}
@@ -12,9 +19,14 @@ Ren vsup en 1k
 Vpm pmsrc 0 dc 0
 Rpm pmsrc pm 1k
 
-* Sensor built from its blocks, because the drawn core and mirror are renumbered. The
-* ammeter reads the mirror input current, with the iptat clamp on the core's side.
-Xpd vdd 0 en enb vdds vg vbn iptat vout powerdown
+* Sensor built from its blocks, because a drawn cell's devices are renumbered. The
+* ammeter Vin reads the mirror input current, with the iptat clamp on the core's side,
+* and one ammeter on each clamp port of the power-down cell reads that clamp alone.
+Xpd vdd 0 en enb vdds pd_vg pd_vbn pd_iptat pd_vout powerdown
+Vpd_vg vg pd_vg 0
+Vpd_vbn vbn pd_vbn 0
+Vpd_iptat iptat pd_iptat 0
+Vpd_vout vout pd_vout 0
 Xcore vdds 0 vg vk va vb vbn iptat ptat_core
 Xota vdds 0 vb va vg vbn ota
 Xstart vdds 0 vg vbn enb startup
@@ -40,10 +52,10 @@ let vout_a = abs(@n.xout.xmsc.nsg13_lv_nmos[ids])
 let nk_a = abs(@n.xout.xmkq.nsg13_lv_pmos[ids])
 let sense_a = abs(@n.xstart.xmps6.nsg13_lv_pmos[ids])
 
-let vg_clamp_pct = 100 * abs(@n.xpd.xmcg.nsg13_lv_pmos[ids]) / vg_a
-let iptat_clamp_pct = 100 * abs(@n.xpd.xmci.nsg13_lv_pmos[ids]) / iptat_a
-let vbn_clamp_pct = 100 * abs(@n.xpd.xmcb1.nsg13_lv_nmos[ids]) / iptat_a
-let vout_clamp_pct = 100 * abs(@n.xpd.xmco.nsg13_lv_nmos[ids]) / vout_a
+let vg_clamp_pct = 100 * abs(i(vpd_vg)) / vg_a
+let iptat_clamp_pct = 100 * abs(i(vpd_iptat)) / iptat_a
+let vbn_clamp_pct = 100 * abs(i(vpd_vbn)) / iptat_a
+let vout_clamp_pct = 100 * abs(i(vpd_vout)) / vout_a
 let nk_clamp_pct = 100 * abs(@n.xout.xmkc.nsg13_lv_nmos[ids]) / nk_a
 let sense_hold_pct = 100 * abs(@n.xstart.xmnh1.nsg13_lv_nmos[ids]) / sense_a
 

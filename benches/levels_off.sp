@@ -1,5 +1,12 @@
 tsense net levels in power-down
 .include cells/tsense.spice
+.include cells/ptat_core.spice
+.include cells/ota.spice
+.include cells/startup.spice
+.include cells/fvf_mirror.spice
+.include cells/out_stage.spice
+.include cells/powerdown.spice
+.include cells/monitor.spice
 
 * supply through the rail's source impedance
 Vsup vsup 0 {vdd}

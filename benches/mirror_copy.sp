@@ -1,4 +1,11 @@
 mirror copy error over temperature
+.include cells/ptat_core.spice
+.include cells/ota.spice
+.include cells/startup.spice
+.include cells/fvf_mirror.spice
+.include cells/out_stage.spice
+.include cells/powerdown.spice
+.include cells/monitor.spice
 
 * supply through the rail's source impedance
 Vsup vsup 0 {vdd}

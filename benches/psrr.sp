@@ -1,5 +1,12 @@
 tsense supply rejection at its own vdd pin
 .include cells/tsense.spice
+.include cells/ptat_core.spice
+.include cells/ota.spice
+.include cells/startup.spice
+.include cells/fvf_mirror.spice
+.include cells/out_stage.spice
+.include cells/powerdown.spice
+.include cells/monitor.spice
 
 * 1 V of ripple on the source, 10 ohm and no decoupling, so the pin carries it all
 Vsup vsup 0 dc {vdd} ac 1

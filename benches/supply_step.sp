@@ -1,5 +1,12 @@
 tsense response to a 120 mV step of the rail at its vdd pin
 .include cells/tsense.spice
+.include cells/ptat_core.spice
+.include cells/ota.spice
+.include cells/startup.spice
+.include cells/fvf_mirror.spice
+.include cells/out_stage.spice
+.include cells/powerdown.spice
+.include cells/monitor.spice
 
 * The rail steps up by 120 mV in 10 ns at 5 us and back down at 105 us. Its source sits
 * behind 10 ohm with no decoupling, so the pin carries the whole step.
