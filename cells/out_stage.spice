@@ -4,17 +4,92 @@
 * replica diode, 1 um and wide: deep weak inversion, DIBL kept low
 XMNr in in nr vss sg13_lv_nmos w=40u l=1u ng=8
 
-* Rout, ten rppd units like R1's
-XR0 nr r1 vss rppd w=1u l=34u
-XR1 r1 r2 vss rppd w=1u l=34u
-XR2 r2 r3 vss rppd w=1u l=34u
-XR3 r3 r4 vss rppd w=1u l=34u
-XR4 r4 r5 vss rppd w=1u l=34u
-XR5 r5 r6 vss rppd w=1u l=34u
-XR6 r6 r7 vss rppd w=1u l=34u
-XR7 r7 r8 vss rppd w=1u l=34u
-XR8 r8 r9 vss rppd w=1u l=34u
-XR9 r9 vss vss rppd w=1u l=34u
+* Rout, 80 short rppd units of 0.5/1.95 um. Each unit's two contact heads (-950 ppm/K)
+* are about 12 % of its resistance against the body's +170 ppm/K, which gives Rout / R1
+* about -1.4e-4 per K and cancels the core's parabola. Swept over l at a fixed total, 1.95 um
+* left the least fitted error over the three corners (0.023, 0.007 and 0.041 degC at tt,
+* slow and fast), with 1.6 um and 2.5 um at 0.10 degC. The share of the heads sets the
+* cancellation, so w only sets the count, and 0.5 um keeps it small.
+XR0 nr r1 vss rppd w=0.5u l=1.95u
+XR1 r1 r2 vss rppd w=0.5u l=1.95u
+XR2 r2 r3 vss rppd w=0.5u l=1.95u
+XR3 r3 r4 vss rppd w=0.5u l=1.95u
+XR4 r4 r5 vss rppd w=0.5u l=1.95u
+XR5 r5 r6 vss rppd w=0.5u l=1.95u
+XR6 r6 r7 vss rppd w=0.5u l=1.95u
+XR7 r7 r8 vss rppd w=0.5u l=1.95u
+XR8 r8 r9 vss rppd w=0.5u l=1.95u
+XR9 r9 r10 vss rppd w=0.5u l=1.95u
+XR10 r10 r11 vss rppd w=0.5u l=1.95u
+XR11 r11 r12 vss rppd w=0.5u l=1.95u
+XR12 r12 r13 vss rppd w=0.5u l=1.95u
+XR13 r13 r14 vss rppd w=0.5u l=1.95u
+XR14 r14 r15 vss rppd w=0.5u l=1.95u
+XR15 r15 r16 vss rppd w=0.5u l=1.95u
+XR16 r16 r17 vss rppd w=0.5u l=1.95u
+XR17 r17 r18 vss rppd w=0.5u l=1.95u
+XR18 r18 r19 vss rppd w=0.5u l=1.95u
+XR19 r19 r20 vss rppd w=0.5u l=1.95u
+XR20 r20 r21 vss rppd w=0.5u l=1.95u
+XR21 r21 r22 vss rppd w=0.5u l=1.95u
+XR22 r22 r23 vss rppd w=0.5u l=1.95u
+XR23 r23 r24 vss rppd w=0.5u l=1.95u
+XR24 r24 r25 vss rppd w=0.5u l=1.95u
+XR25 r25 r26 vss rppd w=0.5u l=1.95u
+XR26 r26 r27 vss rppd w=0.5u l=1.95u
+XR27 r27 r28 vss rppd w=0.5u l=1.95u
+XR28 r28 r29 vss rppd w=0.5u l=1.95u
+XR29 r29 r30 vss rppd w=0.5u l=1.95u
+XR30 r30 r31 vss rppd w=0.5u l=1.95u
+XR31 r31 r32 vss rppd w=0.5u l=1.95u
+XR32 r32 r33 vss rppd w=0.5u l=1.95u
+XR33 r33 r34 vss rppd w=0.5u l=1.95u
+XR34 r34 r35 vss rppd w=0.5u l=1.95u
+XR35 r35 r36 vss rppd w=0.5u l=1.95u
+XR36 r36 r37 vss rppd w=0.5u l=1.95u
+XR37 r37 r38 vss rppd w=0.5u l=1.95u
+XR38 r38 r39 vss rppd w=0.5u l=1.95u
+XR39 r39 r40 vss rppd w=0.5u l=1.95u
+XR40 r40 r41 vss rppd w=0.5u l=1.95u
+XR41 r41 r42 vss rppd w=0.5u l=1.95u
+XR42 r42 r43 vss rppd w=0.5u l=1.95u
+XR43 r43 r44 vss rppd w=0.5u l=1.95u
+XR44 r44 r45 vss rppd w=0.5u l=1.95u
+XR45 r45 r46 vss rppd w=0.5u l=1.95u
+XR46 r46 r47 vss rppd w=0.5u l=1.95u
+XR47 r47 r48 vss rppd w=0.5u l=1.95u
+XR48 r48 r49 vss rppd w=0.5u l=1.95u
+XR49 r49 r50 vss rppd w=0.5u l=1.95u
+XR50 r50 r51 vss rppd w=0.5u l=1.95u
+XR51 r51 r52 vss rppd w=0.5u l=1.95u
+XR52 r52 r53 vss rppd w=0.5u l=1.95u
+XR53 r53 r54 vss rppd w=0.5u l=1.95u
+XR54 r54 r55 vss rppd w=0.5u l=1.95u
+XR55 r55 r56 vss rppd w=0.5u l=1.95u
+XR56 r56 r57 vss rppd w=0.5u l=1.95u
+XR57 r57 r58 vss rppd w=0.5u l=1.95u
+XR58 r58 r59 vss rppd w=0.5u l=1.95u
+XR59 r59 r60 vss rppd w=0.5u l=1.95u
+XR60 r60 r61 vss rppd w=0.5u l=1.95u
+XR61 r61 r62 vss rppd w=0.5u l=1.95u
+XR62 r62 r63 vss rppd w=0.5u l=1.95u
+XR63 r63 r64 vss rppd w=0.5u l=1.95u
+XR64 r64 r65 vss rppd w=0.5u l=1.95u
+XR65 r65 r66 vss rppd w=0.5u l=1.95u
+XR66 r66 r67 vss rppd w=0.5u l=1.95u
+XR67 r67 r68 vss rppd w=0.5u l=1.95u
+XR68 r68 r69 vss rppd w=0.5u l=1.95u
+XR69 r69 r70 vss rppd w=0.5u l=1.95u
+XR70 r70 r71 vss rppd w=0.5u l=1.95u
+XR71 r71 r72 vss rppd w=0.5u l=1.95u
+XR72 r72 r73 vss rppd w=0.5u l=1.95u
+XR73 r73 r74 vss rppd w=0.5u l=1.95u
+XR74 r74 r75 vss rppd w=0.5u l=1.95u
+XR75 r75 r76 vss rppd w=0.5u l=1.95u
+XR76 r76 r77 vss rppd w=0.5u l=1.95u
+XR77 r77 r78 vss rppd w=0.5u l=1.95u
+XR78 r78 r79 vss rppd w=0.5u l=1.95u
+XR79 r79 vss vss rppd w=0.5u l=1.95u
 
 * Output filter, 20 pF of cap_cmim on the node above Rout (13,300 um2). An sg13_lv_nmos
 * capacitor would take an eighth of the area and keep 95 % of its capacitance at the slow

@@ -19,6 +19,7 @@ COLUMNS = ("a_re", "a_im", "b_re", "b_im", "c_re", "c_im", "d_re", "d_im")
 SPLITS = {"fvf_mirror": ("n5", "mirror"), "out_stage": ("nk", "follower")}
 LOOPS = ("core", *(loop for _, loop in SPLITS.values()))
 TOP_PORTS = ("vdd", "vss", "en", "pm", "vout")
+LEAVES = ("ptat_core", "ota", "startup", "fvf_mirror", "out_stage", "powerdown", "monitor")
 SWEEP = "dec 40 1 10g"
 NEGATIVE_DEG = 90.0
 
@@ -286,12 +287,37 @@ def figures_in(log):
     return values
 
 
-def run_bench(folder, header, netlist_path, top_path):
+def defined_cells(netlist):
+    return {line.split()[1].lower() for line in logical_lines(netlist)
+            if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"}
+
+
+def with_leaves(netlist, cells="cells", leaves=LEAVES):
+    """The netlist that sign-off handed over, with the schematic of every leaf it lacks.
+
+    A configuration that lists one cell hands over that cell alone.
+    """
+    missing = [leaf for leaf in leaves if leaf not in defined_cells(netlist)]
+    parts = [netlist]
+    for leaf in missing:
+        path = Path(cells) / f"{leaf}.spice"
+        if not path.is_file():
+            raise LoopError(f"{leaf} is neither in the handed netlist nor at {path}")
+        text = path.read_text()
+        if leaf not in defined_cells(text):
+            raise LoopError(f"{path} does not define {leaf}")
+        parts.append(text)
+    return "\n".join(parts), missing
+
+
+def run_bench(folder, header, netlist_path, top_path, cells="cells"):
     folder = Path(folder)
-    netlist = Path(netlist_path).read_text()
+    netlist, _ = with_leaves(Path(netlist_path).read_text(), cells)
     top = Path(top_path).read_text()
+    combined = folder / "loop_netlist.spice"
+    combined.write_text(netlist)
     deck = folder / "loop.sp"
-    deck.write_text(loop_deck(header, Path(netlist_path).resolve(), netlist, top))
+    deck.write_text(loop_deck(header, combined.resolve(), netlist, top))
     for name in LOOPS:
         (folder / f"{name}.dat").unlink(missing_ok=True)
 
@@ -329,6 +355,7 @@ def main(argv=None):
     parser.add_argument("files", nargs="*",
                         help="probe data to read; without them, simulate in SIGNOFF_DIR")
     parser.add_argument("--top", default="cells/tsense.spice", help="top cell, default cells/tsense.spice")
+    parser.add_argument("--cells", default="cells", help="folder of the leaf schematics, default cells")
     arguments = parser.parse_args(argv)
 
     try:
@@ -342,7 +369,7 @@ def main(argv=None):
         folder = required("SIGNOFF_DIR", LoopError)
         header = required("SIGNOFF_HEADER", LoopError)
         netlist = required("SIGNOFF_NETLIST", LoopError)
-        results, values = run_bench(folder, header, netlist, arguments.top)
+        results, values = run_bench(folder, header, netlist, arguments.top, arguments.cells)
     except (LoopError, OSError) as error:
         raise SystemExit(f"tsense.loop: {error}")
 
