@@ -13,7 +13,7 @@ module tsense_va(vdd, vss, en, pm, vout);
     parameter real nf = 1.018 from (0.5:2);                 // effective ideality at tnom
     parameter real tnf = 1.5e-4 from (-0.01:0.01);          // its drift, 1/K
     parameter real r1 = 17.6e3 from (0:inf);                // ohm at tnom
-    parameter real tcr1 = 0 from (-0.01:0.01);              // 1/K, shared by R1 and Rout
+    parameter real tcr1 = 0 from (-0.01:0.01);              // 1/K
     parameter real tcr2 = 0 from (-1e-4:1e-4);              // 1/K^2
 
     // copy to the mirror, mirror, output resistor
@@ -21,7 +21,9 @@ module tsense_va(vdd, vss, en, pm, vout);
     parameter real tccopy = 0 from (-0.01:0.01);            // 1/K
     parameter real gain = 2 from (0:inf);
     parameter real tcgain = 0 from (-0.01:0.01);            // 1/K
-    parameter real rout = 88e3 from (0:inf);                // ohm at tnom
+    parameter real rout = 93e3 from (0:inf);                // ohm at tnom
+    parameter real tcrout = 0 from (-0.01:0.01);            // 1/K, Rout's own
+    parameter real tc2rout = 0 from (-1e-4:1e-4);           // 1/K^2
 
     // follower
     parameter real vos = 0;                                 // V at tnom
@@ -52,7 +54,7 @@ module tsense_va(vdd, vss, en, pm, vout);
 
     parameter real tnom = 27;                               // degC
 
-    real dt, vt, vtnom, n, rscale, dvbe, iptat, iptatnom, iout, vsource, vmon, step, on, mstep, mon;
+    real dt, vt, vtnom, n, rscale, routscale, dvbe, iptat, iptatnom, iout, vsource, vmon, step, on, mstep, mon;
 
     analog begin
         dt = $temperature - (tnom + `P_CELSIUS0);
@@ -77,7 +79,8 @@ module tsense_va(vdd, vss, en, pm, vout);
         mon = mstep * mstep * (3 - 2 * mstep);
 
         // temperature mode, the follower as a source behind its output resistance
-        vsource = iout * rout * rscale + vos + tcvos * dt + psr * (V(vdd, vss) - vnom);
+        routscale = 1 + tcrout * dt + tc2rout * dt * dt;
+        vsource = iout * rout * routscale + vos + tcvos * dt + psr * (V(vdd, vss) - vnom);
 
         // monitor mode, MNm's gate-source voltage at the PTAT current
         vmon = vthm + tcvthm * dt + tc2vthm * dt * dt + nm * vt * ln(iptat / iptatnom)

@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 from commands import figures, run_module
 from tsense.loop import (COLUMNS, LOOPS, SWEEP, LoopError, break_top, check_bias, loop_deck, margin_from_file,
                          phase_margin, probe_control, probe_elements, probe_runs, read_margins, read_probe,
-                         split_gate, tian_gain, with_leaves)
+                         split_gate, tian_gain)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -456,30 +456,3 @@ def test_bias_of_a_dead_sensor_fails(text, message):
     with pytest.raises(LoopError, match=message):
         check_bias(text, "loop.log")
 
-
-# leaves that sign-off did not hand over
-
-def test_with_leaves_adds_only_the_missing():
-    netlist, missing = with_leaves(OTA, ROOT / "cells")
-    assert "ota" not in missing
-    assert set(missing) == {"ptat_core", "startup", "fvf_mirror", "out_stage", "powerdown", "monitor"}
-    assert netlist.count(".subckt ota ") == 1
-    assert netlist.startswith(OTA)
-    assert ".subckt out_stage " in netlist
-
-
-def test_with_leaves_keeps_a_full_netlist():
-    netlist, missing = with_leaves(CELLS, ROOT / "cells", leaves=("ota", "fvf_mirror", "out_stage"))
-    assert missing == []
-    assert netlist == CELLS
-
-
-def test_with_leaves_fails_on_a_missing_file(tmp_path):
-    with pytest.raises(LoopError, match="neither in the handed netlist"):
-        with_leaves(OTA, tmp_path, leaves=("ota", "startup"))
-
-
-def test_with_leaves_fails_on_a_wrong_file(tmp_path):
-    (tmp_path / "startup.spice").write_text(".subckt other_cell a b\n.ends other_cell\n")
-    with pytest.raises(LoopError, match="does not define startup"):
-        with_leaves(OTA, tmp_path, leaves=("ota", "startup"))

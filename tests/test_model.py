@@ -19,7 +19,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 TEMPS = np.arange(-20.0, 85.1, 5.0)
 KNOWN = {
     "nf": 1.021, "tnf": 1.6e-4, "r1": 17.6e3, "tcr1": 1.6e-4, "tcr2": 4e-7,
-    "copy": 0.6655, "tccopy": 2.5e-5, "gain": 1.998, "tcgain": -3e-6, "rout": 88.05e3,
+    "copy": 0.6655, "tccopy": 2.5e-5, "gain": 1.998, "tcgain": -3e-6, "rout": 93.1e3,
+    "tcrout": 2.2e-5, "tc2rout": 3.1e-7,
     "vos": -5.5e-3, "tcvos": -5e-5, "psr": 3e-4, "ro": 3.3e3,
     "idd": 32e-6, "tcidd": 3.7e-3, "vnom": 1.2,
     "vthm": 0.33, "tcvthm": -8.07e-4, "tc2vthm": -6.1e-7, "nm": 1.32, "psrm": 0.0185, "rom": 14.9e3,
@@ -38,10 +39,11 @@ def blocks_from(params, temps=TEMPS):
     q1 = ideality * model.thermal_voltage(temps) * math.log(model.AREA_RATIO) / r1
     iin = q1 * params["copy"] * (1 + params["tccopy"] * delta)
     iout = iin * params["gain"] * (1 + params["tcgain"] * delta)
-    vout = iout * params["rout"] * rscale + params["vos"] + params["tcvos"] * delta
+    routscale = 1 + params["tcrout"] * delta + params["tc2rout"] * delta ** 2
+    vout = iout * params["rout"] * routscale + params["vos"] + params["tcvos"] * delta
     blocks = {"temp": temps, "q1_a": q1, "iin_a": iin, "iout_a": iout, "vout_v": vout,
               "idd_a": params["idd"] * (1 + params["tcidd"] * delta),
-              "r1_ohm": r1, "rout_ohm": params["rout"] * rscale}
+              "r1_ohm": r1, "rout_ohm": params["rout"] * routscale}
 
     volts = np.linspace(1.08, 1.32, 13)
     supply = {"vdd": volts, "vout_v": 0.36 + params["psr"] * (volts - params["vnom"])}

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from tsense.bench import rail, required
+from tsense.netlist import logical_lines, with_leaves
 from tsense.wrdata import checked_pair, read_table
 
 COLUMNS = ("a_re", "a_im", "b_re", "b_im", "c_re", "c_im", "d_re", "d_im")
@@ -19,7 +20,6 @@ COLUMNS = ("a_re", "a_im", "b_re", "b_im", "c_re", "c_im", "d_re", "d_im")
 SPLITS = {"fvf_mirror": ("n5", "mirror"), "out_stage": ("nk", "follower")}
 LOOPS = ("core", *(loop for _, loop in SPLITS.values()))
 TOP_PORTS = ("vdd", "vss", "en", "pm", "vout")
-LEAVES = ("ptat_core", "ota", "startup", "fvf_mirror", "out_stage", "powerdown", "monitor")
 SWEEP = "dec 40 1 10g"
 NEGATIVE_DEG = 90.0
 
@@ -95,16 +95,6 @@ def margin_from_file(path):
 
 
 # netlist surgery
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
-
 
 def find_subckt(lines, name):
     start = None
@@ -287,32 +277,9 @@ def figures_in(log):
     return values
 
 
-def defined_cells(netlist):
-    return {line.split()[1].lower() for line in logical_lines(netlist)
-            if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"}
-
-
-def with_leaves(netlist, cells="cells", leaves=LEAVES):
-    """The netlist that sign-off handed over, with the schematic of every leaf it lacks.
-
-    A configuration that lists one cell hands over that cell alone.
-    """
-    missing = [leaf for leaf in leaves if leaf not in defined_cells(netlist)]
-    parts = [netlist]
-    for leaf in missing:
-        path = Path(cells) / f"{leaf}.spice"
-        if not path.is_file():
-            raise LoopError(f"{leaf} is neither in the handed netlist nor at {path}")
-        text = path.read_text()
-        if leaf not in defined_cells(text):
-            raise LoopError(f"{path} does not define {leaf}")
-        parts.append(text)
-    return "\n".join(parts), missing
-
-
 def run_bench(folder, header, netlist_path, top_path, cells="cells"):
     folder = Path(folder)
-    netlist, _ = with_leaves(Path(netlist_path).read_text(), cells)
+    netlist, _ = with_leaves(Path(netlist_path).read_text(), cells, error=LoopError)
     top = Path(top_path).read_text()
     combined = folder / "loop_netlist.spice"
     combined.write_text(netlist)

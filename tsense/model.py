@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from tsense.bench import rail, required
+from tsense.deck import DeckError, probes_on
 from tsense.fit import COLD_C, HOT_C, MATCH_C, FitError, fit_error
 from tsense.wrdata import checked_pair, read_table
 
@@ -25,10 +26,8 @@ KELVIN = 273.15
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
-# test current into R1 and Rout, near their own currents
+# test current into R1, near its own current
 R1_TEST_A = 3e-6
-ROUT_TEST_A = 4e-6
-ROUT_UNITS = 10
 
 SUPPLY_V = (1.08, 1.32)
 LOAD_A = 0.5e-6
@@ -60,6 +59,8 @@ PARAMETERS = {
     "gain": ("", 1.0, (1.8, 2.2)),
     "tcgain": ("ppm_per_k", 1e6, (-1e-3, 1e-3)),
     "rout": ("kohm", 1e-3, (25e3, 250e3)),
+    "tcrout": ("ppm_per_k", 1e6, (-5e-3, 5e-3)),
+    "tc2rout": ("ppm_per_k2", 1e6, (-5e-5, 5e-5)),
     "vos": ("mv", 1e3, (-0.05, 0.05)),
     "tcvos": ("uv_per_k", 1e6, (-2e-4, 2e-4)),
     "psr": ("mv_per_v", 1e3, (-0.02, 0.02)),
@@ -151,7 +152,9 @@ def fit_parameters(blocks, supply, load, off, monitor, vdd):
     params = {}
     params["r1"], params["tcr1"], params["tcr2"] = resistor(temps, blocks["r1_ohm"], "R1")
     rscale = 1 + params["tcr1"] * (temps - TNOM_C) + params["tcr2"] * (temps - TNOM_C) ** 2
-    params["rout"] = float(np.mean(np.asarray(blocks["rout_ohm"], dtype=float) / rscale))
+    # Rout from the output stage itself, because its short units give it a coefficient of its own
+    params["rout"], params["tcrout"], params["tc2rout"] = resistor(temps, blocks["rout_ohm"], "Rout")
+    routscale = 1 + params["tcrout"] * (temps - TNOM_C) + params["tc2rout"] * (temps - TNOM_C) ** 2
 
     # core: the ideality that makes Q1's current equal delta-VBE over R1
     r1 = params["r1"] * rscale
@@ -162,7 +165,7 @@ def fit_parameters(blocks, supply, load, off, monitor, vdd):
     params["gain"], params["tcgain"] = relative_line(temps, iout / iin, "mirror gain")
 
     # follower offset over Rout's own drop
-    offset = np.asarray(blocks["vout_v"], dtype=float) - iout * params["rout"] * rscale
+    offset = np.asarray(blocks["vout_v"], dtype=float) - iout * params["rout"] * routscale
     params["vos"], params["tcvos"] = line(temps, offset, "follower offset")
 
     params["idd"], params["tcidd"] = relative_line(temps, blocks["idd_a"], "supply current")
@@ -243,10 +246,10 @@ def model_vout(params, temps_c, vdd=None):
     """The model's open-circuit output in temperature mode, as model/tsense.va computes it."""
     delta = np.asarray(temps_c, dtype=float) - TNOM_C
     vdd = params["vnom"] if vdd is None else vdd
-    rscale = 1 + params["tcr1"] * delta + params["tcr2"] * delta ** 2
+    routscale = 1 + params["tcrout"] * delta + params["tc2rout"] * delta ** 2
     iout = (model_iptat(params, temps_c) * params["copy"] * (1 + params["tccopy"] * delta)
             * params["gain"] * (1 + params["tcgain"] * delta))
-    return (iout * params["rout"] * rscale + params["vos"] + params["tcvos"] * delta
+    return (iout * params["rout"] * routscale + params["vos"] + params["tcvos"] * delta
             + params["psr"] * (vdd - params["vnom"]))
 
 
@@ -304,8 +307,6 @@ def deck(title, circuit, control):
 
 
 def blocks_deck(header, netlist):
-    rout = [f"XRo{unit} ro{unit} {f'ro{unit + 1}' if unit < ROUT_UNITS - 1 else '0'} 0 rppd w=1u l=34u"
-            for unit in range(ROUT_UNITS)]
     mnm = "@n.xmon.xmnm.nsg13_lv_nmos"
     return deck("model parameters from the blocks", [
         f".include {header}",
@@ -335,14 +336,12 @@ def blocks_deck(header, netlist):
         "XCload vout 0 cap_cmim w=36.3u l=36.3u",
         "Iload 0 vout dc 0",
         "",
-        "* R1 and Rout units on their own",
+        "* R1's units on their own",
         f"Ir1 0 r1a dc {R1_TEST_A:g}",
         "XR1a r1a r1b 0 rppd w=1u l=34u",
         "XR1b r1b 0 0 rppd w=1u l=34u",
-        f"Irout 0 ro0 dc {ROUT_TEST_A:g}",
-        *rout,
     ], [
-        "save v(vout) v(vsup) i(vsup) i(ven) i(vin) i(vout) v(r1a) v(ro0)",
+        "save v(vout) v(vsup) i(vsup) i(ven) i(vin) i(vout) v(r1a) v(xout.nr)",
         "save @q.xcore.xq1.qnpn13g2[ic] @q.xcore.xq1.qnpn13g2[ib]",
         f"save {mnm}[ids] {mnm}[gm] {mnm}[gds]",
         "dc temp -20 85 5",
@@ -352,7 +351,7 @@ def blocks_deck(header, netlist):
         "let vout_v = v(vout)",
         "let idd_a = -i(vsup) - i(ven)",
         f"let r1_ohm = v(r1a) / {R1_TEST_A:g}",
-        f"let rout_ohm = v(ro0) / {ROUT_TEST_A:g}",
+        "let rout_ohm = v(xout.nr) / i(vout)",
         f"wrdata blocks.dat {' '.join(BLOCK_COLUMNS)}",
         "",
         "* supply and load at the corner's temperature",
@@ -527,7 +526,11 @@ def run_bench(folder, header, netlist, vdd, top=TOP):
                  "model_params.json"):
         (folder / name).unlink(missing_ok=True)
 
-    ngspice(folder, "blocks.sp", blocks_deck(header, Path(netlist).resolve()))
+    try:
+        blocks = probes_on(blocks_deck(header, Path(netlist).resolve()), Path(netlist).read_text())
+    except DeckError as error:
+        raise ModelError(f"blocks deck: {error}") from None
+    ngspice(folder, "blocks.sp", blocks)
     params = read_blocks(folder, vdd)
     check_ranges(params)
     (folder / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
