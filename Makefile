@@ -27,13 +27,16 @@ MONITOR_OUT := build/signoff/monitor.characterisation
 MONITOR_SWEEPS := $(MONITOR_OUT)/spec/monitor
 MONITOR_RUN ?= make monitor-coefficients at commit $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet \
   HEAD -- cells benches signoff layout 2>/dev/null || echo ' with uncommitted changes') on $(shell date +%F)
+CONTACT_RUN ?= make contact at commit $(shell git rev-parse --short HEAD 2>/dev/null)$(shell git diff --quiet HEAD \
+  -- cells benches signoff 2>/dev/null || echo ' with uncommitted changes') on $(shell date +%F)
 RUN_NAME ?= the sign-off run of commit $(shell git rev-parse --short HEAD 2>/dev/null) on $(shell date +%F)
 # e.g. PLOT_OPTIONS="--fallback build/signoff/tsense.sim.settle/spec" while no full run holds the data,
 # and TABLE_OPTIONS="--fallback ..." in the same way for the tables
 PLOT_OPTIONS ?=
 TABLE_OPTIONS ?=
 
-.PHONY: all sweep layout rules pictures test pytest signoff crossings model-sweep datasheet mismatch monitor-coefficients clean
+.PHONY: all sweep layout rules pictures test pytest signoff crossings model-sweep datasheet mismatch monitor-coefficients \
+  contact clean
 
 all: sweep
 
@@ -132,6 +135,10 @@ monitor-coefficients: $(PYTHON) $(GDS)
 	$(PYTHON) -m tsense.monitor coefficients --ss $(MONITOR_SWEEPS)/slow_vdd_1.2/monitor_sweep.dat \
 	  --tt $(MONITOR_SWEEPS)/tt_vdd_1.2/monitor_sweep.dat --ff $(MONITOR_SWEEPS)/fast_vdd_1.2/monitor_sweep.dat \
 	  --run "$(MONITOR_RUN)" --out tsense/monitor_coefficients.py
+
+# the fitted error with the rppd contact resistance at 70 and 130 %, outside CI; its record is committed
+contact: $(PYTHON)
+	$(PYTHON) -m tsense.contact --run "$(CONTACT_RUN)" --jobs $(DATASHEET_JOBS)
 
 clean:
 	rm -rf build
