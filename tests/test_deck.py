@@ -128,3 +128,15 @@ def test_with_leaves_fails_on_a_wrong_file(tmp_path):
     (tmp_path / "startup.spice").write_text(".subckt other_cell a b\n.ends other_cell\n")
     with pytest.raises(NetlistError, match="does not define startup"):
         with_leaves(OTA, tmp_path, leaves=("ota", "startup"))
+
+
+def test_header_parameters_stand_over_the_deck(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("bench title\n.param schematic=0\n.param load=2p\nX1 vdd 0 en pm vout tsense\n.end\n")
+    handed = tmp_path / "handed.spice"
+    handed.write_text(DRAWN_MONITOR)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n.param schematic=1.0\n")
+    lines = build(deck, header, handed, tmp_path, CELLS).read_text().splitlines()
+    assert ".param schematic=0" not in lines
+    assert ".param load=2p" in lines

@@ -18,6 +18,7 @@ from tsense.netlist import LEAVES, NetlistError, instance, mos_terminals, subcir
 
 PROBE = re.compile(r"@([a-z])\.((?:\w+\.)+)(\w+)\[(\w+)\]", re.IGNORECASE)
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE)
+PARAM = re.compile(r"^\.param\s+(\w+)\s*=", re.IGNORECASE | re.MULTILINE)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 ADDITIVE = {"ids", "gm", "gds", "gmbs", "gmb", "cgg", "cgs", "cgd", "cdd", "css"}
 
@@ -141,9 +142,14 @@ def build(deck_path, header, netlist_path, folder, cells="cells"):
     except (NetlistError, OSError) as error:
         raise DeckError(str(error)) from None
 
+    # the header's parameters stand over the deck's own defaults, as in a deck that sign-off runs
+    given = {match[1].lower() for match in PARAM.finditer(Path(header).read_text())}
     title, *body = deck_path.read_text().splitlines()
     kept = []
     for line in body:
+        names = {match[1].lower() for match in PARAM.finditer(line)}
+        if names and names <= given:
+            continue
         match = INCLUDE.match(line)
         if match and Path(match[1]).stem in LEAVES and Path(match[1]).parent.name == Path(cells).name:
             continue
