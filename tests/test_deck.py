@@ -63,9 +63,28 @@ def test_one_device_keeps_to_its_nets():
     assert text == "let c = (@n.x1.xmon.x6.nsg13_lv_nmos[ids])\n"
 
 
-def test_a_device_on_other_nets_is_not_taken():
-    # the drawn feed's gate strapped to vg in place of vk
+def test_a_gate_on_another_net_is_still_found():
+    # the drawn cascode's gate strapped to vg in place of vk
     handed = DRAWN_MONITOR.replace("X4 s2 vk mg", "X4 s2 vg mg").replace("X5 mg vk s2", "X5 mg vg s2")
+    text = map_probes("let v = @n.x1.xmon.xmka.nsg13_lv_pmos[vds]", design(handed))
+    assert text == "let v = @n.x1.xmon.x4.nsg13_lv_pmos[vds]\n"
+
+
+def test_a_source_on_another_net_is_still_found():
+    # the drawn clamp's source strapped to vdds in place of cg
+    handed = DRAWN_MONITOR.replace("X6 mg selb cg vss", "X6 mg selb vdds vss")
+    text = map_probes("let c = @n.x1.xmon.xmcg1.nsg13_lv_nmos[ids]", design(handed))
+    assert text == "let c = (@n.x1.xmon.x6.nsg13_lv_nmos[ids])\n"
+
+
+def test_the_exact_nets_come_first():
+    handed = DRAWN_MONITOR.replace(".ends monitor", "X7 mg selb vout vss sg13_lv_nmos w=0.15u l=0.13u\n.ends monitor")
+    text = map_probes("let c = @n.x1.xmon.xmcg1.nsg13_lv_nmos[ids]", design(handed))
+    assert text == "let c = (@n.x1.xmon.x6.nsg13_lv_nmos[ids])\n"
+
+
+def test_a_device_that_is_not_drawn_fails():
+    handed = DRAWN_MONITOR.replace("X4 s2 vk mg vdds", "X4 s2 vk mg vdd").replace("X5 mg vk s2 vdds", "X5 mg vk s2 vdd")
     with pytest.raises(DeckError, match="no device of the drawn monitor has xmka"):
         map_probes("let v = @n.x1.xmon.xmka.nsg13_lv_pmos[vds]", design(handed))
 

@@ -3,8 +3,9 @@
 The deck stays a plain ngspice deck that names devices as the schematics do
 (@n.x1.xmon.xmka.nsg13_lv_pmos[vds]). A drawn cell comes back from extraction with
 its devices renumbered, so each such probe is mapped onto the extracted devices
-that have the schematic device's model, length, gate, bulk and drain and source
-nets. A multi-finger device maps onto its fingers: currents and conductances are
+that have the schematic device's model, length, bulk, and gate, drain and source
+nets, or failing that the nearest of them (a device drawn with its gate or one end
+on another net). A multi-finger device maps onto its fingers: currents and conductances are
 summed over them, and voltages are read on the first.
 """
 
@@ -70,18 +71,20 @@ class Design:
         if len(wanted) != 1 or wanted[0] is None:
             raise DeckError(f"the schematic of {cell} has no MOS device {device}")
         _, drain, gate, source, bulk, model, _, length = wanted[0]
-        matches = []
-        for line in body:
-            found = mos_terminals(line)
-            if found is None:
-                continue
-            name, d, g, s, b, m, _, l = found
-            if (m, g, b, l) == (model, gate, bulk, length) and {d, s} == {drain, source}:
-                matches.append(name)
-        if not matches:
-            raise DeckError(f"no device of the drawn {cell} has {device}'s model {model}, l={length}, "
-                            f"gate {gate}, bulk {bulk} and drain and source {drain} {source}")
-        return matches
+        drawn = [found for found in map(mos_terminals, body) if found is not None]
+        drawn = [found for found in drawn if (found[5], found[4], found[7]) == (model, bulk, length)]
+
+        # The nets decide, from the closest match down, so that a device drawn with its gate
+        # or one end strapped to the wrong net is still found and measured where it is.
+        tiers = (lambda d, g, s: g == gate and {d, s} == {drain, source},
+                 lambda d, g, s: {d, s} == {drain, source},
+                 lambda d, g, s: g == gate and bool({d, s} & {drain, source}) and len({d, s}) == 2)
+        for tier in tiers:
+            matches = [found[0] for found in drawn if tier(found[1], found[2], found[3])]
+            if matches:
+                return matches
+        raise DeckError(f"no device of the drawn {cell} has {device}'s model {model}, l={length}, "
+                        f"bulk {bulk}, and its gate {gate} or its drain and source {drain} {source}")
 
 
 def map_probes(text, design):
