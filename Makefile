@@ -8,9 +8,10 @@ export PDK_ROOT
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SWEEP := build/signoff/tsense.sim.tempsweep/spec/tempsweep/tt/tempsweep.dat
-DRAWN := ptat_core fvf_mirror
+# every cell with a layout script of its own
+DRAWN := $(sort $(filter-out common,$(basename $(notdir $(wildcard layout/*.tcl)))))
 # drawn cells with rppd units, which need EXTBlock
-RESISTOR_CELLS := ptat_core
+RESISTOR_CELLS := ptat_core out_stage
 GDS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BENCHES := tempsweep mirror_rin mirror_copy loop supply settle idd startup psrr noise enable leakage idd_off \

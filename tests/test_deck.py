@@ -19,6 +19,8 @@ X3 vss mm mm vss sg13_lv_nmos w=5u l=0.13u
 X4 s2 vk mg vdds sg13_lv_pmos w=5u l=0.5u
 X5 mg vk s2 vdds sg13_lv_pmos w=5u l=0.5u
 X6 mg selb cg vss sg13_lv_nmos w=0.15u l=0.13u
+X8 vss nb vm vss sg13_lv_nmos w=8u l=2u
+X9 vm nb vss vss sg13_lv_nmos w=8u l=2u
 .ends monitor
 """
 TOP_LINES = ["X1 vdd 0 en pm vout tsense", "XCload vout 0 cap_cmim w=36.3u l=36.3u"]
@@ -159,3 +161,17 @@ def test_header_parameters_stand_over_the_deck(tmp_path):
     lines = build(deck, header, handed, tmp_path, CELLS).read_text().splitlines()
     assert ".param schematic=0" not in lines
     assert ".param load=2p" in lines
+
+
+def test_twins_share_their_fingers():
+    # XMSa and XMSb sit on the same nets, one drawn unit each
+    first = map_probes("let a = @n.x1.xmon.xmsa.nsg13_lv_nmos[ids]", design())
+    second = map_probes("let b = @n.x1.xmon.xmsb.nsg13_lv_nmos[ids]", design())
+    assert first == "let a = (@n.x1.xmon.x8.nsg13_lv_nmos[ids])\n"
+    assert second == "let b = (@n.x1.xmon.x9.nsg13_lv_nmos[ids])\n"
+
+
+def test_twins_need_their_width():
+    handed = DRAWN_MONITOR.replace("X9 vm nb vss vss sg13_lv_nmos w=8u l=2u\n", "")
+    with pytest.raises(DeckError, match="4 um wide|8 um wide"):
+        map_probes("let a = @n.x1.xmon.xmsa.nsg13_lv_nmos[ids]", design(handed))

@@ -80,11 +80,54 @@ class Design:
                  lambda d, g, s: {d, s} == {drain, source},
                  lambda d, g, s: g == gate and bool({d, s} & {drain, source}) and len({d, s}) == 2)
         for tier in tiers:
-            matches = [found[0] for found in drawn if tier(found[1], found[2], found[3])]
+            matches = [found for found in drawn if tier(found[1], found[2], found[3])]
             if matches:
-                return matches
+                return self.share(cell, wanted[0], matches)
         raise DeckError(f"no device of the drawn {cell} has {device}'s model {model}, l={length}, "
                         f"bulk {bulk}, and its gate {gate} or its drain and source {drain} {source}")
+
+
+    def share(self, cell, wanted, matches):
+        """The fingers of one schematic device among matches that its twins share.
+
+        Twins are schematic devices on exactly the same nets (two sink units side by
+        side), and they take the fingers in turn by width, in the order of the netlists.
+        """
+        name, drain, gate, source, bulk, model, _, length = wanted
+        twins = [found for found in map(mos_terminals, self.schematics[cell][1])
+                 if found is not None and (found[2], found[4], found[5], found[7]) == (gate, bulk, model, length)
+                 and {found[1], found[3]} == {drain, source}]
+        if len(twins) < 2:
+            return [found[0] for found in matches]
+        try:
+            widths = [size(twin[6]) for twin in twins]
+            finger_widths = [size(found[6]) for found in matches]
+        except ValueError as error:
+            raise DeckError(f"{cell}: {error}") from None
+        if abs(sum(widths) - sum(finger_widths)) > 1e-3 * sum(widths):
+            raise DeckError(f"{cell}: the drawn devices on {name}'s nets are {sum(finger_widths):g} um wide, "
+                            f"not the {sum(widths):g} um of {', '.join(twin[0] for twin in twins)}")
+        index = [twin[0] for twin in twins].index(name)
+        start, stop = sum(widths[:index]), sum(widths[:index + 1])
+        taken, edge = [], 0.0
+        for found, width in zip(matches, finger_widths):
+            if start - 1e-6 <= edge and edge + width <= stop + 1e-6:
+                taken.append(found[0])
+            edge += width
+        if not taken:
+            raise DeckError(f"{cell}: the drawn fingers on {name}'s nets do not split among its twins")
+        return taken
+
+
+def size(text):
+    """A length such as 8u or 0.5e-6 in um."""
+    if text is None:
+        raise ValueError("a device has no w")
+    text = text.lower()
+    scale = {"u": 1.0, "n": 1e-3, "m": 1e3}
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text) * 1e6
 
 
 def map_probes(text, design):
