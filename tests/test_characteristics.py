@@ -1,5 +1,7 @@
+import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from tsense import characteristics
@@ -559,3 +561,21 @@ def test_the_datasheet_holds_the_monitor_parts():
     text = document.read_text()
     for name in ("monitor", "monitor coefficients", "modes"):
         assert "| new |" in characteristics.replaced(text, document, name, ["| new |"], "a run")
+
+
+# noise by decade
+
+def test_flicker_corner_of_a_known_spectrum():
+    from tsense.characteristics import decade_power, flicker_corner
+    freqs = 10 ** np.linspace(0, 9, 181)
+    flicker, white = 5e-9, 2.5e-13
+    density = np.sqrt(flicker / freqs + white)
+    assert flicker_corner(freqs, density) == pytest.approx(flicker / white, rel=0.02)
+    assert decade_power(freqs, density, 1, 10) == pytest.approx(flicker * math.log(10) + 9 * white, rel=5e-3)
+
+
+def test_flicker_corner_needs_a_white_part():
+    from tsense.characteristics import TableError, flicker_corner
+    freqs = 10 ** np.linspace(0, 6, 121)
+    with pytest.raises(TableError, match="no flicker corner"):
+        flicker_corner(freqs, np.sqrt(5e-9 / freqs))

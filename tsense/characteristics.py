@@ -252,6 +252,67 @@ def rejection_table(folders):
     return lines
 
 
+NOISE_DECADES = 9
+NOISE_FLICKER_DECADES = 3
+
+
+def decade_power(freqs, density, low, high):
+    """Output noise power (V^2) between two frequencies, by the trapezoid rule on the density squared."""
+    inside = (freqs >= low * (1 - 1e-9)) & (freqs <= high * (1 + 1e-9))
+    if np.count_nonzero(inside) < 2:
+        raise TableError(f"the noise sweep has too few points from {low:g} to {high:g} Hz")
+    power = density[inside] ** 2
+    return float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(freqs[inside])))
+
+
+def flicker_corner(freqs, density):
+    """Where the white part of the output noise equals the flicker part extrapolated from 1 Hz.
+
+    Below it the density squared times f stays at its 1 Hz value, so the corner is where
+    that product first reaches twice it.
+    """
+    product = density ** 2 * freqs
+    level = product[0]
+    above = np.flatnonzero(product >= 2 * level)
+    if freqs[0] > 1 + 1e-9 or above.size == 0 or above[0] == 0:
+        raise TableError("the noise sweep shows no flicker corner above 1 Hz")
+    k = above[0]
+    share = (2 * level - product[k - 1]) / (product[k] - product[k - 1])
+    return float(10 ** (math.log10(freqs[k - 1]) + share * (math.log10(freqs[k]) - math.log10(freqs[k - 1]))))
+
+
+def noise_table(folders):
+    """Output noise by decade at each corner, its flicker corner and the part above it, from the noise runs."""
+    rows = {}
+    for corner in CORNERS:
+        freqs, density = read_table(spec_file(folders, f"noise/{corner}/noise.dat"), "frequency",
+                                    ["onoise_spectrum"], TableError)
+        freqs, density = np.asarray(freqs, dtype=float), np.asarray(density, dtype=float)
+        slope = bench_figures(spec_file(folders, f"noise/{corner}/run.log"), ["slope_mv_per_c"])["slope_mv_per_c"]
+        decades = [decade_power(freqs, density, 10 ** k, 10 ** (k + 1)) for k in range(NOISE_DECADES)]
+        total = sum(decades)
+        corner_hz = flicker_corner(freqs, density)
+        white = decade_power(freqs, density, corner_hz, freqs[-1])
+        flicker = sum(decades[:NOISE_FLICKER_DECADES]) / NOISE_FLICKER_DECADES
+        rows[corner] = {
+            "per decade, 1 Hz to 1 kHz": (math.sqrt(flicker) * 1e6, math.sqrt(flicker) / slope * 1e3),
+            "flicker corner": corner_hz / 1e3,
+            "above the flicker corner": (math.sqrt(white) * 1e6, math.sqrt(white) / slope * 1e3),
+            "below the flicker corner, from 1 Hz": (math.sqrt(total - white) * 1e6,
+                                                    math.sqrt(total - white) / slope * 1e3),
+            "1 Hz to 1 GHz": (math.sqrt(total) * 1e6, math.sqrt(total) / slope * 1e3),
+        }
+    lines = ["| Figure | Unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for name in rows[CORNERS[0]]:
+        if name == "flicker corner":
+            lines.append(f"| {name} | kHz | " + " | ".join(f"{rows[corner][name]:.3g}" for corner in CORNERS) + " |")
+            continue
+        lines.append(f"| {name} | uV rms | " + " | ".join(f"{rows[corner][name][0]:.3g}" for corner in CORNERS) + " |")
+        lines.append(f"| {name}, as temperature | degC rms | "
+                     + " | ".join(f"{rows[corner][name][1]:.3g}" for corner in CORNERS) + " |")
+    return lines
+
+
 # Branch currents. Each figure is read from the run named beside it: the extracted run has the
 # ammeters on every cell's pins, the schematic run (--schematic --at schematic=1) the device
 # probes inside the drawn cells.
@@ -719,6 +780,7 @@ def write_tables(arguments):
     characteristics = table(".", runs)
     sweep, parameters = model_tables(spec_file(spec, "model"), arguments.model)
     rejection = rejection_table(spec)
+    noise = noise_table(spec)
     mirror = mirror_table(spec)
     branches, budget, bias = currents_tables(read_currents(signoff))
     supply = supply_table(signoff / "datasheet.sim.supply/spec/supply")
@@ -735,6 +797,7 @@ def write_tables(arguments):
         ("model sweep", sweep, arguments.run + " and `make model-sweep`"),
         ("model parameters", parameters, arguments.run),
         ("rejection", rejection, arguments.run + ", the psrr and noise benches"),
+        ("noise decades", noise, arguments.run + ", the noise bench's spectrum"),
         ("mirror", mirror, arguments.run + ", the mirror_rin bench at 27 degC"),
         ("currents", branches, sheet),
         ("budget", budget, sheet),
