@@ -110,7 +110,8 @@ datasheet: $(PYTHON) $(GDS) model-sweep
 	sheet currents currents --corner tt,fast && \
 	sheet currents_schematic currents --corner tt,fast --schematic --at schematic=1 \
 	  --out build/signoff/datasheet.sim.currents.schematic && \
-	sheet supply supply --corner tt,slow,fast --at temp=$(DATASHEET_TEMPS)
+	sheet supply supply --corner tt,slow,fast --at temp=$(DATASHEET_TEMPS) && \
+	sheet noise_devices noise_devices --corner tt,slow,fast --schematic --out build/signoff/datasheet.sim.noise_devices
 	$(PYTHON) doc/plots/make_plots.py $(PLOT_OPTIONS)
 	$(PYTHON) -m tsense.characteristics tables --run "$(RUN_NAME)" $(TABLE_OPTIONS)
 

@@ -579,3 +579,20 @@ def test_flicker_corner_needs_a_white_part():
     freqs = 10 ** np.linspace(0, 6, 121)
     with pytest.raises(TableError, match="no flicker corner"):
         flicker_corner(freqs, np.sqrt(5e-9 / freqs))
+
+
+def test_noise_shares_read_devices_and_blocks(tmp_path):
+    from tsense.characteristics import noise_shares
+    log = tmp_path / "post.log"
+    log.write_text("device x1.xmirror.xm1                        104.6 uV rms   11.936 %\n"
+                   "block x1.xota                               102.5 uV rms   11.469 %\n"
+                   "ota_share_pct = 11.4693\n")
+    assert noise_shares(log) == {"device": {"x1.xmirror.xm1": 11.936}, "block": {"x1.xota": 11.469}}
+
+
+def test_noise_shares_need_their_lines(tmp_path):
+    from tsense.characteristics import noise_shares
+    log = tmp_path / "post.log"
+    log.write_text("ota_share_pct = 11.4693\n")
+    with pytest.raises(TableError, match="no device or block lines"):
+        noise_shares(log)

@@ -313,6 +313,41 @@ def noise_table(folders):
     return lines
 
 
+NOISE_DEVICES_SHOWN = 12
+NOISE_LINE = re.compile(r"^(device|block)\s+(\S+)\s+(\S+) uV rms\s+(\S+) %$")
+
+
+def noise_shares(log):
+    """{"device": {name: share}, "block": {name: share}} in percent, from tsense.noise's output."""
+    shares = {"device": {}, "block": {}}
+    try:
+        text = Path(log).read_text()
+    except OSError as error:
+        raise TableError(f"{log}: cannot read ({error.strerror or error})") from None
+    for line in text.splitlines():
+        match = NOISE_LINE.match(line.strip())
+        if match:
+            shares[match[1]][match[2]] = float(match[4])
+    if not shares["device"] or not shares["block"]:
+        raise TableError(f"{log}: no device or block lines of tsense.noise")
+    return shares
+
+
+def noise_devices_table(folder):
+    """Shares of the output noise power by block at each corner and by device at typical."""
+    shares = {corner: noise_shares(Path(folder) / "noise_devices" / corner / "post.log") for corner in CORNERS}
+    blocks = sorted(shares["tt"]["block"], key=lambda name: -shares["tt"]["block"][name])
+    lines = ["| Block | " + " | ".join(f"{corner}, %" for corner in CORNERS) + " |",
+             "|---|" + "---|" * len(CORNERS)]
+    for name in blocks:
+        cells = [f"{shares[corner]['block'].get(name, float('nan')):.3g}" for corner in CORNERS]
+        lines.append(f"| {name.removeprefix('x1.')} | " + " | ".join(cells) + " |")
+    devices = sorted(shares["tt"]["device"].items(), key=lambda item: -item[1])[:NOISE_DEVICES_SHOWN]
+    lines += ["", "| Device at tt | Share, % |", "|---|---|"]
+    lines += [f"| {name.removeprefix('x1.')} | {share:.3g} |" for name, share in devices]
+    return lines
+
+
 # Branch currents. Each figure is read from the run named beside it: the extracted run has the
 # ammeters on every cell's pins, the schematic run (--schematic --at schematic=1) the device
 # probes inside the drawn cells.
@@ -781,6 +816,7 @@ def write_tables(arguments):
     sweep, parameters = model_tables(spec_file(spec, "model"), arguments.model)
     rejection = rejection_table(spec)
     noise = noise_table(spec)
+    noise_devices = noise_devices_table(signoff / "datasheet.sim.noise_devices/spec")
     mirror = mirror_table(spec)
     branches, budget, bias = currents_tables(read_currents(signoff))
     supply = supply_table(signoff / "datasheet.sim.supply/spec/supply")
@@ -798,6 +834,7 @@ def write_tables(arguments):
         ("model parameters", parameters, arguments.run),
         ("rejection", rejection, arguments.run + ", the psrr and noise benches"),
         ("noise decades", noise, arguments.run + ", the noise bench's spectrum"),
+        ("noise devices", noise_devices, "the noise_devices deck of `make datasheet`, on the schematics"),
         ("mirror", mirror, arguments.run + ", the mirror_rin bench at 27 degC"),
         ("currents", branches, sheet),
         ("budget", budget, sheet),

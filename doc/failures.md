@@ -102,3 +102,14 @@ Once the `monitor` cell was wired into the model's block deck, its power-down sw
 ## The monitor leaked in temperature mode
 
 With its gate clamped, the monitor follower (16/1 µm) still drew 0.32 µA from `vdds` into the clamp on its source at fast and 85 °C in temperature mode, against 0.01 µA at typical (`currents` deck). A PMOS switch in its drain, off in temperature mode, brings the monitor cell to 14 nA there. The clamps that hold the monitor's nodes in temperature mode leaked up to 0.019 % of their nets' currents at the fast corner in monitor mode, and 0.011 % on the sink's 1 µA bias at fast MOS with wcs passives and 1.08 V (`make crossings`). They are now stacks of short devices, three on the bias, and the worst figure of the new `mode_leakage` row is 0.0094 %, from the open monitor switch in temperature mode at that crossing.
+
+## The OTA's share of the output noise
+
+The OTA's four devices carried 16.9 % of the output noise power at typical (16.7 % at slow, 17.9 % at fast), against the 5 % wanted before the OTA was drawn (`noise_devices` deck on the schematics at each corner, at commit 45cb787). Four sizings were tried, each with the `loop` bench at tt, slow and fast and the `noise_devices` deck at typical, all with the tail kept at 3 µA because the supply current stood at 29.6 of its 30 µA.
+
+1. Pair 64/4 µm with the 30/4 µm load: 11.0 %, but the core loop's margin fell to 57.0, 59.9 and 53.8 degrees from 64.6, 66.8 and 62.5.
+2. Pair 128/4 µm and load 60/8 µm: 11.9 %, and the larger load put a pole at `n1` that left 15 to 22 degrees. With Cc at 7.8 pF, twice the area, it read 8.7 % and 32 to 41 degrees.
+3. Pair 192/1 µm and load 22.5/3 µm: 10.6 %, but the pair sat so low that the supply row read 0.56 °C at slow against 0.5, and the start-up deck stopped with "timestep too small" at slow.
+4. Pair 96/2.5 µm and load 22.5/3 µm, the one kept: 11.5 % at typical (12.1 % at slow, 11.2 % at fast), with the margin at 66.9, 69.0 and 64.4 degrees on the schematics.
+
+Of the 11.5 %, about 4.8 % is flicker and 7.1 % the channel noise of the pair and the load, which is white up to the filter's pole. In weak inversion that part is set by the 1.5 µA in each side and does not fall with area, so only more tail current lowers it, and the budget has no room for it. A load at a W/L of 5 or less would cut the load's share, but the operating point then also solves with `vg` near vss and the core above 100 µA. The share stays open in the pending list. The kept sizing costs margin elsewhere: the supply row reads 0.27 °C at slow against 0.20 °C before, and the 1.0 V stretch row 0.83 °C against 0.17 °C (`tempsweep` and `supply` at each corner, before and after, with the OTA extracted after).
