@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work, and again later by a second reading of the plan and the specification. The supply change that cascodes the core's sources on ``vk`` (case C1) got a fresh review from the specification, the plan and the cells alone, without simulation results, which gave cases C2 to C7. Every case found there was low in severity. The landed first version was then read with decks of the review's own on the extracted core (cases L1 and L2), and the plan of the second version, with its output filter, power-down pin and budget, by a reviewer who had only the specification, the plan and the first version's cells (cases V1 to V5). Each fault below was shown on a concrete case. The figures of the fixes of cases L1 to V5 come from the clean-clone CI run of commit 689b8c4 and its ``make datasheet``. The table keeps the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
+The plan was reviewed before design work, and again later by a second reading of the plan and the specification. The supply change that cascodes the core's sources on ``vk`` (case C1) got a fresh review from the specification, the plan and the cells alone, without simulation results, which gave cases C2 to C7. Every case found there was low in severity. The landed first version was then read with decks of the review's own on the extracted core (cases L1 and L2), and the plan of the second version, with its output filter, power-down pin and budget, by a reviewer who had only the specification, the plan and the first version's cells (cases V1 to V5). The landed second version was read with decks of the review's own (cases L3 to L5), and the plan of the third version by a reviewer who had only the specification, the plan and the landed project (cases W1 to W5). Each fault below was shown on a concrete case. The figures of the fixes of cases L1 to V5 come from the clean-clone CI run of commit 689b8c4 and its ``make datasheet``. The table keeps the failing case, its severity, the fix (or the reason for none) and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,38 @@ The plan was reviewed before design work, and again later by a second reading of
      - low
      - The budget expects about 42 µA at fast and 85 °C. The sensor draws 40.8 µA there.
      - The datasheet's current split at fast and 85 °C (``currents`` deck).
+   * - L3
+     - The 40 fixed seeds of ``tempsweep`` at the fast corner. The worst fitted error was 0.74 °C (σ 0.135 °C) against 0.49 °C at slow, where the locked mismatch row runs, because a threshold mismatch between weak-inversion copies scales the current by exp(ΔVth / n VT), a gain that follows 1/T and that the fit leaves partly as curvature.
+     - medium
+     - A row of the project's own holds every one of the 40 runs at the fast corner to 1.0 °C. With the parabola cancelled in Rout and every leaf extracted, the worst of them is the figure in the README's results. The 300-run record at slow and fast and the devices whose mismatch drives the spread come with the assembled macro.
+     - ``fit_error_mismatch_fast`` row (40 runs at fast) beside the locked ``fit_error_mismatch`` at slow.
+   * - L4
+     - Typical, 27 °C. Each decade from 1 Hz to 1 kHz adds about 106 µV (0.085 °C) of output noise, so the figure depends on the row's lower bound of 1 Hz, and the datasheet said that averaging samples 10 µs apart lowers it.
+     - low
+     - The datasheet gives the noise per decade, the flicker corner (about 20 kHz), the part above and below it, the row's lower bound, and says that averaging removes only the white part above the corner. It also gives each block's and the largest devices' share of the output noise.
+     - ``noise`` row at every corner, and the datasheet's noise tables from ``make datasheet`` (the ``noise`` bench's spectrum and the ``noise_devices`` deck).
+   * - L5
+     - Fast, 85 °C, either supply. The mirror's output cascode M4 has 82 mV across it against about 150 mV for saturation, 61 mV with the larger Rout, while ``mirror_copy`` ran at the slow corner only.
+     - low
+     - ``mirror_copy`` runs at every corner as a row of the project's own. M2 keeps its drain at M1's, so the copy error stays at about 0.15 % at fast (``mirror_copy`` at each corner with the new Rout). M4's gate moves down when ``fvf_mirror`` is redrawn.
+     - ``mirror_copy_corners`` row at every corner.
+   * - W1
+     - The ``model`` row at the fast corner once Rout has a coefficient of its own. The model scaled R1 and Rout by one factor and took Rout from ten long units of its own bench, so it would have kept the parabola that the circuit cancels, about 0.4 °C at fast.
+     - high
+     - Rout has its own first- and second-order coefficients (``tcrout``, ``tc2rout``) in ``model/tsense.va``, and the ``model`` bench takes them from the real output stage, as the voltage at the node above Rout over the mirror's output current. The model's agreement stays at 0.10 to 0.12 °C over the three corners (``model`` bench at each corner with the new Rout).
+     - ``model`` row at every corner and ``make model-sweep``.
+   * - W2
+     - The faults check of ``signoff/tsense.toml`` once a cell is drawn. A patch to the netlist of a drawn cell reaches no simulation, because the configuration simulates the cell's extraction.
+     - high
+     - Each slip in a drawn cell is planted in that cell's layout script and built with ``make layout``: the start-up's sense gate on vss, the monitor feed's gate on ``vk``, the output stage's ``nk`` clamp source on vss, and the power-down cell's vout clamp gate on ``en``. The slip in the top cell's wiring stays a netlist patch. Benches that probe devices run through ``tsense.deck``, which finds each probed device among a drawn cell's renumbered ones by its nets, also when a slip has put its gate or one end on another net.
+     - The faults check of ``signoff/tsense.toml`` and of each cell's configuration.
+   * - W4
+     - ``ota.toml``, ``out_stage.toml``, ``powerdown.toml`` and ``startup.toml``. ``settle.sp``, ``supply.sp`` and ``startup.sp`` included only the top cell, and the loop bench edited subcircuits that the handed netlist lacks when only the OTA is listed.
+     - medium
+     - Every deck includes every leaf cell's netlist, and sign-off drops the includes of the cells it hands over. The loop bench and ``tsense.deck`` add the schematic of every leaf that the handed netlist lacks (``tsense.netlist.with_leaves``).
+     - Each block's configuration ending SIGNOFF PASS.
+   * - W5
+     - The monitor judged on ``settle`` runs in temperature mode, where its branch is off. The power-down cell judged on ``supply`` runs with en high at 27 °C, where no clamp acts.
+     - medium
+     - The power-down cell's locked row is ``startup`` with en tied to the rail, and ``powerdown.toml`` also carries ``clamp_leakage``, ``idd_off`` and ``enable``. ``monitor.toml`` carries the monitor rows and ``mode_change``. The start-up's own row cannot see its slip, which leaves the start-up on and bends the core while the output still settles, so ``startup.toml`` also runs the fitted error at typical.
+     - Those rows in each block's configuration.
