@@ -8,7 +8,7 @@ Each die is calibrated at two temperatures, -20 °C and 85 °C. The firmware sto
 
     T = -20 °C + 105 °C x (V - V(-20)) / (V(85) - V(-20))
 
-The fit takes out the sensor's offset and gain, which vary from die to die with process and mismatch. What is left is the curvature of the output against temperature, its change with supply, its noise and the settling after the sampling switch closes. The specification holds that residual within ±2.0 °C from -20 to 85 °C, over 1.08 to 1.32 V. For example, at typical the slope is about 1.26 mV/°C, so 1 mV of error at the ADC input is 0.8 °C.
+The fit takes out the sensor's offset and gain, which vary from die to die with process and mismatch. What is left is the curvature of the output against temperature, its change with supply, its noise and the settling after the sampling switch closes. The specification holds that residual within ±2.0 °C from -20 to 85 °C, over 1.08 to 1.32 V. For example, at typical the slope is about 1.24 mV/°C, so 1 mV of error at the ADC input is 0.8 °C.
 
 The output is a DC level behind a 20 pF filter. It is ready within the start-up time after the rail comes up, or within the enable time after en rises, and the ADC may sample it at any time after that. A single sample carries the noise given under Supply rejection and noise, about 0.25 °C rms, so one sample stays inside the ±2.0 °C window at 3σ beside the curvature, and averaging samples taken 10 µs or more apart lowers it somewhat.
 
@@ -53,11 +53,11 @@ At fast and 85 °C the temperature mode draws 40.8 µA (Supply current). When en
                                                   +-------------------+
 ```
 
-A delta-VBE core forces VT ln 8 across R1, so its current is proportional to absolute temperature. A copy of two thirds of it (2 µA at 27 °C) goes to a modified flipped-voltage-follower mirror, which doubles it into Rout, five times R1 and of the same rppd unit. The output is therefore
+A delta-VBE core forces VT ln 8 across R1, so its current is proportional to absolute temperature. A copy of two thirds of it (2 µA at 27 °C) goes to a modified flipped-voltage-follower mirror, which doubles it into Rout, about five times R1 and of the same rppd film. The output is therefore
 
     vout = (2/3) x 2 x (Rout / R1) x n VT ln 8
 
-with the sheet resistance and its temperature coefficient cancelled in the ratio. A replica diode above Rout and a source follower at the same current density bring that voltage to `vout` with the follower's gate-source drop cancelled. A 20 pF capacitor on the node above Rout (`mout`) filters the noise of the many microamp copies and the rail's ripple, and a regulated cascode keeps the follower's drain one gate-source drop above vout. The mirror's feedback device M5 divides its input resistance by its intrinsic gain, so the core's output sees a few hundred ohms and the copy stays accurate at microamps. The power-down cell makes en's complement, switches the sensor's rail `vdds` with a PMOS header and clamps `vg`, `vbn`, `iptat` and `vout`. The monitor cell holds the process monitor and the mode switch that puts either the temperature follower's source `vt` or the monitor's on `vout` (Process monitor).
+with the sheet resistance cancelled in the ratio. R1 is two long units, whose contact heads are under 1 % of their resistance, while Rout is 80 short units of 0.5 by 1.95 µm, whose heads are about 12 %. The heads' temperature coefficient (-950 ppm/K against the body's +170 ppm/K) gives Rout / R1 a coefficient of about -1.4e-4 per K, which cancels the parabola that the HBT's ideality drift and the copies leave, so the fitted error is a few hundredths of a degree at every corner. A replica diode above Rout and a source follower at the same current density bring that voltage to `vout` with the follower's gate-source drop cancelled. A 20 pF capacitor on the node above Rout (`mout`) filters the noise of the many microamp copies and the rail's ripple, and a regulated cascode keeps the follower's drain one gate-source drop above vout. The mirror's feedback device M5 divides its input resistance by its intrinsic gain, so the core's output sees a few hundred ohms and the copy stays accurate at microamps. The power-down cell makes en's complement, switches the sensor's rail `vdds` with a PMOS header and clamps `vg`, `vbn`, `iptat` and `vout`. The monitor cell holds the process monitor and the mode switch that puts either the temperature follower's source `vt` or the monitor's on `vout` (Process monitor).
 
 ## Ports
 
@@ -67,7 +67,7 @@ with the sheet resistance and its temperature coefficient cancelled in the ratio
 | vss | supply | 0 V, also the substrate |
 | en | input | 1.2 V CMOS level from the same rail, high runs the sensor. Gates only. |
 | pm | input | 1.2 V CMOS level from the same rail, high puts the process monitor on vout. Gates only. |
-| vout | output | PTAT voltage, about 0.37 V and 1.26 mV/°C at 27 °C, into the ADC's 2 pF sampling capacitor. With pm high, the monitor voltage, about 0.33 V at typical and 27 °C. |
+| vout | output | PTAT voltage, about 0.38 V and 1.24 mV/°C at 27 °C, into the ADC's 2 pF sampling capacitor. With pm high, the monitor voltage, about 0.33 V at typical and 27 °C. |
 
 ## Operating conditions
 
@@ -346,11 +346,11 @@ The reading moves about 18 mV/V with vdd (the model's `psrm`), because the monit
     pre_osdi tsense.osdi
     .endc
 
-It computes the core current as n VT ln 8 / R1 with the ideality n = nf (1 + tnf (T - 27 °C)), which gives the curvature, multiplies it by the copy ratio, the mirror gain and Rout, adds the follower's offset and a supply term, and drives `vout` through the follower's output resistance. It draws the sensor's supply current from vdd. A smooth step of en against half the supply, with no event, moves it to power-down, where it draws `ioff` (with its exponential temperature coefficient `tcioff`) and pulls `vout` to vss through `roff`. A second smooth step, of pm, moves it to monitor mode, where `vout` follows
+It computes the core current as n VT ln 8 / R1 with the ideality n = nf (1 + tnf (T - 27 °C)), which gives the curvature, multiplies it by the copy ratio, the mirror gain and Rout, which has first- and second-order temperature coefficients of its own (`tcrout`, `tc2rout`), adds the follower's offset and a supply term, and drives `vout` through the follower's output resistance. It draws the sensor's supply current from vdd. A smooth step of en against half the supply, with no event, moves it to power-down, where it draws `ioff` (with its exponential temperature coefficient `tcioff`) and pulls `vout` to vss through `roff`. A second smooth step, of pm, moves it to monitor mode, where `vout` follows
 
     vmon = vthm + tcvthm (T - 27 °C) + tc2vthm (T - 27 °C)² + nm VT ln(I / I(27 °C)) + psrm (vdd - vnom)
 
-with I the model's own PTAT current, behind the monitor's output resistance `rom`, and the supply current is `iddm` with its coefficient `tciddm`. The `model` bench takes every parameter from block simulations at the corner (the core's current over temperature, R1 and Rout, the copy ratio, the mirror's gain, the follower's offset, output resistance and supply sensitivity, the supply current, with en low the off current and the pull-down, and with pm high the monitor's reading, MNm's current and conductance, its supply and load sweeps and its supply current), compiles the model and compares it with the transistor sensor from -20 to 85 °C in both modes. nm is MNm's own current over its conductance at 27 °C, and the quadratic threshold takes up the rest of the bend. The parameters of each corner are printed by that bench and kept in its run folder as `model_params.json`.
+with I the model's own PTAT current, behind the monitor's output resistance `rom`, and the supply current is `iddm` with its coefficient `tciddm`. The `model` bench takes every parameter from block simulations at the corner (the core's current over temperature, R1, Rout as the voltage across the output stage's own Rout over the mirror's output current, the copy ratio, the mirror's gain, the follower's offset, output resistance and supply sensitivity, the supply current, with en low the off current and the pull-down, and with pm high the monitor's reading, MNm's current and conductance, its supply and load sweeps and its supply current), compiles the model and compares it with the transistor sensor from -20 to 85 °C in both modes. nm is MNm's own current over its conductance at 27 °C, and the quadratic threshold takes up the rest of the bend. The parameters of each corner are printed by that bench and kept in its run folder as `model_params.json`.
 
 <!-- model parameters: generated by python3 -m tsense.characteristics, do not edit -->
 
@@ -490,7 +490,7 @@ The mirror is the modified FVF current mirror of N. Raj, "Low Voltage FVF Curren
 | Sizes (W/L in µm) | M1, M2 25/0.24, M3, M4 5/0.24, M5 0.24/0.24 (Table 1) | M1 40/2, M2 two units of M1, M3 20/2, M4 two units of M3, M5 2/4 | Long channels give the output devices their output resistance and M5 its intrinsic gain, which sets the input resistance. Bandwidth is not needed for a DC copy. |
 | M3 against M1 | a fifth of M1's width at the same current (Table 1) | half of M1's width, so twice M1's current density | M5 then keeps 0.31 V or more across it at 27 °C, with M1 at 0.24 V or more (Mirror operating point). |
 | Bias sources IB1 and IB2 | 1 µA each (Table 1), ideal current sources in the analysis (section 3.1) | PTAT copies from `vbn`, planned at 0.5 µA, carrying 0.373 and 0.375 µA at typical (Bias sources below). IB1 is a cascoded `vbn` sink. IB2 is a PMOS source mirrored from a diode fed by a second cascoded `vbn` sink, with a cascode that has only about 50 mV across it, so it runs in triode and IB2's drain is not matched to IB1's. | By KCL at `in`, M1 carries Iin + IB1 - IB2, so their difference adds to the copied current. They differ by about 0.1 % of the input current, and the copy error stays under 0.15 %. |
-| Current and gain | 65 µA input bias (section 4), 1:1 (M1 = M2 and M3 = M4 in Table 1) | 2 µA at 27 °C, rising with absolute temperature, and a gain of two | The core's copy MNc gives 2 µA, and Rout (ten rppd units) needs 4 µA for 0.36 V at 27 °C. |
+| Current and gain | 65 µA input bias (section 4), 1:1 (M1 = M2 and M3 = M4 in Table 1) | 2 µA at 27 °C, rising with absolute temperature, and a gain of two | The core's copy MNc gives 2 µA, and Rout (80 short rppd units) needs 4 µA for 0.38 V at 27 °C. |
 | M5's gate bias | biased in saturation, circuit not given (section 3) | a 0.5 µA `vg` copy into a replica of M5 over a 1/4 µm NMOS diode on vss | Referred to vss, the bias holds `in`, and with it the drain of the core's sink MNc, when vdd moves. |
 | Input resistance | 17 Ω, against 840 Ω for the conventional mirror (section 4, Table 3) | 358 to 623 Ω on the extracted mirror over the corners, at 2 µA (limit 1 kΩ), 48 to 71 times below the conventional peer | Rin is about 1/(gm1 gm5 ro5) (section 3.1). At 2 µA against 65 µA gm1 is about 30 times lower, while M5's gain divides it by about as much as in the paper (840/17 is about 49). |
 | Compensation | none added, a complex pole pair found in section 3.1 | a 28 µm square MIM capacitor (about 1.2 pF) from vdd to n5 | It makes n5 the dominant pole of the loop, with room for the wiring that extraction adds. The phase margin is in the table above. |
@@ -500,8 +500,9 @@ The mirror is the modified FVF current mirror of N. Raj, "Low Voltage FVF Curren
 ## Known limits
 
 - The kit's HBT model is stated for VBE of 0.65 V and above. Q2 runs at 0.55 to 0.64 V above 27 °C, so the curvature there rests on the model beyond its stated range. The fitted error at 85 °C is zero by construction, but the bow between 27 and 85 °C should be confirmed on silicon.
-- The OTA, the start-up, the output stage, the power-down cell and the process monitor are simulated from their SPICE netlists with estimated wire loads on `vg`, `vk`, `vbn`, `mout`, `vt`, `vout`, `enb` and `vdds`. Only `ptat_core` and `fvf_mirror` are drawn and extracted (capacitance only).
-- The noise figure is an estimate from `.noise`, and its part below 10 kHz is flicker noise that averaging does not remove.
+- Every leaf cell is drawn and extracted (capacitance only), but the top cell is not drawn yet, so the wiring between the blocks is an estimate: wire loads on `vg`, `vk`, `vbn`, `mout`, `vt`, `vout`, `enb` and `vdds`.
+- The cancellation of the parabola rests on the rppd contact resistance, which the kit's model gives no corner and no mismatch. A contact resistance 30 % off its nominal value leaves a fitted error of about 0.1 °C (the contact resistance record in `doc/records`, written by `make contact`).
+- The noise figure is an estimate from `.noise` from 1 Hz, and its part below the flicker corner is flicker noise that averaging does not remove. The OTA's devices carry about 11 % of the output noise power at typical, against the 5 % that was aimed for, because the white part of it is set by the OTA's 3 µA and the supply current has no room for more.
 - The monitor's ss and ff curves come from sign-off's slow and fast corners, whose passives are at wcs and bcs, and are fitted at 1.2 V. A die with slow transistors and a low sheet resistance, or at another supply, reads a little differently (the `monitor` bench at the crossings, `doc/crossings.md`). The reading moves about 18 mV/V with vdd.
 - The model is a DC and small-signal model with smooth enable and mode steps. Its supply current does not follow vdd at start-up, and its output has no slew limit or filter, so it does not reproduce the start-up, the enable time or the large-signal part of the settling.
 - IB1 and IB2 carry about three quarters of their planned current, and IB2's cascode runs in triode. They are mended when `fvf_mirror` is redrawn.
