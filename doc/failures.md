@@ -113,3 +113,7 @@ The OTA's four devices carried 16.9 % of the output noise power at typical (16.7
 4. Pair 96/2.5 µm and load 22.5/3 µm, the one kept: 11.5 % at typical (12.1 % at slow, 11.2 % at fast), with the margin at 66.9, 69.0 and 64.4 degrees on the schematics.
 
 Of the 11.5 %, about 4.8 % is flicker and 7.1 % the channel noise of the pair and the load, which is white up to the filter's pole. In weak inversion that part is set by the 1.5 µA in each side and does not fall with area, so only more tail current lowers it, and the budget has no room for it. A load at a W/L of 5 or less would cut the load's share, but the operating point then also solves with `vg` near vss and the core above 100 µA. The share stays open in the pending list. The kept sizing costs margin elsewhere: the supply row reads 0.27 °C at slow against 0.20 °C before, and the 1.0 V stretch row 0.83 °C against 0.17 °C (`tempsweep` and `supply` at each corner, before and after, with the OTA extracted after).
+
+## No operating point with the output stage extracted
+
+With `out_stage` extracted in `signoff/tsense.toml`, the `settle` deck found no operating point at the fast corner ("Transient op failed, timestep too small"), so `settle` and `settle_monitor` gave no value there. The extraction leaves each rppd body as a node with only capacitors on it, and sign-off ties such a node to ground through 1e15 Ω, which is below ngspice's pivot tolerance. The output stage has 88 of them (80 units and 8 dummies), the core 4. The same deck converged with those nodes removed, with the tie at 1e12 Ω, or with `rshunt=1e12` among the options (scratch copies of the configuration at fast). Every configuration now sets `rshunt=1e12`, which puts 1 TΩ from every node to ground. It moved `idd_off` at typical from 0.348 to 0.386 nA and `settle` by less than 0.001 °C.
