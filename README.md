@@ -194,7 +194,7 @@ Where the design departs from the block descriptions of the Temperature sensor a
 - The follower's drain cascode MNfc is regulated. MNa, with its gate on the follower's drain and its source on the follower's source, drives MNfc's gate `nk`, so the follower keeps one VGS of MNa across it over supply and temperature. The plan's diode-stack bias let MNfc's own drain sensitivity through, which the first version's supply row had hidden by cancelling it against the OTA (design-failure notes). The regulator's loop has its own row, `follower_loop`.
 - The follower's sink is cascoded on a bias of its own (XMSq into the strong-inversion diode XMSb), which holds its drains at 0.14 to 0.21 V, near MNd's, over the three corners. A drain matched to MNd's would leave the cascode no room at the slow corner and -20 °C, where vout is 0.31 V and `vbn` 0.26 V (scratch operating points of the blocks at each corner, made while sizing the sink).
 - The OTA's tail is three `vbn` copies narrowed to 6.75 µm, for 3.0 µA at typical, because its drain sits near 0.51 V against MNd's 0.2 V. Its input pair is 96/2.5 µm, six times the first version's gate area, which brought the OTA's share of the output noise power from 17 % to 11.5 % at typical. The plan's 5 % is out of reach within the supply current (design-failure notes), and the item stays open in `signoff/pending`.
-- Rout is 80 short rppd units of 0.5 by 1.95 µm, whose contact heads give Rout / R1 a coefficient of about -1.4e-4 per K and cancel the parabola that the HBT's ideality drift leaves. A sweep of the unit length at a fixed total left the least fitted error over the three corners at 1.95 µm (0.023, 0.007 and 0.041 °C at tt, slow and fast, scratch `tempsweep` runs at commit 53f99c9 with the core and mirror extracted), against 0.10 °C at 1.6 and 2.5 µm. The kit's contact resistance has no corner or mismatch, and 30 % off its nominal value leaves about 0.1 °C (`make contact`, the contact resistance record in `doc/records`).
+- Rout is 80 short rppd units of 0.5 by 1.95 µm, whose contact heads give Rout / R1 a coefficient of about -1.4e-4 per K and cancel the parabola that the HBT's ideality drift leaves. A sweep of the unit length at a fixed total left the least fitted error over the three corners at 1.95 µm (0.023, 0.007 and 0.041 °C at tt, slow and fast, scratch `tempsweep` runs at commit 53f99c9 with the core and mirror extracted), against 0.10 °C at 1.6 and 2.5 µm. The kit's contact resistance has no corner or mismatch, and 30 % off its nominal value leaves at most 0.14 °C (`make contact` at commit ef18025, the contact resistance record in `doc/records`).
 - The output stage takes `vg` as well as `vbn`, for its two small feeds.
 - M5's gate bias is referred to vss (a replica of M5 over a diode), not to vdd, so the mirror's input node and the drain of the core's sink MNc stay put when vdd moves.
 - The core's PMOS sources have cascodes on `vk` as planned. `vk` comes from a 1.5/4 µm PMOS diode fed from its own `vg` copy, so the bottom devices keep 0.12 V at the slow corner and -20 °C (a scratch operating point of the schematic). `ptat_core` brings `vk` out as a port, and the start-up bench probes it.

@@ -501,7 +501,7 @@ The mirror is the modified FVF current mirror of N. Raj, "Low Voltage FVF Curren
 
 - The kit's HBT model is stated for VBE of 0.65 V and above. Q2 runs at 0.55 to 0.64 V above 27 °C, so the curvature there rests on the model beyond its stated range. The fitted error at 85 °C is zero by construction, but the bow between 27 and 85 °C should be confirmed on silicon.
 - Every leaf cell is drawn and extracted (capacitance only), but the top cell is not drawn yet, so the wiring between the blocks is an estimate: wire loads on `vg`, `vk`, `vbn`, `mout`, `vt`, `vout`, `enb` and `vdds`.
-- The cancellation of the parabola rests on the rppd contact resistance, which the kit's model gives no corner and no mismatch. A contact resistance 30 % off its nominal value leaves a fitted error of about 0.1 °C (the contact resistance record in `doc/records`, written by `make contact`).
+- The cancellation of the parabola rests on the rppd contact resistance, which the kit's model gives no corner and no mismatch. A contact resistance 30 % off its nominal value leaves a fitted error of at most 0.14 °C at the three corners, against 0.045 °C at its nominal value (`make contact` at commit ef18025, the contact resistance record in `doc/records`).
 - The noise figure is an estimate from `.noise` from 1 Hz, and its part below the flicker corner is flicker noise that averaging does not remove. The OTA's devices carry about 11 % of the output noise power at typical, against the 5 % that was aimed for, because the white part of it is set by the OTA's 3 µA and the supply current has no room for more.
 - The monitor's ss and ff curves come from sign-off's slow and fast corners, whose passives are at wcs and bcs, and are fitted at 1.2 V. A die with slow transistors and a low sheet resistance, or at another supply, reads a little differently (the `monitor` bench at the crossings, `doc/crossings.md`). The reading moves about 18 mV/V with vdd.
 - The model is a DC and small-signal model with smooth enable and mode steps. Its supply current does not follow vdd at start-up, and its output has no slew limit or filter, so it does not reproduce the start-up, the enable time or the large-signal part of the settling.
