@@ -475,9 +475,23 @@ From the clean-clone CI run (bash .ci/run, empty HOME) of commit 5aa72f8 on 2026
 
 ## Layout
 
+Every leaf cell is drawn, and each one's extracted netlist is what the rows above simulate. The top cell is not drawn yet, so the wiring between the blocks is an estimate.
+
+| Cell | Area, µm² | Matching |
+|---|---|---|
+| ptat_core | 4035 | the nine HBTs in a 3 x 3 common centroid with Q1 in the middle, R1 between dummies, the PMOS sources and the NMOS copies interdigitated with dummies |
+| fvf_mirror | 1704 | M1 and M2, and M3 and M4, interdigitated between dummies, the 1.2 pF capacitor over the PMOS rows |
+| ota | 2827 | the input pair on one centroid and the load interdigitated, both with dummies, the 4 pF capacitor over them |
+| out_stage | 14173 | MNr and the follower units interdigitated at equal density, Rout's 80 units in four rows with dummies, the 20 pF filter over every device |
+| startup | 347 | none |
+| powerdown | 134 | none |
+| monitor | 393 | MNm interdigitated with its replica and its follower, on one centroid |
+
 ![ptat_core](layout_ptat_core.png)
 
-`ptat_core` is 68 x 59.6 µm. The nine HBTs form a 3 x 3 common centroid with Q1 in the middle, R1's two rppd units sit between dummies, and the PMOS sources and the NMOS copies are interdigitated with dummies at the ends and substrate ties around them. `fvf_mirror` is 43.2 x 39.5 µm. Both pass the kit's DRC deck and LVS, and their extracted netlists are what the rows above simulate. The OTA, the start-up, the output stage, the power-down cell and the process monitor are not drawn yet. The output stage's 20 pF of cap_cmim will take about 13,300 µm², twice the drawn core, and can sit over the output stage's devices.
+![out_stage](layout_out_stage.png)
+
+Each cell passes the kit's DRC deck and LVS in a configuration of its own, and the project's LU.b measurement within its own boundary, so the rule holds wherever the macro places it. The areas are sign-off's area figures.
 
 ## Porting from the reference mirror
 
