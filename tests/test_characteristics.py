@@ -206,7 +206,7 @@ def test_blocks_that_miss_the_supply_current_fail(tmp_path):
 def test_currents_need_the_schematic_run(tmp_path):
     currents_run(tmp_path)
     (tmp_path / "datasheet.sim.currents.schematic/spec/currents/fast_schematic_1.0/run.log").unlink()
-    with pytest.raises(TableError, match="cannot read"):
+    with pytest.raises(TableError, match="no run.log or command.log"):
         characteristics.read_currents(tmp_path)
     (tmp_path / "datasheet.sim.currents.schematic/spec/currents/fast_schematic_1.0").rmdir()
     with pytest.raises(TableError, match="0 run folders"):
@@ -494,7 +494,7 @@ def test_a_garbled_monitor_log_fails(tmp_path, corner, old, new, message):
 def test_a_monitor_run_without_a_corner_fails(tmp_path):
     monitor_run(tmp_path)
     (tmp_path / "monitor/slow/post.log").unlink()
-    with pytest.raises(TableError, match="slow/post.log: cannot read"):
+    with pytest.raises(TableError, match="slow/command.log: cannot read"):
         characteristics.monitor_tables(tmp_path, MONITOR_SPECS)
 
 

@@ -214,6 +214,15 @@ def bench_figures(log, names):
     return figures
 
 
+def bench_log(folder):
+    """The log of one run of a bench: ngspice's for a deck, the command's for a command bench."""
+    folder = Path(folder)
+    for name in ("run.log", "command.log"):
+        if (folder / name).exists():
+            return folder / name
+    raise TableError(f"{folder}: no run.log or command.log")
+
+
 def spec_file(folders, relative):
     """A file of a run, from the first spec folder that holds it."""
     for folder in folders:
@@ -415,8 +424,8 @@ def read_currents(datasheet_folder):
     runs = {}
     for corner in CURRENT_CORNERS:
         runs[corner] = {
-            "extracted": bench_figures(extracted / corner / "run.log", EXTRACTED_FIGURES),
-            "schematic": bench_figures(one_folder(schematic, f"{corner}_schematic_*") / "run.log", SCHEMATIC_FIGURES),
+            "extracted": bench_figures(bench_log(extracted / corner), EXTRACTED_FIGURES),
+            "schematic": bench_figures(bench_log(one_folder(schematic, f"{corner}_schematic_*")), SCHEMATIC_FIGURES),
         }
     return runs
 
@@ -587,9 +596,10 @@ def sample_errors(folder, bench="tempsweep", figure="fit_error_c"):
         if not number.isdigit():
             raise TableError(f"{path}: not a mismatch run")
         try:
-            runs[f"{corner} sample {int(number)}"] = bench_figures(path / "post.log", [figure])[figure]
+            output = path / "post.log" if (path / "post.log").exists() or (path / "run.log").exists() else path / "command.log"
+            runs[f"{corner} sample {int(number)}"] = bench_figures(output, [figure])[figure]
         except TableError as error:
-            log = path / "run.log"
+            log = path / "run.log" if (path / "run.log").exists() else path / "command.log"
             causes = re.findall(r"^Error: (.*)$", log.read_text(errors="replace"), re.MULTILINE) if log.exists() else []
             runs[f"{corner} sample {int(number)}"] = causes[0].strip() if causes else str(error)
     return runs
@@ -713,7 +723,8 @@ def monitor_tables(folder, specs):
 
     figures = {}
     for corner in CORNERS:
-        post = folder / "monitor" / corner / "post.log"
+        run = folder / "monitor" / corner
+        post = run / "post.log" if (run / "post.log").exists() else run / "command.log"
         figures[corner] = bench_figures(post, ("monitor_v", "calibrated_c", "index"))
         index = figures[corner]["index"]
         if corner in indices:
