@@ -365,7 +365,7 @@ def test_the_monitor_branch_is_tabled_and_summed(tmp_path):
     currents_run(tmp_path)
     branches, _, _ = characteristics.currents_tables(characteristics.read_currents(tmp_path))
     assert ("| process monitor, off with pm low, at its vdds pin | uA | 0.0104 | 0.0104 "
-            "| extracted core and mirror |") in branches
+            "| every leaf extracted |") in branches
 
 
 def test_a_monitor_counted_twice_fails(tmp_path):

@@ -27,12 +27,12 @@ UNITS = {"": "1", "ppm_per_k": "ppm/K", "ppm_per_k2": "ppm/K²", "kohm": "kΩ", 
 # configuration, its limits, and which netlist its rows ran on; the sensor's own
 # configuration adds rows of the project's own beside the specification's
 SOURCES = (
-    ("tsense", "signoff/tsense.limits.toml", "extracted core"),
-    ("tsense", "signoff/tsense.toml", "extracted core, own row"),
+    ("tsense", "signoff/tsense.limits.toml", "extracted cells"),
+    ("tsense", "signoff/tsense.toml", "extracted cells, own row"),
     ("ptat_core", "signoff/ptat_core.limits.toml", "extracted ptat_core"),
     ("fvf_mirror", "signoff/fvf_mirror.limits.toml", "extracted fvf_mirror"),
 )
-MODEL_NETLIST = "model against extracted core"
+MODEL_NETLIST = "model against extracted cells"
 
 
 class TableError(Exception):
@@ -362,7 +362,7 @@ def noise_devices_table(folder):
 # probes inside the drawn cells.
 CURRENT_CORNERS = ("tt", "fast")
 CURRENT_CONDITIONS = {"tt": "tt, 27 degC", "fast": "fast, 85 degC"}
-RUNS = {"extracted": "extracted core and mirror", "schematic": "every cell on its schematic"}
+RUNS = {"extracted": "every leaf extracted", "schematic": "every cell on its schematic"}
 BRANCHES = (
     ("q1_ua", "Q1, fed by MP1", "extracted"),
     ("q2_ua", "Q2 and R1, fed by MP2", "schematic"),
@@ -845,7 +845,7 @@ def write_tables(arguments):
         ("model parameters", parameters, arguments.run),
         ("rejection", rejection, arguments.run + ", the psrr and noise benches"),
         ("noise decades", noise, arguments.run + ", the noise bench's spectrum"),
-        ("noise devices", noise_devices, "the noise_devices deck of `make datasheet`, on the schematics"),
+        ("noise devices", noise_devices, arguments.run + ", the noise_devices deck of `make datasheet` on the schematics"),
         ("mirror", mirror, arguments.run + ", the mirror_rin bench at 27 degC"),
         ("currents", branches, sheet),
         ("budget", budget, sheet),

@@ -1,12 +1,12 @@
 # tsense
 
-tsense is an on-die temperature sensor for an image sensor on IHP SG13G2. With its enable `en` high it gives the column ADC a PTAT voltage, about 0.30 V at -20 °C and 0.44 V at 85 °C, from the 1.2 V logic rail (1.08 to 1.32 V). The firmware fits a line through the readings at -20 and 85 °C, and the error left after that fit must stay within ±2.0 °C. With `pm` high as well, `vout` carries the process monitor instead: the gate-source voltage of a minimum-length NMOS at a PTAT current, which the firmware turns into a process index (-1 at the slow corner, 0 at typical, +1 at the fast corner) with `tsense.monitor`. With `en` low the sensor is powered down whatever `pm` is: every branch is off and `vout` is pulled to vss. The sensor has no trim, and its only logic is the inverter that makes en's complement and the gate that selects the mode.
+tsense is an on-die temperature sensor for an image sensor on IHP SG13G2. With its enable `en` high it gives the column ADC a PTAT voltage, about 0.32 V at -20 °C and 0.45 V at 85 °C, from the 1.2 V logic rail (1.08 to 1.32 V). The firmware fits a line through the readings at -20 and 85 °C, and the error left after that fit must stay within ±2.0 °C. With `pm` high as well, `vout` carries the process monitor instead: the gate-source voltage of a minimum-length NMOS at a PTAT current, which the firmware turns into a process index (-1 at the slow corner, 0 at typical, +1 at the fast corner) with `tsense.monitor`. With `en` low the sensor is powered down whatever `pm` is: every branch is off and `vout` is pulled to vss. The sensor has no trim, and its only logic is the inverter that makes en's complement and the gate that selects the mode.
 
 | en | pm | Mode | vout | Supply current, typical, 27 °C |
 |---|---|---|---|---|
-| high | low | temperature | PTAT voltage, 0.367 V and 1.26 mV/°C at 27 °C | 29.6 µA |
+| high | low | temperature | PTAT voltage, 0.376 V and 1.24 mV/°C at 27 °C | 29.6 µA |
 | high | high | process monitor | MNm's gate-source voltage, 0.326 V at 27 °C | 34.3 µA |
-| low | either | power-down | pulled to vss | 0.36 nA |
+| low | either | power-down | pulled to vss | 0.38 nA |
 
 A delta-VBE core (npn13G2 at 1:8 with an rppd resistor and a five-transistor OTA) sets a current proportional to absolute temperature. A modified flipped-voltage-follower (FVF) mirror copies it at a gain of two into an output resistor of the same rppd film, whose short units cancel the output's curvature, a 20 pF capacitor on that node filters the noise and the rail's ripple, and a source follower drives the ADC's 2 pF sampling capacitor. The mirror's feedback device M5 divides the mirror's input resistance by its intrinsic gain, so the core's output node sees about 470 Ω at typical where a conventional FVF mirror of the same devices shows 28 kΩ (the `mirror_rin` bench in the run below). A power-down cell switches the sensor's own rail `vdds` with a PMOS header and clamps the bias nets. The monitor cell holds the process monitor's own branch and follower and the mode switch, two CMOS switches that put either follower's source on `vout`.
 

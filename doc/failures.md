@@ -117,3 +117,9 @@ Of the 11.5 %, about 4.8 % is flicker and 7.1 % the channel noise of the pair an
 ## No operating point with the output stage extracted
 
 With `out_stage` extracted in `signoff/tsense.toml`, the `settle` deck found no operating point at the fast corner ("Transient op failed, timestep too small"), so `settle` and `settle_monitor` gave no value there. The extraction leaves each rppd body as a node with only capacitors on it, and sign-off ties such a node to ground through 1e15 Ω, which is below ngspice's pivot tolerance. The output stage has 88 of them (80 units and 8 dummies), the core 4. The same deck converged with those nodes removed, with the tie at 1e12 Ω, or with `rshunt=1e12` among the options (scratch copies of the configuration at fast). Every configuration now sets `rshunt=1e12`, which puts 1 TΩ from every node to ground. It moved `idd_off` at typical from 0.348 to 0.386 nA and `settle` by less than 0.001 °C.
+
+## Drawing the leaf cells
+
+- The start-up's sense device XMNs was first drawn as four 2 µm fingers. That passed LVS, but the fingers simulate as separate narrow devices, which put the sense node higher, and the hold stack's leakage at fast and 85 °C rose from 0.0068 % to 0.0097 % of the pull-up current against the 0.01 % limit (`leakage` in the power-down configuration, before and after). It is one 8 µm finger, as in the netlist, and the extraction then reads 0.0068 %.
+- Rout's units at the generator's own 0.98 µm pitch failed EXTB.b, because the EXTBlock that the project adds around each unit left 0.08 µm between neighbours against 0.31 µm. They sit at a 1.3 µm pitch. The generator's Metal2 pads on 0.5 µm units were under Metal2's minimum area (M2.d, 175 errors in the kit's deck), so the units are drawn without them and joined on Metal1.
+- The monitor's planted slip first stopped the monitor bench instead of failing its row. With the slip, LVS fails and the extraction's inner nets lose their schematic names, so `tsense.deck` found no device for the feed's cascode. The inner nets `mg`, `s1` and `s2` are now labelled in the monitor's top cell, and the output stage's `nr`, `nd`, `nk`, `ns` and `ncs` likewise.
