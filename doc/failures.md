@@ -116,7 +116,7 @@ Of the 11.5 %, about 4.8 % is flicker and 7.1 % the channel noise of the pair an
 
 ## No operating point with the output stage extracted
 
-With `out_stage` extracted in `signoff/tsense.toml`, the `settle` deck found no operating point at the fast corner ("Transient op failed, timestep too small"), so `settle` and `settle_monitor` gave no value there. The extraction leaves each rppd body as a node with only capacitors on it, and sign-off ties such a node to ground through 1e15 Ω, which is below ngspice's pivot tolerance. The output stage has 88 of them (80 units and 8 dummies), the core 4. The same deck converged with those nodes removed, with the tie at 1e12 Ω, or with `rshunt=1e12` among the options (scratch copies of the configuration at fast). Every configuration now sets `rshunt=1e12`, which puts 1 TΩ from every node to ground. It moved `idd_off` at typical from 0.348 to 0.386 nA and `settle` by less than 0.001 °C.
+With `out_stage` extracted in `signoff/tsense.toml`, the `settle` deck found no operating point at the fast corner ("Transient op failed, timestep too small"), so `settle` and `settle_monitor` gave no value there. The extraction leaves each rppd body as a node with only capacitors on it, and sign-off ties such a node to ground through 1e15 Ω, which is below ngspice's pivot tolerance. The output stage has 88 of them (80 units and 8 dummies), the core 4. The same deck converged with those nodes removed, with the tie at 1e12 Ω, or with `rshunt=1e12` among the options (scratch copies of the configuration at fast). Every configuration first set `rshunt=1e12`, which puts 1 TΩ from every node to ground. It moved `idd_off` at typical from 0.348 to 0.386 nA and `settle` by less than 0.001 °C. With it, one of the 40 mismatch runs of the monitor's planted slip (tt, sample 3) still found no operating point in the monitor's configuration, where only the monitor is extracted, so sign-off counted that run as giving no value and the faults check stayed open (clean-clone CI runs of 38bb738 and 3921c02). That run converges with 1e11 Ω and with no shunt (`signoff sim` of the slip's first three draws with each), so the monitor's configuration sets `rshunt=1e11`. The others keep 1e12, because at 1e11 the shunts alone raise `idd_off` at typical to 0.80 nA (`signoff sim` of `idd_off` at tt with 1e11 in the sensor's configuration).
 
 ## Drawing the leaf cells
 
