@@ -140,10 +140,10 @@ Each fault is a patch in `tests/faults/` that sign-off applies to a copy of the 
 | follower_feed_on_vk | tsense | the top cell wires the output stage's `vg` pin to the core's cascode bias `vk` (a netlist patch, because the top is not drawn) | `model`, because the output stage's two small feeds then run several times above their 0.28 µA, the regulator MNa passes the excess into the follower's source in place of follower current, and vout rises by about 6 mV, which the block simulations behind the model never see and the two-point fit mostly takes out |
 | nk_clamp_on_vss | tsense | the drawn output stage's `nk` clamp with its source strapped to the substrate tie in place of the follower's source | `clamp_leakage` at the fast corner, because the clamp then leaks with about 0.8 V across it into vss |
 | monitor_feed_on_vk | tsense, monitor | the drawn monitor's PTAT feed MPa with its gate bar strapped to the `vk` track in place of `vg` | `monitor_tt`, because the feed then runs many times its 2 µA, MNm's gate-source voltage rises by about 110 mV at typical, and the index reads about -2 |
-| vout_clamp_on_en | powerdown | the drawn power-down cell's vout clamp with its gate dropped onto the `en` track in place of `enb` | `enable`, because the clamp then holds vout at vss while the sensor runs |
+| vout_clamp_on_en | powerdown | the drawn power-down cell's vout clamp with its gate dropped onto the `en` track in place of `enb` | `clamp_leakage`, because the clamp is then on while the sensor runs and pulls its net down with several times the follower sink's current |
 | core_ties_left_out | ptat_core | the substrate ties around the HBT array left out of the layout script | `make rules`, which reports LU.b violations at the HBTs |
 
-All five were caught in the run of the results above (the faults check passed in `signoff/tsense.toml` and `signoff/ptat_core.toml`). `startup_sense_gate` gave 31.7 °C on `function_tt`, `follower_feed_on_vk` 2.2 to 6.7 °C on `model` against its 0.4 °C limit, `nk_clamp_on_vss` 0.11 % at the fast corner on `clamp_leakage` against 0.01 %, and `monitor_feed_on_vk` an index magnitude of 1.80 to 2.09 in the 40 mismatch runs of `monitor_tt` against 0.3.
+All six were caught in the run of the results above (the faults checks passed in `signoff/tsense.toml` and in the configurations of the core, the start-up, the power-down cell and the monitor). In `signoff/tsense.toml`, `startup_sense_gate` gave 21.5 °C on `function_tt`, `follower_feed_on_vk` 2.0 to 6.4 °C on `model` against its 0.4 °C limit, `nk_clamp_on_vss` 0.11 % at the fast corner on `clamp_leakage` against 0.01 %, and `monitor_feed_on_vk` an index magnitude of 1.75 to 2.12 in the 40 mismatch runs of `monitor_tt` against 0.3. In their cells' configurations, `vout_clamp_on_en` gave 557 to 650 % on `clamp_leakage`, `startup_sense_gate` 21.5 °C and `monitor_feed_on_vk` 1.80 to 2.17.
 
 ## Tools
 
