@@ -45,52 +45,105 @@ A delta-VBE core (npn13G2 at 1:8 with an rppd resistor and a five-transistor OTA
 
 ## Results
 
-The tables below are `spec/table.md` from `make test` (which runs `signoff run` on each configuration in `signoff/`) in a fresh clone of commit 5aa72f8 with an empty HOME, run with `bash .ci/run` on 2026-12-25. It passed in 4 min 48 s. The datasheet's tables and plots (`doc/datasheet.md`, `doc/plots/`) come from the same run.
+The tables below are `spec/table.md` from `make test` (which runs `signoff run` on each configuration in `signoff/`) in a fresh clone of commit cf9cd1d with an empty HOME, run with `bash .ci/run` on 2026-12-25. It passed in 8 min 37 s. The datasheet's tables and plots (`doc/datasheet.md`, `doc/plots/`) come from the same run.
 
-In the sensor's configuration, `signoff/tsense.toml`, every row runs on the extracted core: `ptat_core` and `fvf_mirror` come from their layouts, and the OTA, the start-up, the output stage, the power-down cell and the process monitor from their SPICE netlists. Sign-off labels a row "on the schematic" whenever any block of its run is simulated from its schematic, which is true of this mixed netlist, so the column below reads "met on the schematic" although the core is extracted in every row. The model rows compare the Verilog-A model with that same extracted core. The rows from noise on are the project's own, beyond the specification: noise, pin-referred supply rejection, the 30 µA budget, the power-down current, the follower cascode's loop, the enable time, the clamps' leakage, and for the process monitor the leakage of its clamps and switches, the 38 µA of monitor mode, the process index at typical in 40 mismatch runs and at the slow and fast corners, the monitor's headroom, its settling into the 2 pF load, the mode-change time and the model's agreement in monitor mode. All three configurations end in SIGNOFF PASS, and only SIGNOFF PASS is signed off. `signoff run --release` on each of the three configurations, run in the same clone right after CI, also ended in SIGNOFF PASS. `signoff/pending` holds one `tool:` row about the kit's DRC deck, which is not a row of the specification, and rows for the cells that are not drawn yet (OTA, start-up, output stage, power-down cell, process monitor) and the macro, whose locked limits files are in `signoff/` but have no configuration yet.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| two-point fitted error, -20 to 85 degC | at most 2 | 0.36556 | degC | tt | 0.36556 | 0.36556 | met on the schematic |
-| two-point fitted error, -20 to 85 degC, extracted core; the main function at every corner | at most 2 | 0.42804 | degC | fast | 0.35805 | 0.42804 | met on the schematic |
-| every one of 40 fixed-seed mismatch runs | at most 2 | 0.49326 | degC | slow sample 10 | 0.21918 | 0.49326 | met on the schematic |
-| modified FVF mirror input resistance at its design current | at most 1000 | 641.52 | ohm | slow temp=27 | 365.33 | 641.52 | met on the schematic |
-| the same mirror without its feedback device shows the higher input resistance | at least 1 | 47.168 |  | slow temp=27 | 47.168 | 70.452 | met on the schematic |
-| systematic copy error, worst over -20 to 85 degC | at most 1 | 0.077303 | % | slow | 0.077303 | 0.077303 | met on the schematic |
-| output change from 1.08 to 1.32 V | at most 0.5 | 0.19278 | degC | slow temp=27 | 0.0041196 | 0.19278 | met on the schematic |
-| error 1 us after the 2 pF load, held 0.3 V away, is switched on | at most 0.1 | 0.0076687 | degC | tt | 0.0066825 | 0.0076687 | met on the schematic |
-| idd | at most 60 | 29.573 | uA | tt | 29.573 | 29.573 | met on the schematic |
-| phase margin of the core's OTA loop | at least 45 | 62.495 | deg | fast | 62.495 | 66.854 | met on the schematic |
-| phase margin of the mirror's feedback loop | at least 45 | 56.543 | deg | fast | 56.543 | 61.438 | met on the schematic |
-| output within 0.1 degC of its final value after the supply ramps up, fast and slow ramps | at most 100 | 27.144 | us | slow | 18.999 | 27.144 | met on the schematic |
-| Verilog-A model against the extracted transistors | at most 0.4 | 0.11663 | degC | slow | 0.10386 | 0.11663 | met on the schematic |
-| fit_error_stretch | at most 1.5 | 0.42804 | degC | fast | 0.35805 | 0.42804 | met on the schematic (stretch) |
-| operation at 1.0 V | at most 2 | 0.31314 | degC | fast vdd=1.0 | 0.19842 | 0.31314 | met on the schematic (stretch) |
-| output noise into 2 pF, 1 Hz to 1 GHz, in degC rms through the corner's slope (an estimate from .noise) | at most 0.3 | 0.26743 | degC | fast | 0.22142 | 0.26743 | met on the schematic |
-| least attenuation of a ripple at the vdd pin to vout, 1 kHz to 100 MHz | at least 30 | 34.36 | dB | fast | 34.36 | 38.088 | met on the schematic |
-| supply current in temperature mode | at most 30 | 29.573 | uA | tt | 29.573 | 29.573 | met on the schematic |
-| supply current with en low, averaged from 1.1 to 1.3 ms after en falls | at most 10 | 0.35555 | nA | tt | 0.35555 | 0.35555 | met on the schematic |
-| phase margin of the output stage's regulated cascode loop | at least 45 | 87.526 | deg | slow | 87.526 | 88.009 | met on the schematic |
-| output within 0.1 degC of its final value after en rises, following 1 us and 1 ms in power-down | at most 50 | 24.502 | us | slow | 17.677 | 24.502 | met on the schematic |
-| worst power-down clamp leakage with en high, against the current of the net it clamps | at most 0.01 | 0.0067988 | % | fast | 8.0933e-08 | 0.0067988 | met on the schematic |
-| worst leakage of the monitor's clamps and of the open mode switch, in either mode, against the current of its net | at most 0.01 | 0.007724 | % | fast | 2.7456e-07 | 0.007724 | met on the schematic |
-| supply current in monitor mode | at most 38 | 34.34 | uA | tt | 34.34 | 34.34 | met on the schematic |
-| process index magnitude at typical, every one of 40 fixed-seed mismatch runs | at most 0.3 | 0.18196 |  | tt sample 18 | 0.00088583 | 0.18196 | met on the schematic |
-| process index at the slow corner | at most -0.7 | -0.95691 |  | slow | -0.95691 | -0.95691 | met on the schematic |
-| process index at the fast corner | at least 0.7 | 0.95707 |  | fast | 0.95707 | 0.95707 | met on the schematic |
-| what the monitor feed's cascode keeps over its saturation voltage, with the replica and MNm below it | at least 0 | 153.83 | mV | slow | 153.83 | 622.44 | met on the schematic |
-| monitor mode: error 1 us after the 2 pF load, held 0.3 V away (at vss at least), is switched on, in degC through the corner's slope | at most 0.1 | 0.013903 | degC | fast | 0.00017301 | 0.013903 | met on the schematic |
-| output within 0.1 degC of its final value after pm rises and after it falls | at most 5 | 2.5374 | us | fast | 2.0193 | 2.5374 | met on the schematic |
-| Verilog-A model against the transistors in monitor mode, -20 to 85 degC | at most 2 | 0.039167 | mV | slow | 0.017967 | 0.039167 | met on the schematic |
-
-The two drawn cells pass their own configurations of kind analog (SIGNOFF PASS each): zero DRC errors in the kit's KLayout deck, an LVS match, and their row on the extracted cell, with the other blocks on their SPICE netlists.
+In the sensor's configuration, `signoff/tsense.toml`, every leaf cell is simulated from its extracted layout (capacitance only) in every row, and the top cell from its netlist with estimated wire loads between the blocks. Only the mirror's rows still read "on the schematic", because their peer, the conventional FVF mirror, is a netlist that is never drawn. The model rows compare the Verilog-A model with the extracted sensor. The rows from `fit_error_fine` on are the project's own, beyond the specification: the fitted error with the parabola cancelled, the fast corner's mismatch, the copy error at every corner, noise, pin-referred supply rejection, the 30 µA budget, the power-down current, the follower cascode's loop, the enable time, the clamps' leakage, and for the process monitor the leakage of its clamps and switches, the 38 µA of monitor mode, the process index at typical in 40 mismatch runs and at the slow and fast corners, the monitor's headroom, its settling into the 2 pF load, the mode-change time and the model's agreement in monitor mode.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| two-point fitted error, -20 to 85 degC, with the delta-VBE core drawn and extracted | at most 2 | 0.42812 | degC | fast | 0.35807 | 0.42812 | met |
-| modified FVF mirror input resistance at its design current, drawn and extracted | at most 1000 | 641.52 | ohm | slow temp=27 | 365.33 | 641.52 | met |
+| two-point fitted error, -20 to 85 degC | at most 2 | 0.0080205 | degC | tt | 0.0080205 | 0.0080205 | met |
+| two-point fitted error, -20 to 85 degC, extracted core; the main function at every corner | at most 2 | 0.045391 | degC | fast | 0.0080205 | 0.045391 | met |
+| every one of 40 fixed-seed mismatch runs | at most 2 | 0.27483 | degC | slow sample 22 | 0.0042305 | 0.27483 | met |
+| modified FVF mirror input resistance at its design current | at most 1000 | 641.78 | ohm | slow temp=27 | 365.44 | 641.78 | met on the schematic |
+| the same mirror without its feedback device shows the higher input resistance | at least 1 | 47.171 |  | slow temp=27 | 47.171 | 70.447 | met on the schematic |
+| systematic copy error, worst over -20 to 85 degC | at most 1 | 0.078867 | % | slow | 0.078867 | 0.078867 | met |
+| output change from 1.08 to 1.32 V | at most 0.5 | 0.26746 | degC | slow temp=27 | 0.069388 | 0.26746 | met |
+| error 1 us after the 2 pF load, held 0.3 V away, is switched on | at most 0.1 | 0.0089461 | degC | tt | 0.007855 | 0.0089461 | met |
+| idd | at most 60 | 29.576 | uA | tt | 29.576 | 29.576 | met |
+| phase margin of the core's OTA loop | at least 45 | 62.876 | deg | fast | 62.876 | 67.689 | met |
+| phase margin of the mirror's feedback loop | at least 45 | 54.054 | deg | fast | 54.054 | 61.214 | met |
+| output within 0.1 degC of its final value after the supply ramps up, fast and slow ramps | at most 100 | 27.815 | us | slow | 19.999 | 27.815 | met |
+| Verilog-A model against the extracted transistors | at most 0.4 | 0.11116 | degC | tt | 0.10222 | 0.11116 | met |
+| fit_error_stretch | at most 1.5 | 0.045391 | degC | fast | 0.0080205 | 0.045391 | met (stretch) |
+| operation at 1.0 V | at most 2 | 0.82634 | degC | slow vdd=1.0 | 0.27459 | 0.82634 | met (stretch) |
+| two-point fitted error, -20 to 85 degC, with the parabola cancelled in Rout, at every corner | at most 0.2 | 0.045391 | degC | fast | 0.0080205 | 0.045391 | met |
+| every one of 40 fixed-seed mismatch runs at the fast corner | at most 1 | 0.25553 | degC | fast sample 34 | 0.028185 | 0.25553 | met |
+| systematic copy error, worst over -20 to 85 degC, at every corner | at most 1 | 0.14515 | % | fast | 0.078867 | 0.14515 | met |
+| output noise into 2 pF, 1 Hz to 1 GHz, in degC rms through the corner's slope (an estimate from .noise) | at most 0.3 | 0.26314 | degC | fast | 0.22351 | 0.26314 | met |
+| least attenuation of a ripple at the vdd pin to vout, 1 kHz to 100 MHz | at least 30 | 36.257 | dB | fast | 36.257 | 40.719 | met |
+| supply current in temperature mode | at most 30 | 29.576 | uA | tt | 29.576 | 29.576 | met |
+| supply current with en low, averaged from 1.1 to 1.3 ms after en falls | at most 10 | 0.37866 | nA | tt | 0.37866 | 0.37866 | met |
+| phase margin of the output stage's regulated cascode loop | at least 45 | 86.765 | deg | slow | 86.765 | 87.49 | met |
+| output within 0.1 degC of its final value after en rises, following 1 us and 1 ms in power-down | at most 50 | 25.12 | us | slow | 18.557 | 25.12 | met |
+| worst power-down clamp leakage with en high, against the current of the net it clamps | at most 0.01 | 0.0068012 | % | fast | 5.8459e-05 | 0.0068012 | met |
+| worst leakage of the monitor's clamps and of the open mode switch, in either mode, against the current of its net | at most 0.01 | 0.0078628 | % | fast | 2.7787e-07 | 0.0078628 | met |
+| supply current in monitor mode | at most 38 | 34.34 | uA | tt | 34.34 | 34.34 | met |
+| process index magnitude at typical, every one of 40 fixed-seed mismatch runs | at most 0.3 | 0.19989 |  | tt sample 15 | 0.0028692 | 0.19989 | met |
+| process index at the slow corner | at most -0.7 | -0.95661 |  | slow | -0.95661 | -0.95661 | met |
+| process index at the fast corner | at least 0.7 | 0.95724 |  | fast | 0.95724 | 0.95724 | met |
+| what the monitor feed's cascode keeps over its saturation voltage, with the replica and MNm below it | at least 0 | 153.9 | mV | slow | 153.9 | 622.46 | met |
+| monitor mode: error 1 us after the 2 pF load, held 0.3 V away (at vss at least), is switched on, in degC through the corner's slope | at most 0.1 | 0.014102 | degC | fast | 0.00018309 | 0.014102 | met |
+| output within 0.1 degC of its final value after pm rises and after it falls | at most 5 | 1.8872 | us | fast | 1.3906 | 1.8872 | met |
+| Verilog-A model against the transistors in monitor mode, -20 to 85 degC | at most 2 | 0.03917 | mV | slow | 0.017952 | 0.03917 | met |
 
-Outside CI, `make crossings` ran every bench at eight crossings of the specification's ranges (`doc/crossings.md`, on commit 82cf7d0, whose circuit is the one above), where every row was met, the process index among them: it reads between -1.05 and 1.21 at the crossings, -0.48 with slow NMOS and fast PMOS, and +0.57 to +0.59 with fast NMOS and slow PMOS. `make mismatch` ran 300 mismatch draws at the slow corner on the second version (`doc/records/mismatch.md`, commit aa8b1cd), whose worst fitted error was 0.52 °C. It was not run again for the process monitor, and the 40-run mismatch row above reads 0.49 °C at the slow corner, as it did before.
+Each drawn cell has a configuration of kind analog that judges zero DRC errors in the kit's KLayout deck, an LVS match and its rows on the extracted cell, with the other blocks on their netlists. Every one ends SIGNOFF PASS, and only SIGNOFF PASS is signed off.
+
+`signoff/ota.toml`, the OTA:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| phase margin of the core's OTA loop, with the OTA drawn and extracted | at least 45 | 62.796 | deg | fast | 62.796 | 67.642 | met |
+
+`signoff/out_stage.toml`, the output stage:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| error 1 us after the 2 pF load, held 0.3 V away, is switched on, with the output stage drawn and extracted | at most 0.1 | 0.0089801 | degC | tt | 0.0078485 | 0.0089801 | met |
+
+`signoff/startup.toml`, the start-up:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| output within 0.1 degC of its final value after the supply ramps up, fast and slow ramps, with the start-up drawn and extracted | at most 100 | 27.771 | us | slow | 20.179 | 27.771 | met |
+| two-point fitted error, -20 to 85 degC, with the start-up drawn and extracted | at most 2 | 0.0080069 | degC | tt | 0.0080069 | 0.0080069 | met |
+
+`signoff/powerdown.toml`, the power-down cell:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| output within 0.1 degC of its final value after the supply ramps up with en tied to the rail, fast and slow ramps, with the power-down cell drawn and extracted | at most 100 | 27.671 | us | slow | 20.142 | 27.671 | met |
+| worst power-down clamp leakage with en high, against the current of the net it clamps | at most 0.01 | 0.0068013 | % | fast | 5.8459e-05 | 0.0068013 | met |
+| supply current with en low, averaged from 1.1 to 1.3 ms after en falls | at most 10 | 0.38717 | nA | tt | 0.38717 | 0.38717 | met |
+| output within 0.1 degC of its final value after en rises, following 1 us and 1 ms in power-down | at most 50 | 25.008 | us | slow | 18.64 | 25.008 | met |
+
+`signoff/monitor.toml`, the process monitor:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| error 1 us after the 2 pF load, held 0.3 V away, is switched on, with the process monitor drawn and extracted | at most 0.1 | 0.0076267 | degC | tt | 0.0065644 | 0.0076267 | met |
+| process index magnitude at typical, every one of 40 fixed-seed mismatch runs | at most 0.3 | 0.1516 |  | tt sample 7 | 0.00020351 | 0.1516 | met |
+| process index at the slow corner | at most -0.7 | -0.95663 |  | slow | -0.95663 | -0.95663 | met |
+| process index at the fast corner | at least 0.7 | 0.9572 |  | fast | 0.9572 | 0.9572 | met |
+| what the monitor feed's cascode keeps over its saturation voltage, with the replica and MNm below it | at least 0 | 153.88 | mV | slow | 153.88 | 622.44 | met |
+| monitor mode: error 1 us after the 2 pF load, held 0.3 V away (at vss at least), is switched on, in degC through the corner's slope | at most 0.1 | 0.014159 | degC | fast | 0.00016539 | 0.014159 | met |
+| output within 0.1 degC of its final value after pm rises and after it falls | at most 5 | 1.895 | us | fast | 1.396 | 1.895 | met |
+| worst leakage of the monitor's clamps and of the open mode switch, in either mode, against the current of its net | at most 0.01 | 0.0078623 | % | fast | 2.7785e-07 | 0.0078623 | met |
+
+`signoff/ptat_core.toml`, the core:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| two-point fitted error, -20 to 85 degC, with the delta-VBE core drawn and extracted | at most 2 | 0.045376 | degC | fast | 0.0080214 | 0.045376 | met |
+
+`signoff/fvf_mirror.toml`, the mirror:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| modified FVF mirror input resistance at its design current, drawn and extracted | at most 1000 | 641.78 | ohm | slow temp=27 | 365.45 | 641.78 | met |
+
+`signoff run --release` on each of the eight configurations, run in the same clone right after CI, also ended in SIGNOFF PASS. `signoff/pending` holds one `tool:` row about the kit's DRC deck, which is not a row of the specification, the OTA's share of the output noise (11.5 % against the 5 % of the plan, design-failure notes), and the macro, whose locked limits file is in `signoff/` but has no configuration yet.
+
+Outside CI, `make crossings` was not run again on this version, so `doc/crossings.md` still holds the crossings of commit 82cf7d0 (the second version, every row met there). `make mismatch` ran 300 mismatch draws at the slow corner on the second version (`doc/records/mismatch.md`, commit aa8b1cd). With the curvature cancelled and every leaf extracted, the 40-run mismatch rows above read their worst at the slow and fast corners.
 
 ## Model and datasheet
 
@@ -207,7 +260,7 @@ Where the design departs from the block descriptions of the Temperature sensor a
 - MNm is minimum length (20/0.13 µm, 2.6 µm² of gate), so it tracks the threshold of the readout's minimum-length logic and switches, short-channel roll-off included. Its corner spread at 27 °C is 57 mV to ss and 49 mV to ff (generated corner curves), against a spread of 3.4 mV rms in the 40 mismatch runs at typical. The replica and its follower are 16/1 µm, so MNm and the replica stack fit under the feed's cascode at 1.08 V, -20 °C and the slow corner with 154 mV over its saturation voltage (`monitor_headroom` row).
 - The monitor reading moves about 18 mV/V with vdd, because its follower's drain is on the rail and the kit's NMOS has a low Early voltage in weak inversion. Over 1.08 to 1.32 V that is ±2 mV, about ±0.04 in index. A longer replica and follower (32/2 µm) only brought it to 15 mV/V (a scratch run of the `monitor` deck's supply sweep at typical).
 
-With en low every net of the sensor has a defined level, whatever pm is. In an operating point at typical (`levels_off` deck of `make datasheet` in the run above), `enb` and the monitor's `selb` sit at vdd and every other net within about 1 mV of vss, except a few inner nodes left between two off devices: the monitor's NAND node `sa` at 44 mV with pm low (under 0.1 mV with pm high), and the monitor's switched feed nodes `s1`, `s2`, `b1` and `b2` at 1.4 to 5.1 mV. The others read `vdds` 0.74 mV, `va` 0.72 mV, `vb` 0.70 mV, the follower's drain `nd` 0.45 mV, the sink cascode's gate `ncs` 0.06 mV, and `vg`, `vk`, `vbn`, `iptat`, `mout`, `vt`, `vout`, `nk`, the monitor's `mg`, `mm`, `vm` and `nb`, and the OTA's, start-up's and output stage's inner nets under 0.01 mV. The supply current there is 0.36 nA with pm low or high.
+With en low every net of the sensor has a defined level, whatever pm is. In an operating point at typical (`levels_off` deck of `make datasheet` in the run above), `enb` and the monitor's `selb` sit at vdd and every other net within about 1 mV of vss, except a few inner nodes left between two off devices: the monitor's NAND node `sa` at 44 mV with pm low (under 0.1 mV with pm high), and the monitor's switched feed nodes `s1`, `s2`, `b1` and `b2` at 1.4 to 5.1 mV. The others read `vdds` 0.74 mV, `va` 0.72 mV, `vb` 0.70 mV, the follower's drain `nd` 0.45 mV, the sink cascode's gate `ncs` 0.06 mV, and `vg`, `vk`, `vbn`, `iptat`, `mout`, `vt`, `vout`, `nk`, the monitor's `mg`, `mm`, `vm` and `nb`, and the OTA's, start-up's and output stage's inner nets under 0.01 mV. The supply current there is 0.38 nA with pm low or high.
 
 The kit's `sg13_lv_nmos` has an Early voltage of only 1.5 to 2.5 V at 1 µA in weak inversion, so the NMOS copies whose current matters are cascoded or have their drains matched: the core's mirror sink MNc (its drain held at MNd's by a matched cascode), IB1 and IB2's reference sink, and the follower's sink. The others are not, because their current sets only a bias: the OTA's tail (sized for its current at its own drain voltage), the `vk` sink XMVs, IB2's cascode-bias sink XMY and the start-up's sense device XMNs. IB1 and IB2 carry 0.373 and 0.375 µA at typical, not the planned 0.5 µA, and IB2's cascode XMI2c has about 50 mV across it, so it runs in triode and IB2's drain is not matched to IB1's (design review case V4). Their difference is about 0.1 % of the mirror's input current, and the copy error stays at 0.08 to 0.14 % (datasheet, bias sources). `doc/failures.md` has the details.
 
