@@ -8,7 +8,7 @@ XMNr in in nr vss sg13_lv_nmos w=40u l=1u ng=8
 * are about 12 % of its resistance against the body's +170 ppm/K, which gives Rout / R1
 * about -1.4e-4 per K and cancels the core's parabola. Swept over l at a fixed total, 1.95 um
 * left the least fitted error over the three corners (0.023, 0.007 and 0.041 degC at tt,
-* slow and fast), with 1.6 um and 2.5 um at 0.10 degC. The share of the heads sets the
+* slow and fast, scratch tempsweep runs at commit 53f99c9), with 1.6 um and 2.5 um at 0.10 degC. The share of the heads sets the
 * cancellation, so w only sets the count, and 0.5 um keeps it small.
 XR0 nr r1 vss rppd w=0.5u l=1.95u
 XR1 r1 r2 vss rppd w=0.5u l=1.95u

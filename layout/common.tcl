@@ -89,3 +89,20 @@ proc device {name kind x y params} {
     load ${::prefix}_work
     getcell ${::prefix}_$name child 0 0 parent [format %.3fum $x] [format %.3fum [expr {$y - $offset}]]
 }
+
+# Horizontal Metal2 strap over a row with a via1 on each listed contact
+proc strap {y xs} {
+    wire m2 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
+    foreach x $xs {cut 1 $x $y}
+}
+
+# Metal1 from a source or drain contact to the gate contact of the finger next
+# to it, for diodes and dummies. It stops 0.5 um short of the gate centre, well
+# inside the gate contact and clear of the finger's other side.
+proc gate_tie {column gate y1 y2} {
+    if {$column < $gate} {
+        rect m1 [expr {$column - 0.13}] $y1 [expr {$gate - 0.5}] $y2
+    } else {
+        rect m1 [expr {$gate + 0.5}] $y1 [expr {$column + 0.13}] $y2
+    }
+}

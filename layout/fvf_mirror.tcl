@@ -6,23 +6,6 @@ source layout/common.tcl
 
 set ::prefix mirror
 
-# Metal1 from a source or drain contact to the gate contact of the finger next
-# to it, for diodes and dummies. It stops 0.5 um short of the gate centre, well
-# inside the gate contact and clear of the finger's other side.
-proc mirror_tie {column gate y1 y2} {
-    if {$column < $gate} {
-        rect m1 [expr {$column - 0.13}] $y1 [expr {$gate - 0.5}] $y2
-    } else {
-        rect m1 [expr {$gate + 0.5}] $y1 [expr {$column + 0.13}] $y2
-    }
-}
-
-# Horizontal Metal2 strap over a row with a via1 on each listed contact
-proc mirror_strap {y xs} {
-    wire m2 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
-    foreach x $xs {cut 1 $x $y}
-}
-
 proc draw_fvf_mirror {} {
     # Row centres. The PMOS rows have their gate contacts below the diffusion,
     # row D on both sides. Contacts sit 2.38 um apart at l = 2 um.
@@ -91,7 +74,7 @@ proc draw_fvf_mirror {} {
     set padA [expr {$yA - 5.22}]
     rect m1 [expr {-5.5 * $p2 - 0.98}] [expr {$padA - 0.22}] [expr {5.5 * $p2 + 0.98}] [expr {$padA + 0.08}]
     foreach side {-1 1} {
-        mirror_tie [expr {$side * 7 * $p2}] [expr {$side * 6.5 * $p2}] [expr {$padA - 0.08}] [expr {$yA - 4.8}]
+        gate_tie [expr {$side * 7 * $p2}] [expr {$side * 6.5 * $p2}] [expr {$padA - 0.08}] [expr {$yA - 4.8}]
     }
 
     # row A drains in the order B A B B A B, sources on vdd
@@ -101,21 +84,21 @@ proc draw_fvf_mirror {} {
         for {set k 0} {$k <= 14} {incr k} {
             if {[lindex $rowA $k] eq $net} {lappend xs [expr {($k - 7) * $p2}]}
         }
-        mirror_strap [expr {$yA + $dy}] $xs
+        strap [expr {$yA + $dy}] $xs
     }
 
     # row B gates: in strap, dummies tied to vdd
     set padB [expr {$yB - 5.22}]
     rect m1 -12.87 [expr {$padB - 0.22}] 3.39 [expr {$padB + 0.08}]
-    mirror_tie -16.66 -15.47 [expr {$padB - 0.08}] [expr {$yB - 4.8}]
-    mirror_tie 7.18 5.99 [expr {$padB - 0.08}] [expr {$yB - 4.8}]
+    gate_tie -16.66 -15.47 [expr {$padB - 0.08}] [expr {$yB - 4.8}]
+    gate_tie 7.18 5.99 [expr {$padB - 0.08}] [expr {$yB - 4.8}]
 
     # row B: n2, n3, out, dummies
-    mirror_strap [expr {$yB + 1.5}] {-7.12 -2.36}
-    mirror_strap [expr {$yB + 2.5}] {-13.08 -8.32 -1.16 3.60}
-    mirror_strap [expr {$yB + 3.5}] {-10.70 1.22}
-    mirror_strap [expr {$yB + 4.3}] {-16.66 -14.28}
-    mirror_strap [expr {$yB + 4.3}] {4.80 7.18}
+    strap [expr {$yB + 1.5}] {-7.12 -2.36}
+    strap [expr {$yB + 2.5}] {-13.08 -8.32 -1.16 3.60}
+    strap [expr {$yB + 3.5}] {-10.70 1.22}
+    strap [expr {$yB + 4.3}] {-16.66 -14.28}
+    strap [expr {$yB + 4.3}] {4.80 7.18}
 
     # M3 drain down to the in strap
     cut 1 -4.74 [expr {$yB - 4.6}]
@@ -145,8 +128,8 @@ proc draw_fvf_mirror {} {
     set padC [expr {$yC - 2.72}]
     rect m1 -16.17 [expr {$padC - 0.22}] -11.83 [expr {$padC + 0.08}]
     rect m1 -4.36 [expr {$padC - 0.22}] -0.02 [expr {$padC + 0.08}]
-    mirror_tie -4.57 -3.38 [expr {$padC - 0.08}] [expr {$yC - 2.3}]
-    mirror_tie 7.69 6.5 [expr {$padC - 0.08}] [expr {$yC - 2.3}]
+    gate_tie -4.57 -3.38 [expr {$padC - 0.08}] [expr {$yC - 2.3}]
+    gate_tie 7.69 6.5 [expr {$padC - 0.08}] [expr {$yC - 2.3}]
 
     # row C sources up to the top tap
     foreach x {-14.0 -2.19 5.31} {
@@ -194,8 +177,8 @@ proc draw_fvf_mirror {} {
         wire m2 $x [expr {$yB - 4.6}] $x [expr {$padB - 0.07}]
         cut 1 $x [expr {$padB - 0.07}]
     }
-    mirror_strap [expr {$yB + 1.5}] {10.82 15.58}
-    mirror_strap [expr {$yB + 2.5}] {8.44 13.2 17.96}
+    strap [expr {$yB + 1.5}] {10.82 15.58}
+    strap [expr {$yB + 2.5}] {8.44 13.2 17.96}
     cut 2 9.0 [expr {$yB + 2.5}]
     wire m3 9.0 [expr {$yB + 2.5}] 9.0 [expr {$yC + 0.5}]
     cut 2 9.0 [expr {$yC + 0.5}]
@@ -204,7 +187,7 @@ proc draw_fvf_mirror {} {
 
     # M5 and MB5r share a gate strap; MB5r and MB6 are diodes, MB6 on vss
     rect m1 [expr {$xL - 1.0}] [expr {$yM5 + 1.14}] [expr {$xL + 1.0}] [expr {$yMB - 1.14}]
-    mirror_tie -22.69 $xL [expr {$yMB - 1.30}] [expr {$yMB - 0.8}]
+    gate_tie -22.69 $xL [expr {$yMB - 1.30}] [expr {$yMB - 0.8}]
     rect m1 -18.44 [expr {$yMB + 0.76}] -18.18 [expr {$yM6 - 0.24}]
     rect m1 -18.70 [expr {$yM6 - 0.80}] -18.18 [expr {$yM6 - 0.34}]
     rect m1 -24.33 [expr {$yM6 - 0.15}] -22.56 [expr {$yM6 + 0.15}]
@@ -218,19 +201,19 @@ proc draw_fvf_mirror {} {
     # row D gates: cn bus below, vbn bus above, MNnc and MNn diodes
     rect m1 -12.55 [expr {$padD - 0.22}] -4.21 [expr {$padD + 0.08}]
     rect m1 -2.31 [expr {$padD - 0.22}] 6.03 [expr {$padD + 0.08}]
-    mirror_tie -19.9 -18.71 [expr {$padD - 0.08}] [expr {$yD - 1.8}]
-    mirror_strap [expr {$padD - 0.07}] {-19.2 -8.38 1.86}
+    gate_tie -19.9 -18.71 [expr {$padD - 0.08}] [expr {$yD - 1.8}]
+    strap [expr {$padD - 0.07}] {-19.2 -8.38 1.86}
     rect m1 6.45 [expr {$yD + 2.14}] 10.79 [expr {$yD + 2.44}]
-    mirror_strap [expr {$yD + 2.29}] {-13.95 8.0}
+    strap [expr {$yD + 2.29}] {-13.95 8.0}
     cut 1 -17.52 [expr {$yD + 1.6}]
     wire m2 -17.52 [expr {$yD + 1.6}] -17.52 [expr {$yD + 2.22}]
     wire m2 -17.52 [expr {$yD + 2.22}] -16.33 [expr {$yD + 2.22}]
     cut 1 -16.33 [expr {$yD + 2.22}]
 
     # row D: i1, r2, and vss down to the p-tap
-    mirror_strap $yD {-12.76 -4.0}
-    mirror_strap $yD {-2.52 6.24}
-    mirror_strap [expr {$yD - 1.0}] {-15.14 8.62}
+    strap $yD {-12.76 -4.0}
+    strap $yD {-2.52 6.24}
+    strap [expr {$yD - 1.0}] {-15.14 8.62}
     cut 2 -15.14 [expr {$yD - 1.0}]
     wire m3 -15.14 [expr {$yD - 1.0}] -15.14 [expr {$yD - 4.5}]
     cut_stack -15.14 [expr {$yD - 4.5}] 1 3

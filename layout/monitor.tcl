@@ -20,12 +20,6 @@ proc monitor_column {x y1 y2} {
     rect m1 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
 }
 
-# Horizontal Metal2 strap with a via1 on each listed column
-proc monitor_strap {y xs} {
-    wire m2 [tcl::mathfunc::min {*}$xs] $y [tcl::mathfunc::max {*}$xs] $y
-    foreach x $xs {cut 1 $x $y}
-}
-
 proc draw_monitor {} {
     # Rows: the NMOS row at yN over the substrate tie, the clamp chains at yS,
     # the gate tracks, then the PMOS row on vdds at yP under its well tie.
@@ -100,13 +94,13 @@ proc draw_monitor {} {
 
     # mg along the pads of MNr and MNf
     set yMg [expr {$yN + 4.22}]
-    monitor_strap $yMg {1.20 4.49 8.29 11.58}
+    strap $yMg {1.20 4.49 8.29 11.58}
 
     # mm, fd and vm tracks through the row
-    monitor_strap [expr {$yN - 1.0}] {3.10 3.80 5.88 6.90 8.98 9.68}
-    monitor_strap $yN {1.89 10.89}
+    strap [expr {$yN - 1.0}] {3.10 3.80 5.88 6.90 8.98 9.68}
+    strap $yN {1.89 10.89}
     wire m2 0.495 $yN 1.89 $yN
-    monitor_strap [expr {$yN + 1.0}] {0.51 12.27 17.83}
+    strap [expr {$yN + 1.0}] {0.51 12.27 17.83}
 
     # sources on vss down to the tie
     foreach x {2.59 6.39 10.19} {
@@ -198,9 +192,9 @@ proc draw_monitor {} {
     cut_stack 2.585 14.0 1 3
     wire m3 2.585 $yMg 2.585 14.0
     cut 2 2.585 $yMg
-    monitor_strap 16.5 {1.705 3.465}
+    strap 16.5 {1.705 3.465}
     rect m1 3.335 14.25 4.295 14.55
-    monitor_strap 14.9 {4.675 6.755}
+    strap 14.9 {4.675 6.755}
 
     # bias: b1 and b2 across, nb down to the chain
     rect m1 9.385 14.25 10.345 14.55
@@ -216,9 +210,9 @@ proc draw_monitor {} {
     cut 2 13.005 13.7
     wire m3 13.005 [expr {$yN + 1.0}] 13.005 13.7
     cut 2 13.005 [expr {$yN + 1.0}]
-    monitor_strap 13.7 {13.005 14.99}
-    monitor_strap 14.3 {13.515 15.5}
-    monitor_strap 14.9 {14.025 16.01}
+    strap 13.7 {13.005 14.99}
+    strap 14.3 {13.515 15.5}
+    strap 14.9 {14.025 16.01}
 
     # mode logic: en and pm straps, selb and sel out, vss and vdd
     rect m1 17.67 16.34 17.93 17.31
@@ -235,7 +229,7 @@ proc draw_monitor {} {
     }
 
     # selb: switch pad, logic, and down to its track
-    monitor_strap 16.0 {15.755 17.29}
+    strap 16.0 {15.755 17.29}
     cut 2 16.5 16.0
     cut 2 16.5 $ySelb
     cut 1 18.055 18.45

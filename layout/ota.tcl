@@ -14,15 +14,6 @@ proc ota_strap {y xs x} {
     foreach column $xs {cut 1 $column $y}
 }
 
-# Metal1 from a dummy's outer contact across to its gate contact
-proc ota_dummy_tie {column gate y1 y2} {
-    if {$column < $gate} {
-        rect m1 [expr {$column - 0.13}] $y1 [expr {$gate - 0.5}] $y2
-    } else {
-        rect m1 [expr {$gate + 0.5}] $y1 [expr {$column + 0.13}] $y2
-    }
-}
-
 # Drain columns of a row of fourteen fingers with a dummy at each end. Each of the six
 # drains is shared by two fingers, and order names its device from left to right (a or b).
 # Returns the columns of a and of b.
@@ -122,7 +113,7 @@ proc draw_ota {} {
         wire m2 [expr {-5.5 * $pN}] $yA [expr {5.5 * $pN}] $yA
         wire m2 [expr {-5.5 * $pN}] $yB [expr {5.5 * $pN}] $yB
         foreach side {-1 1} {
-            ota_dummy_tie [expr {$side * 7 * $pN}] [expr {$side * 6.5 * $pN}] [expr {$y + 3.8}] [expr {$pad + 0.08}]
+            gate_tie [expr {$side * 7 * $pN}] [expr {$side * 6.5 * $pN}] [expr {$y + 3.8}] [expr {$pad + 0.08}]
         }
         foreach {x strap} [list $xTail [expr {$y - 2.0}] $xN1 $y $xOut [expr {$y + 2.0}] $xInp $yA $xInn $yB] {
             cut 2 $x $strap
@@ -147,7 +138,7 @@ proc draw_ota {} {
     set padL [expr {$yL - 1.875 - 0.22}]
     rect m1 [expr {-5.5 * $pP - 1.3}] [expr {$padL - 0.08}] [expr {5.5 * $pP + 1.3}] [expr {$padL + 0.08}]
     foreach side {-1 1} {
-        ota_dummy_tie [expr {$side * 7 * $pP}] [expr {$side * 6.5 * $pP}] [expr {$padL - 0.08}] [expr {$yL - 1.7}]
+        gate_tie [expr {$side * 7 * $pP}] [expr {$side * 6.5 * $pP}] [expr {$padL - 0.08}] [expr {$yL - 1.7}]
     }
 
     # n1 and out up from the pair rows to the load; out on to the capacitor's bottom plate

@@ -1,6 +1,8 @@
 """Pieces shared by the project's signoff post steps and command benches."""
 
 import os
+import re
+import subprocess
 from pathlib import Path
 
 
@@ -31,3 +33,20 @@ def rail(suffix="", enable=True):
         lines.append(f"Ren{suffix} vsup{suffix} en{suffix} 1k")
         lines.append(f"Rpm{suffix} pm{suffix} 0 1k")
     return lines
+
+
+def run_ngspice(deck, error):
+    """ngspice in batch on a deck in its own folder, with its log beside it as DECK.log.
+
+    Returns the log's text. Any error line or a non-zero exit raises the caller's error class.
+    """
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=deck.parent,
+                            capture_output=True, text=True)
+    text = log.read_text() if log.exists() else ""
+    errors = [line.strip() for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise error(f"ngspice failed (exit {result.returncode}): "
+                    f"{'; '.join(errors) or result.stderr.strip()[-300:]}; see {log}")
+    return text

@@ -11,10 +11,9 @@ summed over them, and voltages are read on the first.
 
 import argparse
 import re
-import subprocess
 from pathlib import Path
 
-from tsense.bench import required
+from tsense.bench import required, run_ngspice
 from tsense.netlist import LEAVES, NetlistError, instance, mos_terminals, subcircuits, with_leaves
 
 PROBE = re.compile(r"@([a-z])\.((?:\w+\.)+)(\w+)\[(\w+)\]", re.IGNORECASE)
@@ -224,14 +223,7 @@ def build(deck_path, header, netlist_path, folder, cells="cells"):
 
 def run(deck):
     """Run ngspice on the deck in its folder and return the figures it printed."""
-    log = deck.with_suffix(".log")
-    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=deck.parent,
-                            capture_output=True, text=True)
-    text = log.read_text() if log.exists() else ""
-    errors = [line.strip() for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise DeckError(f"ngspice failed (exit {result.returncode}): "
-                        f"{'; '.join(errors) or result.stderr.strip()[-300:]}; see {log}")
+    text = run_ngspice(deck, DeckError)
     return [line.strip() for line in text.splitlines() if FIGURE.match(line)]
 
 

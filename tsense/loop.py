@@ -2,12 +2,11 @@
 
 import argparse
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from tsense.bench import rail, required
+from tsense.bench import rail, required, run_ngspice
 from tsense.netlist import logical_lines, with_leaves
 from tsense.wrdata import checked_pair, read_table
 
@@ -288,14 +287,8 @@ def run_bench(folder, header, netlist_path, top_path, cells="cells"):
     for name in LOOPS:
         (folder / f"{name}.dat").unlink(missing_ok=True)
 
-    log = folder / "loop.log"
-    result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=folder,
-                            capture_output=True, text=True)
-    text = log.read_text() if log.exists() else ""
-    errors = [line.strip() for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise LoopError(f"ngspice failed (exit {result.returncode}): "
-                        f"{'; '.join(errors) or result.stderr.strip()[-300:]}; see {log}")
+    log = deck.with_suffix(".log")
+    text = run_ngspice(deck, LoopError)
 
     # a core that never started still gives an ac answer, so check the bias first
     values = check_bias(text, log)

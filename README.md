@@ -158,7 +158,7 @@ Every leaf cell is drawn by a short Magic Tcl script of its own, `layout/CELL.tc
 | Cell | Area, µm² (sign-off's area figure in the run above) | Arrangement |
 |---|---|---|
 | ptat_core | 4035 (68 x 59.6 µm) | Nine HBTs in a 3 x 3 common centroid with Q1 in the middle. R1's two units between two dummy units. The eight PMOS sources in one row (D B A C A B C B A D, with A for MP1, B for MP2, C for MPc) and their cascodes above in the same order. MNd and MNc interdigitated (D d c c d D) with their cascodes above. Substrate ties around the array and along the NMOS rows. |
-| fvf_mirror | 1704 (43.2 x 39.5 µm) | M1 and M2 in one 14-finger row (B A B B A B between dummies), M3 and M4 likewise, M5 stacked with its bias replica, the bias chains beside, and the 28 µm MIM capacitor over the PMOS rows. `n5` is labelled for the loop bench. |
+| fvf_mirror | 1703 (43.2 x 39.5 µm) | M1 and M2 in one 14-finger row (B A B B A B between dummies), M3 and M4 likewise, M5 stacked with its bias replica, the bias chains beside, and the 28 µm MIM capacitor over the PMOS rows. `n5` is labelled for the loop bench. |
 | ota | 2827 | The input pair in two rows of 14 fingers with a dummy at each end (a b b a a b over b a a b b a, one centroid), the load in one row with dummies in its well, the tail as one three-finger device, and the 4 pF capacitor over all of them. |
 | out_stage | 14173 (119.6 x 118.5 µm) | The four 5 pF cap_cmim of the filter in a 2 x 2 tile over every device, bottom plates on vss. Under them, MNr and the two follower units in one row of two-finger units (D F R F F R F F R F F R F D, one centroid), Rout's 80 units in four rows of 20 with a dummy at each end, and the regulator, the sink and its cascode beside. |
 | startup | 347 | The six pull-up units in two rows in one well, the kick, hold and sense devices in the NMOS row. |

@@ -529,7 +529,7 @@ Every leaf cell is drawn, and each one's extracted netlist is what the rows abov
 | Cell | Area, µm² | Matching |
 |---|---|---|
 | ptat_core | 4035 | the nine HBTs in a 3 x 3 common centroid with Q1 in the middle, R1 between dummies, the PMOS sources and the NMOS copies interdigitated with dummies |
-| fvf_mirror | 1704 | M1 and M2, and M3 and M4, interdigitated between dummies, the 1.2 pF capacitor over the PMOS rows |
+| fvf_mirror | 1703 | M1 and M2, and M3 and M4, interdigitated between dummies, the 1.2 pF capacitor over the PMOS rows |
 | ota | 2827 | the input pair on one centroid and the load interdigitated, both with dummies, the 4 pF capacitor over them |
 | out_stage | 14173 | MNr and the follower units interdigitated at equal density, Rout's 80 units in four rows with dummies, the 20 pF filter over every device |
 | startup | 347 | none |
@@ -540,7 +540,7 @@ Every leaf cell is drawn, and each one's extracted netlist is what the rows abov
 
 ![out_stage](layout_out_stage.png)
 
-Each cell passes the kit's DRC deck and LVS in a configuration of its own, and the project's LU.b measurement within its own boundary, so the rule holds wherever the macro places it. The areas are sign-off's area figures.
+Each cell passes the kit's DRC deck and LVS in a configuration of its own, and the project's LU.b measurement within its own boundary, so the rule holds wherever the macro places it. The areas are sign-off's area figures in the clean-clone CI run of commit cf9cd1d.
 
 ## Porting from the reference mirror
 
