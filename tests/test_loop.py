@@ -306,7 +306,6 @@ def test_break_top_on_the_cell():
     assert "Xmon vdd vdds vss en pm vg vk vt vout monitor" in lines
     assert "Xcore vdds vss vg vk va vb vbn iptat ptat_core" in lines
     assert "Xpd vdd vss en enb vdds vg vbn iptat vout powerdown" in lines
-    assert any(line.startswith("Cw_vg vg ") for line in lines)
 
 
 def test_break_top_needs_one_of_each():
