@@ -62,6 +62,9 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py cells/%.sp
 	test -s $@ || { tail -20 build/layout/$*.log; echo "layout: magic wrote no $@"; exit 1; }
 	$(if $(filter $*,$(RESISTOR_CELLS)),$(PYTHON) layout/extblock.py $@)
 
+# the macro places the leaf cells' GDS, EXTBlock included
+build/layout/tsense.gds: $(filter-out build/layout/tsense.gds,$(GDS))
+
 # the project's own LU.b and wide-metal spacing measurement
 rules: $(GDS) $(PYTHON)
 	@status=0; for gds in $(GDS); do \

@@ -176,6 +176,10 @@ proc draw_monitor {} {
     rect m1 7.925 $padP 9.305 [expr {$padP + 0.16}]
     rect m1 8.575 12.8 9.075 [expr {$padP + 0.16}]
 
+    # vg tab between MPa's columns, where the macro's wire comes down
+    rect m1 7.305 13.1 7.605 14.05
+    cut_stack 7.455 13.9 1 3
+
     # vdds sources up to the well tie
     set topP [expr {$yP + 2.43}]
     monitor_column 1.005 [expr {$ySwitch + 0.93}] [expr {$yTap - 0.08}]

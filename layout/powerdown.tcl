@@ -81,6 +81,13 @@ proc draw_powerdown {} {
         rect m1 [expr {$x - 0.13}] $top [expr {$x + 0.13}] $yTap
     }
 
+    # Metal2 over the well tie, so the header's sources reach the vdd pin without the
+    # tie's narrow Metal1
+    wire m2 0.5 $yTap [expr {$xHeader - 2.72 + 0.68 * 8}] $yTap
+    for {set k 0} {$k <= 8} {incr k 2} {
+        cut 1 [expr {$xHeader - 2.72 + 0.68 * $k}] $yTap
+    }
+
     # vdds: the header's odd columns over to the clamps' well tie and sources
     set xs {}
     for {set k 1} {$k <= 7} {incr k 2} {
