@@ -107,9 +107,10 @@ model-sweep: $(PYTHON)
 datasheet: $(PYTHON) $(GDS) model-sweep
 	@sheet() { log=build/datasheet.$$1.log; shift; \
 	  signoff sim datasheet/tsense.toml "$$@" -j $(DATASHEET_JOBS) > $$log 2>&1 || { tail -20 $$log; exit 1; }; \
-	  grep -E '^(supply_step|currents|supply|levels_off|row) ' $$log || true; }; \
+	  grep -E '^(supply_step|currents|supply|levels_off|input_levels|row) ' $$log || true; }; \
 	sheet supply_step supply_step --corner tt && \
 	sheet levels_off levels_off --corner tt && \
+	sheet input_levels input_levels --corner tt,slow,fast && \
 	sheet currents currents --corner tt,fast && \
 	sheet currents_schematic currents --corner tt,fast --schematic --at schematic=1 \
 	  --out build/signoff/datasheet.sim.currents.schematic && \
@@ -118,16 +119,26 @@ datasheet: $(PYTHON) $(GDS) model-sweep
 	$(PYTHON) doc/plots/make_plots.py $(PLOT_OPTIONS)
 	$(PYTHON) -m tsense.characteristics tables --run "$(RUN_NAME)" $(TABLE_OPTIONS)
 
-# the fitted error over 300 mismatch runs at the slow corner, outside CI; its record is committed
-# and written even when a run fails or misses the limit
+# the fitted error over 300 mismatch runs at each of the slow and fast corners, outside CI; its record is
+# committed and written even when a run fails or misses the limit
 mismatch: $(PYTHON) $(GDS)
-	@signoff sim signoff/tsense.toml tempsweep --corner slow --samples $(MISMATCH_SAMPLES) -j $(DATASHEET_JOBS) \
+	@signoff sim signoff/tsense.toml tempsweep --corner slow,fast --samples $(MISMATCH_SAMPLES) -j $(DATASHEET_JOBS) \
 	  --out $(MISMATCH_OUT) > build/mismatch.log 2>&1; status=$$?; \
 	grep -E '^(row|tempsweep) ' build/mismatch.log | cut -c1-300; \
 	$(PYTHON) -m tsense.characteristics mismatch $(MISMATCH_OUT)/spec --samples $(MISMATCH_SAMPLES) \
-	  --run "$(MISMATCH_RUN)" \
+	  --corners slow,fast --run "$(MISMATCH_RUN)" \
 	  --record doc/records/mismatch.md || status=1; \
 	exit $$status
+
+# the fast corner's spread with one block's mismatch at a time, and the core's device groups, outside CI;
+# its record is committed. e.g. BLOCKS_OPTIONS="--out build/signoff/NAME.blocks" for a run folder of one's own
+.PHONY: mismatch-blocks
+mismatch-blocks: BLOCKS_RUN ?= make mismatch-blocks at commit $(shell git rev-parse --short HEAD 2>/dev/null)$(shell \
+  git diff --quiet HEAD -- cells benches signoff layout tsense 2>/dev/null || echo ' with uncommitted changes') on \
+  $(shell date +%F)
+mismatch-blocks: BLOCKS_OPTIONS ?=
+mismatch-blocks: $(PYTHON) $(GDS)
+	$(PYTHON) -m tsense.attribution run --samples 100 --jobs $(DATASHEET_JOBS) --run "$(BLOCKS_RUN)" $(BLOCKS_OPTIONS)
 
 # The monitor's corner curves at 1.2 V, fitted into tsense/monitor_coefficients.py. The exit status of
 # signoff sim is ignored, because the bench's post step reads the module being written and the slow and

@@ -68,9 +68,10 @@ let feeds_ua = (@n.xout.xmkq.nsg13_lv_pmos[ids] + @n.xout.xmsq.nsg13_lv_pmos[ids
 let powerdown_ua = idd_ua - core_ua - ota_ua - startup_ua - mirror_ua - stage_ua - monitor_ua
 let ib2_cascode_vsd_mv = (v(xmirror.i2) - v(xmirror.n5)) * 1e3
 
-* a dead core draws little, so it must not reach the figures
-if q1_ua < 1.5
-  echo "Error: the core is off, Q1 collector $&q1_ua uA"
+* A dead core draws little, so it must not reach the figures. The sensor then draws
+* under 1 uA, and about 20 uA or more while it runs.
+if idd_ua < 5
+  echo "Error: the sensor is off, supply current $&idd_ua uA"
 else
   echo "idd_ua = $&idd_ua"
   echo "header_drop_mv = $&header_drop_mv"

@@ -30,46 +30,53 @@ XCload vout 0 cap_cmim w=36.3u l=36.3u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) @q.x1.xcore.xq1.qnpn13g2[ic]
+save v(vout) i(vsup)
 
 * slope with en high
 dc temp -20 85 105
 meas dc vout_cold find v(vout) at=-20
 meas dc vout_hot find v(vout) at=85
-meas dc core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
+let idd = -i(vsup)
+meas dc idd_min min idd
 set sweep = $curplot
 
 * target from the operating point with en high
 op
 let target_v = v(vout)
 let slope_v_per_c = ({$sweep}.vout_hot - {$sweep}.vout_cold) / 105
-let core = vector(2)
-let core[0] = {$sweep}.core_min
-let core[1] = @q.x1.xcore.xq1.qnpn13g2[ic]
-let core_a = vecmin(core)
-print target_v slope_v_per_c core_a > enable_op.txt
+print target_v slope_v_per_c > enable_op.txt
 let slope_mv_per_c = slope_v_per_c * 1e3
-let core_ua = core_a * 1e6
+let least = vector(2)
+let least[0] = {$sweep}.idd_min
+let least[1] = -i(vsup)
+let idd_min_ua = vecmin(least) * 1e6
 echo "target_v = $&target_v"
 echo "slope_mv_per_c = $&slope_mv_per_c"
-echo "core_ua = $&core_ua"
+echo "idd_min_ua = $&idd_min_ua"
+
+* A dead core would leave vout at its target from the start, which reads as settled at
+* once. Only the parts with en high are judged, where the sensor draws about 20 uA or
+* more, and under 1 uA with its core dead.
+if idd_min_ua < 5
+  echo "Error: the sensor is off with en high, supply current $&idd_min_ua uA"
+end
 
 * 1 us off, then 150 us to see vout settle and stay
-save v(en) v(vout) @q.x1.xcore.xq1.qnpn13g2[ic]
+save v(en) v(vout) v(x1.vbn)
 tran 10n 161u 0 100n
 wrdata enable_1us.dat v(en) v(vout)
-meas tran core_off_1us_a find @q.x1.xcore.xq1.qnpn13g2[ic] at=11u
-let core_off_1us_na = core_off_1us_a * 1e9
-echo "core_off_1us_na = $&core_off_1us_na"
+meas tran vbn_off_1us_v find v(x1.vbn) at=11u
+let vbn_off_1us_mv = vbn_off_1us_v * 1e3
+echo "vbn_off_1us_mv = $&vbn_off_1us_mv"
 
 * 1 ms off, about as long as the power-down current bench waits before it reads
 alterparam hold=1m
 reset
-save v(en) v(vout) @q.x1.xcore.xq1.qnpn13g2[ic]
+save v(en) v(vout) v(x1.vbn)
 tran 10n 1.16m 0 100n
 wrdata enable_1ms.dat v(en) v(vout)
-meas tran core_off_1ms_a find @q.x1.xcore.xq1.qnpn13g2[ic] at=1.01m
-let core_off_1ms_na = core_off_1ms_a * 1e9
-echo "core_off_1ms_na = $&core_off_1ms_na"
+meas tran vbn_off_1ms_v find v(x1.vbn) at=1.01m
+let vbn_off_1ms_mv = vbn_off_1ms_v * 1e3
+echo "vbn_off_1ms_mv = $&vbn_off_1ms_mv"
 .endc
 .end

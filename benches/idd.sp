@@ -25,21 +25,22 @@ X1 vdd 0 en pm vout tsense
 XCload vout 0 cap_cmim w=36.3u l=36.3u
 
 .control
-save v(vout) v(vsup) i(vsup) @q.x1.xcore.xq1.qnpn13g2[ic]
+save v(vout) v(vsup) i(vsup)
 
 * from the operating point, bounded step to catch any ringing
 tran 50n 100u 0 100n
 meas tran isup_avg avg i(vsup) from=50u to=100u
-meas tran core_avg avg @q.x1.xcore.xq1.qnpn13g2[ic] from=50u to=100u
-meas tran core_min min @q.x1.xcore.xq1.qnpn13g2[ic] from=50u to=100u
 meas tran vout_avg avg v(vout) from=50u to=100u
+let idd = -i(vsup)
+meas tran idd_min min idd from=50u to=100u
 
-let core_ua = core_min * 1e6
-echo "core_ua = $&core_ua"
+let idd_min_ua = idd_min * 1e6
+echo "idd_min_ua = $&idd_min_ua"
 
-* a dead core draws little, so it must not reach the figure
-if core_ua < 1.5
-  echo "Error: the core is off, Q1 collector $&core_ua uA"
+* A dead core draws little, so it must not reach the figure. The sensor then draws
+* under 1 uA, and about 20 uA or more while it runs.
+if idd_min_ua < 5
+  echo "Error: the sensor is off, supply current $&idd_min_ua uA"
 else
   let idd_ua = -isup_avg * 1e6
   echo "idd_ua = $&idd_ua"
@@ -50,11 +51,12 @@ let pm_high = v(vsup)[0]
 alter vpm dc = $&pm_high
 tran 50n 100u 0 100n
 meas tran isup_monitor avg i(vsup) from=50u to=100u
-meas tran core_monitor min @q.x1.xcore.xq1.qnpn13g2[ic] from=50u to=100u
-let core_monitor_ua = core_monitor * 1e6
-echo "core_monitor_ua = $&core_monitor_ua"
-if core_monitor_ua < 1.5
-  echo "Error: the core is off in monitor mode, Q1 collector $&core_monitor_ua uA"
+let idd = -i(vsup)
+meas tran idd_monitor_min min idd from=50u to=100u
+let idd_monitor_min_ua = idd_monitor_min * 1e6
+echo "idd_monitor_min_ua = $&idd_monitor_min_ua"
+if idd_monitor_min_ua < 5
+  echo "Error: the sensor is off in monitor mode, supply current $&idd_monitor_min_ua uA"
 else
   let idd_monitor_ua = -isup_monitor * 1e6
   echo "idd_monitor_ua = $&idd_monitor_ua"

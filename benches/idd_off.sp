@@ -29,24 +29,22 @@ save v(vout) v(en) i(vsup) @q.x1.xcore.xq1.qnpn13g2[ic]
 
 * from the running operating point; the current is read from 1.1 to 1.3 ms, at least 1 ms after en falls
 tran 100n 1.3m 0 5u
-meas tran core_on find @q.x1.xcore.xq1.qnpn13g2[ic] at=9u
 meas tran idd_on find i(vsup) at=9u
 meas tran isup_off avg i(vsup) from=1.1m to=1.3m
 meas tran vout_off max v(vout) from=1.1m to=1.3m
 meas tran core_off max @q.x1.xcore.xq1.qnpn13g2[ic] from=1.1m to=1.3m
 
-let core_on_ua = core_on * 1e6
 let idd_on_ua = -idd_on * 1e6
 let vout_off_mv = vout_off * 1e3
 let core_off_na = core_off * 1e9
-echo "core_on_ua = $&core_on_ua"
 echo "idd_on_ua = $&idd_on_ua"
 echo "vout_off_mv = $&vout_off_mv"
 echo "core_off_na = $&core_off_na"
 
-* a sensor that never ran would read low for the wrong reason
-if core_on_ua < 1.5
-  echo "Error: the core was off before en fell, Q1 collector $&core_on_ua uA"
+* A sensor that never ran would read low for the wrong reason. Before en falls it
+* draws about 20 uA or more, and under 1 uA if its core is dead.
+if idd_on_ua < 5
+  echo "Error: the sensor was off before en fell, supply current $&idd_on_ua uA"
 else
   let idd_off_na = -isup_off * 1e9
   echo "idd_off_na = $&idd_off_na"

@@ -25,18 +25,19 @@ XCload vout 0 cap_cmim w=36.3u l=36.3u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) @q.x1.xcore.xq1.qnpn13g2[ic]
+save v(vout) i(vsup)
 
 * slope at this corner's supply
 dc temp -20 85 105
 meas dc vout_cold find v(vout) at=-20
 meas dc vout_hot find v(vout) at=85
-meas dc core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
+let idd = -i(vsup)
+meas dc idd_min min idd
 set sweep = $curplot
 
 * bias at the deck's temperature
 op
-let core_min = @q.x1.xcore.xq1.qnpn13g2[ic]
+let idd_min = -i(vsup)
 set bias = $curplot
 
 * The figures are an estimate from .noise, because ngspice's devices are silent in a transient.
@@ -52,16 +53,17 @@ let noise_v = onoise_total
 * figures
 let slope = ({$sweep}.vout_hot - {$sweep}.vout_cold) / 105
 let slope_mv_per_c = slope * 1e3
-let core = vector(2)
-let core[0] = {$sweep}.core_min
-let core[1] = {$bias}.core_min
-let core_ua = vecmin(core) * 1e6
+let least = vector(2)
+let least[0] = {$sweep}.idd_min
+let least[1] = {$bias}.idd_min
+let idd_min_ua = vecmin(least) * 1e6
 echo "slope_mv_per_c = $&slope_mv_per_c"
-echo "core_ua = $&core_ua"
+echo "idd_min_ua = $&idd_min_ua"
 
-* a dead core is quiet, so it must not reach the figures
-if core_ua < 1.5
-  echo "Error: the core is off, Q1 collector $&core_ua uA"
+* A dead core is quiet, so it must not reach the figures. The sensor then draws
+* under 1 uA, and about 20 uA or more while it runs.
+if idd_min_ua < 5
+  echo "Error: the sensor is off, supply current $&idd_min_ua uA"
 else
   if slope <= 0
     echo "Error: the output slope is $&slope_mv_per_c mV/degC"

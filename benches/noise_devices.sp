@@ -21,15 +21,16 @@ X1 vdd 0 en pm vout tsense
 XCload vout 0 cap_cmim w=36.3u l=36.3u
 
 .control
-* bias, with the core current printed so that a dead operating point shows
+* bias, with the supply current printed so that a dead operating point shows. The sensor
+* draws under 1 uA when its core is dead, and about 20 uA or more while it runs.
 op
-let core_ua = @q.x1.xcore.xq1.qnpn13g2[ic] * 1e6
-echo "core_ua = $&core_ua"
+let idd_ua = -i(vsup) * 1e6
+echo "idd_ua = $&idd_ua"
 
 * Every device's spectrum goes to noise_devices.raw for tsense.noise. The per-device
 * totals of the second plot are wrong for the kit's MOS models, so only noise1 is kept.
-if core_ua < 1.5
-  echo "Error: the core is off, Q1 collector $&core_ua uA"
+if idd_ua < 5
+  echo "Error: the sensor is off, supply current $&idd_ua uA"
 else
   noise v(vout) vsup dec 20 1 1g 1
   setplot noise1

@@ -45,59 +45,63 @@ Vloadp loadp 0 PULSE({vdd} 0 1u 1n 1n 10u 20u)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vsup) @q.x1.xcore.xq1.qnpn13g2[ic]
+save v(vout) v(vsup) i(vsup)
 
 * slope at this corner's supply
 dc temp -20 85 105
 meas dc vout_cold find v(vout) at=-20
 meas dc vout_hot find v(vout) at=85
-meas dc core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
+let idd = -i(vsup)
+meas dc idd_min min idd
 set sweep = $curplot
 
 * final value, load switch open
 op
 let vout_final = v(vout)
-let core_min = @q.x1.xcore.xq1.qnpn13g2[ic]
+let idd_min = -i(vsup)
 set final = $curplot
 
 * pre-charged 0.3 V above, read 1 us after the middle of the switch edge
 let level = vout_final + 0.3
 alter vhold dc = $&level
-save v(vout) v(cap) @q.x1.xcore.xq1.qnpn13g2[ic]
+save v(vout) v(cap) i(vsup)
 tran 0.5n 2.2u 0 2n
 meas tran cap_held find v(cap) at=0.98u
 meas tran vout_settled find v(vout) at=2.0005u
-meas tran core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
+let idd = -i(vsup)
+meas tran idd_min min idd
 set above = $curplot
 wrdata settle_above.dat v(vout) v(cap)
 
 * pre-charged 0.3 V below
 let level = {$final}.vout_final - 0.3
 alter vhold dc = $&level
-save v(vout) v(cap) @q.x1.xcore.xq1.qnpn13g2[ic]
+save v(vout) v(cap) i(vsup)
 tran 0.5n 2.2u 0 2n
 meas tran cap_held find v(cap) at=0.98u
 meas tran vout_settled find v(vout) at=2.0005u
-meas tran core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
+let idd = -i(vsup)
+meas tran idd_min min idd
 set below = $curplot
 wrdata settle_below.dat v(vout) v(cap)
 
 * monitor mode, the same two loads
 let pm_high = {$final}.v(vsup)
 alter vpm dc = $&pm_high
-save v(vout) @q.x1.xcore.xq1.qnpn13g2[ic]
+save v(vout) i(vsup)
 op
 let vout_final = v(vout)
-let core_min = @q.x1.xcore.xq1.qnpn13g2[ic]
+let idd_min = -i(vsup)
 set monitor = $curplot
 
 let level = vout_final + 0.3
 alter vhold dc = $&level
-save v(vout) v(cap) @q.x1.xcore.xq1.qnpn13g2[ic]
+save v(vout) v(cap) i(vsup)
 tran 0.5n 2.2u 0 2n
 meas tran cap_held find v(cap) at=0.98u
 meas tran vout_settled find v(vout) at=2.0005u
-meas tran core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
+let idd = -i(vsup)
+meas tran idd_min min idd
 set monitor_above = $curplot
 wrdata settle_monitor_above.dat v(vout) v(cap)
 
@@ -108,32 +112,34 @@ if level < 0
   let level = 0
 end
 alter vhold dc = $&level
-save v(vout) v(cap) @q.x1.xcore.xq1.qnpn13g2[ic]
+save v(vout) v(cap) i(vsup)
 tran 0.5n 2.2u 0 2n
 meas tran cap_held find v(cap) at=0.98u
 meas tran vout_settled find v(vout) at=2.0005u
-meas tran core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
+let idd = -i(vsup)
+meas tran idd_min min idd
 set monitor_below = $curplot
 wrdata settle_monitor_below.dat v(vout) v(cap)
 
 * figures
 let slope = ({$sweep}.vout_hot - {$sweep}.vout_cold) / 105
 let slope_mv_per_c = slope * 1e3
-let core = vector(7)
-let core[0] = {$sweep}.core_min
-let core[1] = {$final}.core_min
-let core[2] = {$above}.core_min
-let core[3] = {$below}.core_min
-let core[4] = {$monitor}.core_min
-let core[5] = {$monitor_above}.core_min
-let core[6] = {$monitor_below}.core_min
-let core_ua = vecmin(core) * 1e6
+let least = vector(7)
+let least[0] = {$sweep}.idd_min
+let least[1] = {$final}.idd_min
+let least[2] = {$above}.idd_min
+let least[3] = {$below}.idd_min
+let least[4] = {$monitor}.idd_min
+let least[5] = {$monitor_above}.idd_min
+let least[6] = {$monitor_below}.idd_min
+let idd_min_ua = vecmin(least) * 1e6
 echo "slope_mv_per_c = $&slope_mv_per_c"
-echo "core_ua = $&core_ua"
+echo "idd_min_ua = $&idd_min_ua"
 
-* a dead core sits still, so it must not reach the figure
-if core_ua < 1.5
-  echo "Error: the core is off, Q1 collector $&core_ua uA"
+* A dead core sits still, so it must not reach the figure. The sensor then draws
+* under 1 uA, and about 20 uA or more while it runs.
+if idd_min_ua < 5
+  echo "Error: the sensor is off, supply current $&idd_min_ua uA"
 else
   if slope <= 0
     echo "Error: the output slope is $&slope_mv_per_c mV/degC"

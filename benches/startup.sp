@@ -25,29 +25,36 @@ XCload vout 0 cap_cmim w=36.3u l=36.3u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) @q.x1.xcore.xq1.qnpn13g2[ic]
+save v(vout) i(vsup)
 
 * slope at full supply
 dc temp -20 85 105
 meas dc vout_cold find v(vout) at=-20
 meas dc vout_hot find v(vout) at=85
-meas dc core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
+let idd = -i(vsup)
+meas dc idd_min min idd
 set sweep = $curplot
 
 * target from the operating point, which takes the DC value of the supply
 op
 let target_v = v(vout)
 let slope_v_per_c = ({$sweep}.vout_hot - {$sweep}.vout_cold) / 105
-let core = vector(2)
-let core[0] = {$sweep}.core_min
-let core[1] = @q.x1.xcore.xq1.qnpn13g2[ic]
-let core_a = vecmin(core)
-print target_v slope_v_per_c core_a > startup_op.txt
+print target_v slope_v_per_c > startup_op.txt
 let slope_mv_per_c = slope_v_per_c * 1e3
-let core_ua = core_a * 1e6
+let least = vector(2)
+let least[0] = {$sweep}.idd_min
+let least[1] = -i(vsup)
+let idd_min_ua = vecmin(least) * 1e6
 echo "target_v = $&target_v"
 echo "slope_mv_per_c = $&slope_mv_per_c"
-echo "core_ua = $&core_ua"
+echo "idd_min_ua = $&idd_min_ua"
+
+* The target must come from a running sensor, which draws about 20 uA or more against
+* under 1 uA for a dead one. The ramps start with the sensor off and are judged by their
+* settling.
+if idd_min_ua < 5
+  echo "Error: the sensor is off at full supply, supply current $&idd_min_ua uA"
+end
 
 * The settling time counts from the end of the source's ramp, the moment it reaches vdd.
 save v(vsup) v(vout) v(x1.vk)

@@ -25,13 +25,14 @@ XCload vout 0 cap_cmim w=36.3u l=36.3u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) @q.x1.xcore.xq1.qnpn13g2[ic]
+save v(vout) i(vsup)
 
 * slope at this corner's supply
 dc temp -20 85 105
 meas dc vout_cold find v(vout) at=-20
 meas dc vout_hot find v(vout) at=85
-meas dc core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
+let idd = -i(vsup)
+meas dc idd_min min idd
 set sweep = $curplot
 
 * rail from 1.08 to 1.32 V at the deck's temperature
@@ -39,22 +40,24 @@ dc vsup 1.08 1.32 0.01
 wrdata supply.dat v(vout)
 meas dc vout_max max v(vout)
 meas dc vout_min min v(vout)
-meas dc core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
+let idd = -i(vsup)
+meas dc idd_min min idd
 
 let slope = ({$sweep}.vout_hot - {$sweep}.vout_cold) / 105
 let slope_mv_per_c = slope * 1e3
-let core = vector(2)
-let core[0] = {$sweep}.core_min
-let core[1] = core_min
-let core_ua = vecmin(core) * 1e6
+let least = vector(2)
+let least[0] = {$sweep}.idd_min
+let least[1] = idd_min
+let idd_min_ua = vecmin(least) * 1e6
 let shift_mv = (vout_max - vout_min) * 1e3
 echo "slope_mv_per_c = $&slope_mv_per_c"
-echo "core_ua = $&core_ua"
+echo "idd_min_ua = $&idd_min_ua"
 echo "shift_mv = $&shift_mv"
 
-* a dead core gives a flat output, so it must not reach the figure
-if core_ua < 1.5
-  echo "Error: the core is off, Q1 collector $&core_ua uA"
+* A dead core gives a flat output, so it must not reach the figure. The sensor then
+* draws under 1 uA, and about 20 uA or more while it runs.
+if idd_min_ua < 5
+  echo "Error: the sensor is off, supply current $&idd_min_ua uA"
 else
   if slope <= 0
     echo "Error: the output slope is $&slope_mv_per_c mV/degC"

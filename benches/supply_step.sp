@@ -26,40 +26,50 @@ XCload vout 0 cap_cmim w=36.3u l=36.3u
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vdd) @q.x1.xcore.xq1.qnpn13g2[ic]
+save v(vout) v(vdd) i(vsup)
 
 * slope at this corner's supply
 dc temp -20 85 105
 meas dc vout_cold find v(vout) at=-20
 meas dc vout_hot find v(vout) at=85
-meas dc core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
+let idd = -i(vsup)
+meas dc idd_min min idd
 set sweep = $curplot
 
 * both steps, from the operating point
 tran 5n 205u 0 20n
-meas tran core_min min @q.x1.xcore.xq1.qnpn13g2[ic]
 meas tran vdd_high avg v(vdd) from=100u to=104u
 meas tran vdd_low avg v(vdd) from=200u to=204u
 meas tran settled_up avg v(vout) from=100u to=104u
 meas tran settled_down avg v(vout) from=200u to=204u
 wrdata supply_step.dat v(vdd) v(vout)
 
+* Charging the pin's capacitance moves the supply current by some 9 uA during each edge,
+* so the sensor's own current is read before the first step and where each level has settled.
+let idd = -i(vsup)
+meas tran idd_before min idd from=0 to=5u
+meas tran idd_high min idd from=100u to=104u
+meas tran idd_low min idd from=200u to=204u
+
 * figures
 let slope = ({$sweep}.vout_hot - {$sweep}.vout_cold) / 105
 let slope_mv_per_c = slope * 1e3
-let core = vector(2)
-let core[0] = {$sweep}.core_min
-let core[1] = core_min
-let core_ua = vecmin(core) * 1e6
+let least = vector(4)
+let least[0] = {$sweep}.idd_min
+let least[1] = idd_before
+let least[2] = idd_high
+let least[3] = idd_low
+let idd_min_ua = vecmin(least) * 1e6
 let step_mv = (vdd_high - vdd_low) * 1e3
 echo "slope_mv_per_c = $&slope_mv_per_c"
-echo "core_ua = $&core_ua"
+echo "idd_min_ua = $&idd_min_ua"
 echo "step_mv = $&step_mv"
 
 * A step that did not reach the pin, or a dead core, would show no deviation, so neither may
-* reach the figures. The pin must see at least 110 mV of the 120 mV.
-if core_ua < 1.5
-  echo "Error: the core is off, Q1 collector $&core_ua uA"
+* reach the figures. The pin must see at least 110 mV of the 120 mV. A dead sensor draws
+* under 1 uA, and a running one about 20 uA or more.
+if idd_min_ua < 5
+  echo "Error: the sensor is off, supply current $&idd_min_ua uA"
 else
   if slope <= 0
     echo "Error: the output slope is $&slope_mv_per_c mV/degC"

@@ -23,7 +23,7 @@ X1 vdd 0 en pm vout tsense
 XCload vout 0 cap_cmim w=36.3u l=36.3u
 
 .control
-save v(vout) i(vsup) @q.x1.xcore.xq1.qnpn13g2[ic]
+save v(vout) i(vsup)
 set wr_singlescale
 set wr_vecnames
 * Swept from hot to cold: one mismatch draw in 300 at the slow corner found no operating
@@ -33,8 +33,12 @@ let idd_ua = -i(vsup) * 1e6
 wrdata tempsweep.dat v(vout) idd_ua
 meas dc idd_cold_ua find idd_ua at=-20
 meas dc idd_hot_ua find idd_ua at=85
-let core_ua = @q.x1.xcore.xq1.qnpn13g2[ic] * 1e6
-meas dc core_ua_min min core_ua
-echo "core_ua_min = $&core_ua_min"
+meas dc idd_min_ua min idd_ua
+
+* A dead core gives a flat output, so it must not reach the fit. The sensor then
+* draws under 1 uA, and about 20 uA or more while it runs.
+if idd_min_ua < 5
+  echo "Error: the sensor is off, supply current $&idd_min_ua uA"
+end
 .endc
 .end

@@ -157,6 +157,11 @@ The plan was reviewed before design work, and again later by a second reading of
      - high
      - Each slip in a drawn cell is planted in that cell's layout script and built with ``make layout``: the start-up's sense gate on vss, the monitor feed's gate on ``vk``, the output stage's ``nk`` clamp source on vss, and the power-down cell's vout clamp gate on ``en``. The slip in the top cell's wiring stays a netlist patch. Benches that probe devices run through ``tsense.deck``, which finds each probed device among a drawn cell's renumbered ones by its nets, also when a slip has put its gate or one end on another net.
      - The faults check of ``signoff/tsense.toml`` and of each cell's configuration.
+   * - W3
+     - ``signoff/tsense_macro.toml`` at every corner. The decks judged a dead core from ``@q.x1.xcore.xq1.qnpn13g2[ic]``. In the flat extraction of the drawn macro that device is named with its instance path, and sign-off rewrites node paths but not device probes, so the run would give no value.
+     - medium
+     - Every deck judges a dead core from the supply current at its own source, which no extraction renames: below 5 µA it prints an error. A running sensor draws about 20 µA or more at every corner, a dead one under 1 µA (``tests/test_dead_core.py`` reads the threshold in every guarded deck). The decks of the macro's rows (``tempsweep``, ``settle``, ``psrr``, ``noise`` and ``enable``) probe no device at all. Device probes stay only where a deck measures a device (``currents``, ``leakage``, ``monitor``, ``idd_off`` and the model's block deck), and those run only in configurations where each leaf is extracted on its own, through ``tsense.deck``.
+     - The ``fit_error``, ``settle``, ``psrr``, ``noise`` and ``enable`` rows of ``signoff/tsense_macro.toml``, and its planted top-layout slip ``ota_supply_left_out``, which the macro's ``fit_error`` row catches.
    * - W4
      - ``ota.toml``, ``out_stage.toml``, ``powerdown.toml`` and ``startup.toml``. ``settle.sp``, ``supply.sp`` and ``startup.sp`` included only the top cell, and the loop bench edited subcircuits that the handed netlist lacks when only the OTA is listed.
      - medium

@@ -317,22 +317,61 @@ def test_mismatch_runs_are_read_from_their_folders(tmp_path):
                                                        "slow sample 2": "Transient op failed, timestep too small"}
 
 
+def test_a_failed_fit_gives_its_own_reason(tmp_path):
+    place(tmp_path / "tempsweep/fast_sample_4/run.log", "doAnalyses: iteration limit reached\n")
+    place(tmp_path / "tempsweep/fast_sample_4/post.log",
+          "tsense.fit: tempsweep.dat: the sweep has no point at -20 degC\n")
+    place(tmp_path / "draw_q1/fast_sample_1/command.log", "tsense.attribution: ngspice failed (exit 1)\n")
+    assert characteristics.sample_errors(tmp_path) == {
+        "fast sample 4": "tempsweep.dat: the sweep has no point at -20 degC"}
+    assert characteristics.sample_errors(tmp_path, "draw_q1") == {"fast sample 1": "ngspice failed (exit 1)"}
+
+
+def test_mismatch_runs_are_split_by_corner():
+    runs = {"slow sample 1": 0.1, "fast sample 1": 0.2, "slow sample 2": "no convergence"}
+    assert characteristics.by_corner(runs, ["slow", "fast"]) == {
+        "slow": {"slow sample 1": 0.1, "slow sample 2": "no convergence"}, "fast": {"fast sample 1": 0.2}}
+    with pytest.raises(TableError, match="not a mismatch run at slow"):
+        characteristics.by_corner(runs, ["slow"])
+
+
+def test_corners_are_not_mixed_in_one_set():
+    with pytest.raises(TableError, match="mixed"):
+        characteristics.mismatch_figures({"slow sample 1": 0.1, "fast sample 2": 0.2}, 2, 2.0)
+
+
+def two_corners(slow, fast, samples):
+    return {corner: characteristics.mismatch_figures(runs, samples, 2.0)
+            for corner, runs in (("slow", slow), ("fast", fast))}
+
+
 def test_mismatch_record_is_read_back(tmp_path):
-    runs = {f"slow sample {number}": 0.1 * number for number in range(1, 8)} | {"slow sample 8": "no convergence"}
-    figures = characteristics.mismatch_figures(runs, 8, 2.0)
+    slow = {f"slow sample {number}": 0.1 * number for number in range(1, 8)} | {"slow sample 8": "no convergence"}
+    fast = {f"fast sample {number}": 0.05 * number for number in range(1, 9)}
     record = tmp_path / "mismatch.md"
-    record.write_text(characteristics.record_text(figures, "a run of commit abc1234", "signoff sim ..."))
+    record.write_text(characteristics.record_text(two_corners(slow, fast, 8), "a run of commit abc1234",
+                                                  "signoff sim ..."))
     run, lines = characteristics.read_record(record)
     assert run == "a run of commit abc1234"
-    assert "| worst fitted error | 0.7 (slow sample 7) | degC |" in lines
-    assert "| runs without a value | 1 (slow sample 8) |  |" in lines
-    assert "| mean | 0.4 | degC |" in lines
+    assert lines[0] == "| Figure | slow | fast | Unit |"
+    assert "| worst fitted error | 0.7 (slow sample 7) | 0.4 (fast sample 8) | degC |" in lines
+    assert "| runs without a value | 1 (slow sample 8) | 0 |  |" in lines
+    assert "| mean | 0.4 | 0.225 | degC |" in lines
+    assert "| slow sample 8 | no convergence |" in record.read_text()
 
 
-@pytest.mark.parametrize("old, new", [("| mean | 0.2 |", "| mean | n/a |"), ("| mean | 0.2 | degC |\n", ""),
+def test_the_record_names_its_generator_first(tmp_path):
+    text = characteristics.record_text(two_corners({"slow sample 1": 0.1, "slow sample 2": 0.3},
+                                                   {"fast sample 1": 0.2, "fast sample 2": 0.4}, 2), "a run", "x")
+    assert text.splitlines()[2] == characteristics.RECORD_NOTE
+
+
+@pytest.mark.parametrize("old, new", [("| mean | 0.2 | 0.3 |", "| mean | n/a | 0.3 |"),
+                                      ("| mean | 0.2 | 0.3 | degC |\n", ""),
+                                      ("| mean | 0.2 | 0.3 |", "| mean | 0.2 |"),
                                       ("From a run: ", "")])
 def test_a_garbled_mismatch_record_fails(tmp_path, old, new):
-    figures = characteristics.mismatch_figures({"slow sample 1": 0.1, "slow sample 2": 0.3}, 2, 2.0)
+    figures = two_corners({"slow sample 1": 0.1, "slow sample 2": 0.3}, {"fast sample 1": 0.2, "fast sample 2": 0.4}, 2)
     record = tmp_path / "mismatch.md"
     text = characteristics.record_text(figures, "a run", "signoff sim ...")
     assert old in text
@@ -351,14 +390,33 @@ def test_the_record_is_written_and_a_failed_run_fails(tmp_path, monkeypatch):
     place(tmp_path / "spec/tempsweep/slow_sample_1/post.log", "fit_error_c = 0.4\n")
     place(tmp_path / "spec/tempsweep/slow_sample_2/post.log", "fit_error_c = 0.6\n")
     place(tmp_path / "spec/tempsweep/slow_sample_3/run.log", "Error: Transient op failed, timestep too small\n")
+    for number, value in enumerate((0.2, 0.3, 0.5), 1):
+        place(tmp_path / f"spec/tempsweep/fast_sample_{number}/post.log", f"fit_error_c = {value}\n")
     record = tmp_path / "records" / "mismatch.md"
-    with pytest.raises(SystemExit, match="1 of 3 mismatch runs gave no value, first slow sample 3"):
+    with pytest.raises(SystemExit, match="1 of 6 mismatch runs gave no value, first slow sample 3"):
         characteristics.main(["mismatch", str(tmp_path / "spec"), "--samples", "3", "--run", "a run",
                               "--record", str(record)])
     text = record.read_text()
-    assert "`signoff sim signoff/tsense.toml tempsweep --corner slow --samples 3`" in text
-    assert "| worst fitted error | 0.6 (slow sample 2) | degC |" in text
+    assert "`signoff sim signoff/tsense.toml tempsweep --corner slow,fast --samples 3`" in text
+    assert "| worst fitted error | 0.6 (slow sample 2) | 0.5 (fast sample 3) | degC |" in text
     assert "| slow sample 3 | Transient op failed, timestep too small |" in text
+
+
+def test_a_corner_without_runs_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(Path(__file__).resolve().parents[1])
+    for number in (1, 2):
+        place(tmp_path / f"spec/tempsweep/slow_sample_{number}/post.log", "fit_error_c = 0.4\n")
+    with pytest.raises(SystemExit, match="0 mismatch runs"):
+        characteristics.main(["mismatch", str(tmp_path / "spec"), "--samples", "2", "--run", "a run",
+                              "--record", str(tmp_path / "mismatch.md")])
+
+
+def test_the_extracted_leaves_are_named(tmp_path, monkeypatch):
+    monkeypatch.chdir(Path(__file__).resolve().parents[1])
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "ptat_core"\nlayout = "x.gds"\n\n[[cell]]\nname = "ota"\n')
+    assert characteristics.extracted_words(config) == "ptat_core extracted"
+    assert characteristics.extracted_words("signoff/tsense.toml") == "every leaf cell extracted"
 
 
 def test_the_monitor_branch_is_tabled_and_summed(tmp_path):

@@ -253,8 +253,22 @@ def test_ranges_catch_a_missing_parameter():
 
 def test_a_dead_core_fails():
     blocks, supply, load, off, monitor = blocks_from(KNOWN)
+    blocks["idd_a"] = np.full_like(blocks["idd_a"], 0.57e-6)
+    with pytest.raises(ModelError, match="not running in temperature mode: its supply current is 0.57 uA"):
+        model.fit_parameters(blocks, supply, load, off, monitor, vdd=1.2)
+
+
+def test_a_core_that_dies_in_monitor_mode_fails():
+    blocks, supply, load, off, monitor = blocks_from(KNOWN)
+    monitor["idd_a"][0] = 0.66e-6
+    with pytest.raises(ModelError, match=f"not running in monitor mode: .* at {TEMPS[0]:g} degC, below 5 uA"):
+        model.fit_parameters(blocks, supply, load, off, monitor, vdd=1.2)
+
+
+def test_a_zero_block_current_from_a_running_sensor_fails():
+    blocks, supply, load, off, monitor = blocks_from(KNOWN)
     blocks["q1_a"] = np.zeros_like(blocks["q1_a"])
-    with pytest.raises(ModelError, match="not running"):
+    with pytest.raises(ModelError, match="block current is zero or reversed"):
         model.fit_parameters(blocks, supply, load, off, monitor, vdd=1.2)
 
 

@@ -238,7 +238,7 @@ def test_run_name_must_be_one_line(tmp_path):
 # post step of the monitor bench
 
 def test_op_values():
-    assert read_op(CASES / "monitor_op.txt") == {"vout_t": 0.3611, "vout_m": 0.355, "core_a": 2.623889e-6}
+    assert read_op(CASES / "monitor_op.txt") == {"vout_t": 0.3611, "vout_m": 0.355}
 
 
 def test_reading_halfway_to_slow():
@@ -266,8 +266,6 @@ def test_reading_in_signoff_dir(tmp_path):
 
 
 BAD_READINGS = {
-    ("monitor_op_dead.txt", "monitor_temperature.dat", "monitor_coefficients.py"):
-        "the core is off, Q1 collector 1.2 uA below 1.5 uA",
     ("monitor_op_garbled.txt", "monitor_temperature.dat", "monitor_coefficients.py"): "expected 'name = number'",
     ("monitor_op_no_vout_m.txt", "monitor_temperature.dat", "monitor_coefficients.py"): "no vout_m",
     ("absent.txt", "monitor_temperature.dat", "monitor_coefficients.py"): "cannot read the operating point",

@@ -290,9 +290,9 @@ def test_bad_mode_file_fails_the_command(name):
 
 def test_bad_second_reference_fails_the_command():
     result = run_settling("--start", "pm", CASES / "mode_rise.dat", CASES / "mode_fall.dat",
-                          "--reference", CASES / "mode_rise_op.txt", "--reference", CASES / "startup_op_dead.txt")
+                          "--reference", CASES / "mode_rise_op.txt", "--reference", CASES / "startup_op_no_slope.txt")
     assert result.returncode != 0
-    assert "startup_op_dead.txt" in result.stderr and "core is off" in result.stderr
+    assert "startup_op_no_slope.txt" in result.stderr and "no slope_v_per_c" in result.stderr
     assert "=" not in result.stdout
 
 
@@ -316,25 +316,19 @@ def test_bad_enable_fails_the_command(name):
 
 def test_reference_values():
     reference = read_reference(CASES / "startup_op.txt")
-    assert reference == {"target_v": 0.3673, "slope_v_per_c": 1.3e-3, "core_a": 3.1442e-6}
+    assert reference == {"target_v": 0.3673, "slope_v_per_c": 1.3e-3}
     check_reference(reference)
-
-
-def test_dead_reference_core():
-    with pytest.raises(SettlingError, match="core is off"):
-        check_reference(read_reference(CASES / "startup_op_dead.txt"))
 
 
 def test_falling_slope():
     with pytest.raises(SettlingError, match="slope"):
-        check_reference({"target_v": TARGET, "slope_v_per_c": -1.3e-3, "core_a": 3e-6})
+        check_reference({"target_v": TARGET, "slope_v_per_c": -1.3e-3})
 
 
 # bad input
 
 BAD_REFERENCES = {
     "absent.txt": "cannot read",
-    "startup_op_dead.txt": "core is off",
     "startup_op_garbled.txt": "name = number",
     "startup_op_no_slope.txt": "no slope_v_per_c",
 }

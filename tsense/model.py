@@ -35,6 +35,9 @@ LOAD_A = 0.5e-6
 # the core may carry this much more or less in monitor mode than the model's own current
 CORE_SHIFT = 0.01
 
+# A dead sensor draws under 1 uA and a running one about 20 uA or more, at every corner.
+ALIVE_IDD_A = 5e-6
+
 BLOCK_COLUMNS = ("q1_a", "iin_a", "iout_a", "vout_v", "idd_a", "r1_ohm", "rout_ohm")
 SUPPLY_COLUMNS = ("vout_v",)
 LOAD_COLUMNS = ("vout_v",)
@@ -143,11 +146,12 @@ def fit_parameters(blocks, supply, load, off, monitor, vdd):
     fit_monitor reads them.
     """
     temps = np.asarray(blocks["temp"], dtype=float)
+    check_running(temps, blocks["idd_a"], "temperature mode")
     q1 = np.asarray(blocks["q1_a"], dtype=float)
     iin = np.asarray(blocks["iin_a"], dtype=float)
     iout = np.asarray(blocks["iout_a"], dtype=float)
     if np.any(q1 <= 0) or np.any(iin <= 0) or np.any(iout <= 0):
-        raise ModelError("a block current is zero or reversed; the sensor is not running")
+        raise ModelError("a block current is zero or reversed")
 
     params = {}
     params["r1"], params["tcr1"], params["tcr2"] = resistor(temps, blocks["r1_ohm"], "R1")
@@ -182,6 +186,14 @@ def fit_parameters(blocks, supply, load, off, monitor, vdd):
     return params
 
 
+def check_running(temps, idd, mode):
+    idd = np.asarray(idd, dtype=float)
+    least = int(np.argmin(idd))
+    if not idd[least] >= ALIVE_IDD_A:
+        raise ModelError(f"the sensor is not running in {mode}: its supply current is {idd[least] * 1e6:.4g} uA "
+                         f"at {temps[least]:g} degC, below {ALIVE_IDD_A * 1e6:g} uA")
+
+
 def fit_monitor(core, monitor):
     """Monitor parameters from the runs with pm high, over the core's fitted parameters.
 
@@ -191,6 +203,7 @@ def fit_monitor(core, monitor):
     the threshold's quadratic in temperature takes what the subthreshold term leaves.
     """
     temps = np.asarray(monitor["temp"], dtype=float)
+    check_running(temps, monitor["idd_a"], "monitor mode")
     imon = np.asarray(monitor["imon_a"], dtype=float)
     gmon = np.asarray(monitor["gmon_s"], dtype=float)
     if np.any(imon <= 0) or np.any(gmon <= 0):

@@ -11,7 +11,6 @@ import numpy as np
 
 from tsense.bench import in_run_folder
 from tsense.fit import COLD_C, HOT_C, MATCH_C, FitError, fit_error, point_at
-from tsense.settling import ALIVE_A
 from tsense.wrdata import read_printed, read_table
 
 COEFFICIENTS_FILE = Path(__file__).resolve().with_name("monitor_coefficients.py")
@@ -26,7 +25,7 @@ CORNERS = ("ss", "tt", "ff")
 # Each curve comes from the sign-off corner below at 1.2 V. The corners slow and fast also
 # put the resistors, capacitors and HBT at wcs and bcs, so ss and ff carry the passives' spread too.
 SIGNOFF_CORNERS = {"ss": "slow", "tt": "tt", "ff": "fast"}
-OP_NAMES = ("vout_t", "vout_m", "core_a")
+OP_NAMES = ("vout_t", "vout_m")
 LEAST_POINTS = 5
 
 
@@ -154,9 +153,6 @@ def calibrated_temperature(temps, volts, vout):
 def reading(sweep_path, op_path, coefficients_path=COEFFICIENTS_FILE):
     temps, volts = read_table(sweep_path, "temp", ["v(vout)"], MonitorError)
     op = read_op(op_path)
-    if not op["core_a"] >= ALIVE_A:
-        raise MonitorError(f"{op_path}: the core is off, Q1 collector {op['core_a'] * 1e6:.4g} uA "
-                           f"below {ALIVE_A * 1e6:g} uA")
     coefficients = load_coefficients(coefficients_path)
 
     temp_c = calibrated_temperature(temps, volts, op["vout_t"])
@@ -250,7 +246,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     post = commands.add_parser("reading", help="the monitor bench's post step")
     post.add_argument("sweep", help="temperature-mode sweep, in SIGNOFF_DIR if set")
-    post.add_argument("op", help="vout_t, vout_m and core_a lines, in SIGNOFF_DIR if set")
+    post.add_argument("op", help="vout_t and vout_m lines, in SIGNOFF_DIR if set")
     post.add_argument("--coefficients", default=COEFFICIENTS_FILE, help="generated coefficient module")
     generate = commands.add_parser("coefficients", help="fit the corner curves and write their module")
     for corner in CORNERS:

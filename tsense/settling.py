@@ -11,8 +11,6 @@ from tsense.bench import in_run_folder
 from tsense.wrdata import read_printed, read_table
 
 BAND_C = 0.1
-# half of Q1's 3 uA design current
-ALIVE_A = 1.5e-6
 SUPPLY_TOLERANCE_V = 1e-6
 # en rings by a few mV after its edge, so the edge ends once en is within 1% of its level
 EDGE_TOLERANCE = 0.01
@@ -20,7 +18,7 @@ EDGE_TOLERANCE = 0.01
 # the solver's residue on a pm held still must not read as one.
 PM_SWING_V = 0.5
 DEFAULT_REFERENCE = "startup_op.txt"
-REFERENCE_NAMES = ("target_v", "slope_v_per_c", "core_a")
+REFERENCE_NAMES = ("target_v", "slope_v_per_c")
 
 
 class SettlingError(Exception):
@@ -41,9 +39,7 @@ def read_reference(path):
 
 
 def check_reference(reference):
-    if not reference["core_a"] >= ALIVE_A:
-        raise SettlingError(f"the reference core is off: Q1 collector {reference['core_a'] * 1e6:.4g} uA, "
-                            f"below {ALIVE_A * 1e6:g} uA")
+    # The deck that writes the reference has already judged a dead core by its supply current.
     if not reference["slope_v_per_c"] > 0:
         raise SettlingError(f"slope {reference['slope_v_per_c'] * 1e3:g} mV/degC; the output must rise with temperature")
 
@@ -164,7 +160,7 @@ def main(argv=None):
                         help="time from the end of the v(vsup) ramp (default), of en's last rising edge (v(en)) "
                              "or of pm's last edge in either direction (v(pm))")
     parser.add_argument("--reference", action="append",
-                        help="target_v, slope_v_per_c and core_a lines, once for every waveform or once for each "
+                        help="target_v and slope_v_per_c lines, once for every waveform or once for each "
                              f"in order, default {DEFAULT_REFERENCE}")
     arguments = parser.parse_args(argv)
     event = EVENTS[arguments.start]

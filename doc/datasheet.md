@@ -59,15 +59,19 @@ A delta-VBE core forces VT ln 8 across R1, so its current is proportional to abs
 
 with the sheet resistance cancelled in the ratio. R1 is two long units, whose contact heads are under 1 % of their resistance, while Rout is 80 short units of 0.5 by 1.95 µm, whose heads are about 12 %. The heads' temperature coefficient (-950 ppm/K against the body's +170 ppm/K) gives Rout / R1 a coefficient of about -1.4e-4 per K, which cancels the parabola that the HBT's ideality drift and the copies leave, so the fitted error is a few hundredths of a degree at every corner. A replica diode above Rout and a source follower at the same current density bring that voltage to `vout` with the follower's gate-source drop cancelled. A 20 pF capacitor on the node above Rout (`mout`) filters the noise of the many microamp copies and the rail's ripple, and a regulated cascode keeps the follower's drain one gate-source drop above vout. The mirror's feedback device M5 divides its input resistance by its intrinsic gain, so the core's output sees a few hundred ohms and the copy stays accurate at microamps. The power-down cell makes en's complement, switches the sensor's rail `vdds` with a PMOS header and clamps `vg`, `vbn`, `iptat` and `vout`. The monitor cell holds the process monitor and the mode switch that puts either the temperature follower's source `vt` or the monitor's on `vout` (Process monitor).
 
-## Ports
+## Pins
 
-| Port | Direction | Description |
-| --- | --- | --- |
-| vdd | supply | 1.08 to 1.32 V |
-| vss | supply | 0 V, also the substrate |
-| en | input | 1.2 V CMOS level from the same rail, high runs the sensor. Gates only. |
-| pm | input | 1.2 V CMOS level from the same rail, high puts the process monitor on vout. Gates only. |
-| vout | output | PTAT voltage, about 0.38 V and 1.24 mV/°C at 27 °C, into the ADC's 2 pF sampling capacitor. With pm high, the monitor voltage, about 0.33 V at typical and 27 °C. |
+The macro has five pins, all on metal at its edge (Layout below). Its netlist's port order is `vdd vss en pm vout`, as in `cells/tsense.spice`, the extracted netlist, the LEF and the xschem symbol `xschem/tsense.sym`.
+
+| Pin | Type | Direction | Levels | Metal, place |
+| --- | --- | --- | --- | --- |
+| vdd | supply | input | 1.08 to 1.32 V, the 1.2 V logic rail. It feeds only the power-down header and the mode logic, and draws the supply currents under Modes. | Metal4 strap along the top edge, pin at its west end |
+| vss | ground | input | 0 V, also the substrate | Metal3 strap along the bottom and west edges, pin at the south-west corner |
+| en | digital | input | CMOS from the same rail, high runs the sensor. It switches at 0.54 to 0.62 V over the corners, so a full-swing driver from the rail meets it with about 0.45 V to spare. It drives gates only. | Metal3, top edge |
+| pm | digital | input | CMOS from the same rail, high with en high puts the process monitor on vout. It switches at 0.53 to 0.63 V over the corners and drives gates only. | Metal3, top edge |
+| vout | analog | output | Temperature mode: 0.31 V at -20 °C to 0.45 V at 85 °C over the corners, about 1.24 mV/°C. Monitor mode: 0.24 V (fast, 85 °C) to 0.41 V (slow, -20 °C), 0.33 V at typical and 27 °C. Power-down: held at vss (under 1 µV at typical). It drives the ADC's 2 pF sampling capacitor, switched on with up to 0.3 V on it, and needs no other load. | Metal3, top edge |
+
+The input thresholds come from the `input_levels` deck of `make datasheet` at the three sign-off corners: each input ramps over 100 µs, and the threshold is where the power-down cell's inverter or the monitor's mode logic crosses half the rail. The temperature-mode range is the `tempsweep` bench of `signoff/tsense_macro.toml`, on the whole macro extracted, the monitor range the `monitor` bench and the power-down level the `levels_off` deck, all in the run named under Electrical characteristics.
 
 ## Operating conditions
 
@@ -82,7 +86,7 @@ with the sheet resistance cancelled in the ratio. R1 is two long units, whose co
 
 ## Electrical characteristics
 
-Every row of the specification is listed, then the rows of the project's own, with the worst, typical and best figure of the run named below and where each was taken. "Extracted cells" marks the rows of `signoff/tsense.toml`, where every leaf cell is simulated from its extracted layout and the top cell from its netlist with estimated wire loads between the blocks. Each drawn cell also has rows of its own in a configuration named after it, with every other block on its SPICE netlist (README, Results). The model rows compare the Verilog-A model with the extracted sensor. Stretch rows gate nothing. The noise figure is an estimate from `.noise`, because ngspice's devices make no noise in a transient.
+Every row of the specification is listed, then the rows of the project's own, with the worst, typical and best figure of the run named below and where each was taken. "Extracted cells" marks the rows of `signoff/tsense.toml`, where every leaf cell is simulated from its extracted layout and the top cell from its netlist. The macro's own rows, on its flat extraction with the wires between the blocks, are in the README (Results). Each drawn cell also has rows of its own in a configuration named after it, with every other block on its SPICE netlist (README, Results). The model rows compare the Verilog-A model with the extracted sensor. Stretch rows gate nothing. The noise figure is an estimate from `.noise`, because ngspice's devices make no noise in a transient.
 
 <!-- characteristics: generated by python3 -m tsense.characteristics, do not edit -->
 
@@ -482,7 +486,9 @@ Input resistance of the modified mirror and of the conventional peer, each in it
 
 ## Mismatch
 
-The 40 mismatch runs of the sign-off run are in the characteristics above. `make mismatch` runs the same temperature sweep with 300 fixed-seed mismatch runs at the slow corner, outside CI, and keeps the result in `doc/records/mismatch.md`.
+The 40 mismatch runs of the sign-off run are in the characteristics above. `make mismatch` runs the same temperature sweep with 300 fixed-seed mismatch runs at each of the slow and fast corners, outside CI, and keeps the result in `doc/records/mismatch.md`.
+
+At the fast corner the spread comes almost wholly from the core's NMOS diode MNd and its copy MNc, which hand the core current to the mirror's input in weak inversion. A threshold mismatch between them scales the copy by exp(ΔVth / n VT), a gain that changes with temperature, so the fit leaves part of it as curvature. With only MNd and MNc drawing mismatch the fitted error's standard deviation is 0.090 °C, against 0.073 °C with every block drawing. Next come their cascodes MNdc and MNcc (0.024 °C), Q1 (0.016 °C) and the mirror (0.015 °C), and every other block stays under 0.004 °C. These come from `make mismatch-blocks`, which sets the kit's `mm_ok=0` on every device outside one block or device group over 100 fixed seeds (`doc/records/mismatch_blocks.md`, with its run named there). Larger MNd and MNc, or running them nearer moderate inversion, would narrow the spread.
 
 <!-- mismatch: generated by python3 -m tsense.characteristics, do not edit -->
 
@@ -524,7 +530,13 @@ From the clean-clone CI run (bash .ci/run, empty HOME) of commit cf9cd1d on 2026
 
 ## Layout
 
-Every leaf cell is drawn, and each one's extracted netlist is what the rows above simulate. The top cell is not drawn yet, so the wiring between the blocks is an estimate.
+The macro `tsense` is 198.3 by 134.0 µm, 26,572 µm² (sign-off's area figure), against the 30,000 µm² allowed. `layout/tsense.tcl` places the drawn leaf cells and writes every wire between them by hand. Magic writes its GDS and its LEF (`build/layout/tsense.gds` and `tsense.lef` after `make layout`), and `xschem/tsense.sym` is its symbol.
+
+![tsense macro](layout_tsense.png)
+
+The output stage's 20 pF filter covers the whole of that cell with a Metal5 plate on vss, and its devices take only one corner of it. The free silicon under the plate holds the core in a band along the bottom and the start-up, monitor and power-down cells on the west side, all wired on Metal1 to Metal4, so the plate also shields them. The OTA and the mirror carry capacitors of their own and stand in a column to the east. The nets between the blocks run on Metal2 in two channels, one between the filter and that column and one along the top, and reach each cell's ports on Metal3 or Metal4. The vss strap runs along the bottom and west edges on Metal3 and also ties the filter's plate along its edge, and the vdd strap runs along the top edge on Metal4. On the macro extracted with its wire resistance, the largest drop from the vdd or vss pin to any device terminal of those nets is 0.51 mV at the fast corner and 85 °C (`supply_drop` row of `signoff/tsense_straps.toml`), against 1 mV.
+
+The macro passes the kit's DRC deck, LVS against `cells/tsense.spice` and sign-off's LEF check in `signoff/tsense_macro.toml`, and the project's LU.b measurement over the whole macro (`make rules`). Its own rows there run on the flat extraction, wires between the blocks included (README, Results).
 
 | Cell | Area, µm² | Matching |
 |---|---|---|
@@ -540,7 +552,7 @@ Every leaf cell is drawn, and each one's extracted netlist is what the rows abov
 
 ![out_stage](layout_out_stage.png)
 
-Each cell passes the kit's DRC deck and LVS in a configuration of its own, and the project's LU.b measurement within its own boundary, so the rule holds wherever the macro places it. The areas are sign-off's area figures in the clean-clone CI run of commit cf9cd1d.
+Each leaf cell also passes DRC and LVS in a configuration of its own, and LU.b within its own boundary, so the rule holds wherever the macro places it. The areas are sign-off's area figures.
 
 ## Porting from the reference mirror
 
@@ -563,7 +575,7 @@ The mirror is the modified FVF current mirror of N. Raj, "Low Voltage FVF Curren
 ## Known limits
 
 - The kit's HBT model is stated for VBE of 0.65 V and above. Q2 runs at 0.55 to 0.64 V above 27 °C, so the curvature there rests on the model beyond its stated range. The fitted error at 85 °C is zero by construction, but the bow between 27 and 85 °C should be confirmed on silicon.
-- Every leaf cell is drawn and extracted (capacitance only), but the top cell is not drawn yet, so the wiring between the blocks is an estimate: wire loads on `vg`, `vk`, `vbn`, `mout`, `vt`, `vout`, `enb` and `vdds`.
+- The rows of `signoff/tsense.toml` simulate each leaf cell's extraction with the top cell's netlist, which has no wiring between the blocks. The macro's own rows (`signoff/tsense_macro.toml`) run on its flat extraction with capacitance only, and only the strap drop uses the wire resistance.
 - The cancellation of the parabola rests on the rppd contact resistance, which the kit's model gives no corner and no mismatch. A contact resistance 30 % off its nominal value leaves a fitted error of at most 0.14 °C at the three corners, against 0.045 °C at its nominal value (`make contact` at commit ef18025, the contact resistance record in `doc/records`).
 - The noise figure is an estimate from `.noise` from 1 Hz, and its part below the flicker corner is flicker noise that averaging does not remove. The OTA's devices carry about 11 % of the output noise power at typical, against the 5 % that was aimed for, because the white part of it is set by the OTA's 3 µA and the supply current has no room for more.
 - The monitor's ss and ff curves come from sign-off's slow and fast corners, whose passives are at wcs and bcs, and are fitted at 1.2 V. A die with slow transistors and a low sheet resistance, or at another supply, reads a little differently (the `monitor` bench at the crossings, `doc/crossings.md`). The reading moves about 18 mV/V with vdd.

@@ -123,3 +123,7 @@ With `out_stage` extracted in `signoff/tsense.toml`, the `settle` deck found no 
 - The start-up's sense device XMNs was first drawn as four 2 µm fingers. That passed LVS, but the fingers simulate as separate narrow devices, which put the sense node higher, and the hold stack's leakage at fast and 85 °C rose from 0.0068 % to 0.0097 % of the pull-up current against the 0.01 % limit (`leakage` in the power-down configuration, before and after). It is one 8 µm finger, as in the netlist, and the extraction then reads 0.0068 %.
 - Rout's units at the generator's own 0.98 µm pitch failed EXTB.b, because the EXTBlock that the project adds around each unit left 0.08 µm between neighbours against 0.31 µm. They sit at a 1.3 µm pitch. The generator's Metal2 pads on 0.5 µm units were under Metal2's minimum area (M2.d, 175 errors in the kit's deck), so the units are drawn without them and joined on Metal1.
 - The monitor's planted slip first stopped the monitor bench instead of failing its row. With the slip, LVS fails and the extraction's inner nets lose their schematic names, so `tsense.deck` found no device for the feed's cascode. The inner nets `mg`, `s1` and `s2` are now labelled in the monitor's top cell, and the output stage's `nr`, `nd`, `nk`, `ns` and `ncs` likewise.
+
+## The macro's vdd feed dropped 1.6 mV
+
+The first drawing of the macro fed the power-down header, which carries the whole supply current, through one via of each level: Metal4 strap to Metal3, Metal3 to Metal2 and Metal2 to the header's Metal1, then along the 0.16 µm Metal1 of its well tie. On the macro extracted with its wire resistance, the largest drop from the vdd pin to a device terminal was 1.57 mV at the fast corner and 85 °C in monitor mode, against 1 mV (`supply_drop` bench of `signoff/tsense_straps.toml`). The kit's extraction rules give each via about 9 Ω, so the chain of single vias and the narrow tie alone made up most of it. The power-down cell now has a Metal2 strap over its well tie with a via on each of the header's source columns (1.17 mV), and the macro lands the vdd feed on it with two Metal2 vias and a 0.6 µm Metal3 run with eight Metal3 vias to the strap (0.51 mV, vss 0.39 mV).
