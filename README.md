@@ -1,12 +1,37 @@
 # tsense
 
-tsense is an on-die temperature sensor for an image sensor on IHP SG13G2. With its enable `en` high it gives the column ADC a PTAT voltage, about 0.32 V at -20 °C and 0.45 V at 85 °C, from the 1.2 V logic rail (1.08 to 1.32 V). The firmware fits a line through the readings at -20 and 85 °C, and the error left after that fit must stay within ±2.0 °C. With `pm` high as well, `vout` carries the process monitor instead: the gate-source voltage of a minimum-length NMOS at a PTAT current, which the firmware turns into a process index (-1 at the slow corner, 0 at typical, +1 at the fast corner) with `tsense.monitor`. With `en` low the sensor is powered down whatever `pm` is: every branch is off and `vout` is pulled to vss. The sensor has no trim, and its only logic is the inverter that makes en's complement and the gate that selects the mode.
+tsense is an on-die temperature sensor macro for an image sensor on IHP SG13G2, 198.3 by 134.0 µm (26,572 µm²). With its enable `en` high it gives the column ADC a PTAT voltage, about 0.32 V at -20 °C and 0.45 V at 85 °C, from the 1.2 V logic rail (1.08 to 1.32 V). The firmware fits a line through the readings at -20 and 85 °C, and the error left after that fit must stay within ±2.0 °C. With `pm` high as well, `vout` carries the process monitor instead: the gate-source voltage of a minimum-length NMOS at a PTAT current, which the firmware turns into a process index (-1 at the slow corner, 0 at typical, +1 at the fast corner) with `tsense.monitor`. With `en` low the sensor is powered down whatever `pm` is: every branch is off and `vout` is pulled to vss. The sensor has no trim, and its only logic is the inverter that makes en's complement and the gate that selects the mode.
+
+An integrator gets the GDS and the LEF that `make layout` writes (`build/layout/tsense.gds` and `tsense.lef`), the netlist `cells/tsense.spice` with its leaf cells, the xschem symbol `xschem/tsense.sym`, the Verilog-A model `model/tsense.va` and the datasheet `doc/datasheet.md`.
+
+![tsense macro, from make pictures](doc/layout_tsense.png)
+
+## Pins
+
+Every pin sits on metal at the macro's edge. The netlist's port order is `vdd vss en pm vout`.
+
+| Pin | Type | Direction | Levels | Metal, place |
+| --- | --- | --- | --- | --- |
+| vdd | supply | input | 1.08 to 1.32 V | Metal4 strap along the top edge |
+| vss | ground | input | 0 V, also the substrate | Metal3 strap along the bottom and west edges |
+| en | digital | input | CMOS from the same rail, high runs the sensor (threshold 0.54 to 0.62 V over the corners). Gates only. | Metal3, top edge |
+| pm | digital | input | CMOS from the same rail, high with en high puts the process monitor on vout (threshold 0.53 to 0.63 V). Gates only. | Metal3, top edge |
+| vout | analog | output | 0.31 to 0.45 V over -20 to 85 °C in temperature mode, 0.24 to 0.41 V in monitor mode, vss in power-down, into the ADC's 2 pF sampling capacitor | Metal3, top edge |
+
+The datasheet (Pins) gives where each level comes from.
+
+## Modes
 
 | en | pm | Mode | vout | Supply current, typical, 27 °C |
 |---|---|---|---|---|
 | high | low | temperature | PTAT voltage, 0.376 V and 1.24 mV/°C at 27 °C | 29.6 µA |
 | high | high | process monitor | MNm's gate-source voltage, 0.326 V at 27 °C | 34.3 µA |
 | low | either | power-down | pulled to vss | 0.38 nA |
+
+
+@@RESULTS@@
+
+## Design
 
 A delta-VBE core (npn13G2 at 1:8 with an rppd resistor and a five-transistor OTA) sets a current proportional to absolute temperature. A modified flipped-voltage-follower (FVF) mirror copies it at a gain of two into an output resistor of the same rppd film, whose short units cancel the output's curvature, a 20 pF capacitor on that node filters the noise and the rail's ripple, and a source follower drives the ADC's 2 pF sampling capacitor. The mirror's feedback device M5 divides the mirror's input resistance by its intrinsic gain, so the core's output node sees about 470 Ω at typical where a conventional FVF mirror of the same devices shows 28 kΩ (the `mirror_rin` bench in the run below). A power-down cell switches the sensor's own rail `vdds` with a PMOS header and clamps the bias nets. The monitor cell holds the process monitor's own branch and follower and the mode switch, two CMOS switches that put either follower's source on `vout`.
 
@@ -32,16 +57,6 @@ A delta-VBE core (npn13G2 at 1:8 with an rppd resistor and a five-transistor OTA
                                                   | mode switch       |
                                                   +-------------------+
 ```
-
-## Ports
-
-| Port | Direction | Description |
-| --- | --- | --- |
-| vdd | supply | 1.08 to 1.32 V |
-| vss | supply | 0 V, also the substrate |
-| en | input | 1.2 V CMOS level from the same rail. High runs the sensor, low powers it down. It drives gates only. |
-| pm | input | 1.2 V CMOS level from the same rail. High puts the process monitor on vout, low the temperature. It drives gates only and does nothing while en is low. |
-| vout | output | PTAT voltage into the 2 pF sampling capacitor, 0.367 V and 1.26 mV/°C at 27 °C (typical, `tempsweep` bench of the run below). In monitor mode the monitor voltage, 0.238 V (fast, 85 °C) to 0.411 V (slow, -20 °C) at the sign-off corners (`monitor` bench). |
 
 ## Results
 
@@ -149,11 +164,13 @@ Outside CI, `make crossings` was not run again on this version, so `doc/crossing
 
 `model/tsense.va` is an event-free Verilog-A model of the sensor for OpenVAF, with the ports `vdd vss en pm vout`. It computes the core current as n VT ln 8 / R1 with an ideality that drifts linearly with temperature, scales it by the copy ratio, the mirror's gain and Rout, which has first- and second-order temperature coefficients of its own taken from the output stage's own Rout, adds the follower's offset and a supply term, and drives `vout` through the follower's output resistance while drawing the supply current. A smooth step of en against half the supply, with no event, blends that into power-down, where it draws its off current and pulls `vout` to vss. A second smooth step, of pm, blends in monitor mode, where `vout` follows the monitor's own equation: a threshold with first- and second-order temperature terms plus nm VT ln(I / I(27 °C)) at the model's PTAT current and a supply term, behind the monitor follower's output resistance, with monitor mode's own supply current. The `model` bench (`python3 -m tsense.model`) wires the leaf blocks itself, with an ammeter at every boundary, and takes each parameter from those block simulations at the corner, the off current and pull-down from runs with en low, and the monitor's parameters from runs with pm high (nm is MNm's own current over its conductance at 27 °C). It then compiles the model and sweeps it beside the transistor sensor from -20 to 85 °C in both modes. It prints `error_c`, the worst difference of the two outputs in temperature mode in degrees through the transistors' slope, and `monitor_error_mv`, the worst difference in monitor mode in millivolts, with the model's own fitted error and every parameter. The block simulations never use the top cell, so a wiring slip there shows as a disagreement, which is what the second planted fault checks.
 
-`doc/datasheet.md` is the integrator's document. Its characteristics, model, operating-point, current, supply and rejection tables and its plots are generated by `make datasheet` from the last full run and the datasheet decks, the model's -40 to 125 °C sweeps by `make model-sweep`, and the 300-run mismatch record by `make mismatch`.
+`doc/datasheet.md` is the integrator's document. Its characteristics, model, operating-point, current, supply and rejection tables and its plots are generated by `make datasheet` from the last full run and the datasheet decks, the model's -40 to 125 °C sweeps by `make model-sweep`, and the mismatch records by `make mismatch` and `make mismatch-blocks`.
 
 ## Drawn cells
 
-Every leaf cell is drawn by a short Magic Tcl script of its own, `layout/CELL.tcl`, from the kit's device generators, with the kit's own `npn13G2` cell for the HBTs. The few procedures they share (rectangles, vias and via stacks, wires, taps, port labels and the placement of one generated device) are in `layout/common.tcl`. `make layout` writes each GDS to `build/layout/` and adds the EXTBlock layer over the rppd units of `ptat_core` and `out_stage` (`layout/extblock.py`), because Magic writes rppd without it. The top cell is not drawn yet, so it keeps estimated wire loads on the nets between the blocks.
+Every leaf cell is drawn by a short Magic Tcl script of its own, `layout/CELL.tcl`, from the kit's device generators, with the kit's own `npn13G2` cell for the HBTs. The few procedures they share (rectangles, vias and via stacks, wires, taps, port labels and the placement of one generated device) are in `layout/common.tcl`. `make layout` writes each GDS to `build/layout/` and adds the EXTBlock layer over the rppd units of `ptat_core` and `out_stage` (`layout/extblock.py`), because Magic writes rppd without it. `layout/tsense.tcl` then draws the macro from the leaf cells' GDS: it places each cell and writes each wire between them, with no router, and Magic writes the macro's GDS and LEF.
+
+The output stage's filter covers that cell with a Metal5 plate on vss, and its devices fill only one corner, so the core and the start-up, monitor and power-down cells sit under the plate, wired on Metal1 to Metal4. The OTA and the mirror carry capacitors of their own and stand in a column to the east. The nets between the blocks run on Metal2 in a channel between the filter and that column and in a second one along the top, and reach the cells' ports on Metal3 or Metal4. vss runs as a Metal3 strap along the bottom and west edges and also ties the filter's plate, and vdd as a Metal4 strap along the top. The power-down header carries the whole supply current, so its feed from the vdd strap has rows of vias (design-failure notes).
 
 | Cell | Area, µm² (sign-off's area figure in the run above) | Arrangement |
 |---|---|---|
@@ -190,10 +207,11 @@ Each fault is a patch in `tests/faults/` that sign-off applies to a copy of the 
 | Fault | Configuration | Slip | Caught by |
 |---|---|---|---|
 | startup_sense_gate | tsense, startup | the drawn start-up sense device's gate strapped to vss in place of vbn | `function_tt`, because the kick device keeps pulling `vg` and the core current bends. At the fast corner the slip turns the output's slope negative and the fit step stops with no figure, which sign-off counts as no value, so the fault is judged on the typical corner's row. |
-| follower_feed_on_vk | tsense | the top cell wires the output stage's `vg` pin to the core's cascode bias `vk` (a netlist patch, because the top is not drawn) | `model`, because the output stage's two small feeds then run several times above their 0.28 µA, the regulator MNa passes the excess into the follower's source in place of follower current, and vout rises by about 6 mV, which the block simulations behind the model never see and the two-point fit mostly takes out |
+| follower_feed_on_vk | tsense | the top cell wires the output stage's `vg` pin to the core's cascode bias `vk` (a netlist patch, because `signoff/tsense.toml` simulates the top cell from its netlist) | `model`, because the output stage's two small feeds then run several times above their 0.28 µA, the regulator MNa passes the excess into the follower's source in place of follower current, and vout rises by about 6 mV, which the block simulations behind the model never see and the two-point fit mostly takes out |
 | nk_clamp_on_vss | tsense | the drawn output stage's `nk` clamp with its source strapped to the substrate tie in place of the follower's source | `clamp_leakage` at the fast corner, because the clamp then leaks with about 0.8 V across it into vss |
 | monitor_feed_on_vk | tsense, monitor | the drawn monitor's PTAT feed MPa with its gate bar strapped to the `vk` track in place of `vg` | `monitor_tt`, because the feed then runs many times its 2 µA, MNm's gate-source voltage rises by about 110 mV at typical, and the index reads about -2 |
 | vout_clamp_on_en | powerdown | the drawn power-down cell's vout clamp with its gate dropped onto the `en` track in place of `enb` | `clamp_leakage`, because the clamp is then on while the sensor runs and pulls its net down with several times the follower sink's current |
+| ota_supply_left_out | tsense_macro | the top layout leaves out the OTA's vdds feed, so the OTA has no supply | `fit_error` on the whole macro extracted, at the fast corner, where the core then runs without its loop |
 | core_ties_left_out | ptat_core | the substrate ties around the HBT array left out of the layout script | `make rules`, which reports LU.b violations at the HBTs |
 
 All six were caught in the run of the results above (the faults checks passed in `signoff/tsense.toml` and in the configurations of the core, the start-up, the power-down cell and the monitor). In `signoff/tsense.toml`, `startup_sense_gate` gave 21.5 °C on `function_tt`, `follower_feed_on_vk` 2.0 to 6.4 °C on `model` against its 0.4 °C limit, `nk_clamp_on_vss` 0.11 % at the fast corner on `clamp_leakage` against 0.01 %, and `monitor_feed_on_vk` an index magnitude of 1.75 to 2.12 in the 40 mismatch runs of `monitor_tt` against 0.3. In their cells' configurations, `vout_clamp_on_en` gave 557 to 650 % on `clamp_leakage`, `startup_sense_gate` 21.5 °C and `monitor_feed_on_vk` 1.80 to 2.17.
@@ -204,19 +222,20 @@ The project needs these on the machine:
 
 - `signoff`, the sign-off command. It runs the benches at the typical, slow and fast corners with a 40-run fixed-seed mismatch set at the slow corner, and holds each figure to the specification and to the project's own rows. For the drawn cells it also runs DRC, LVS and extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 - ngspice 45 with OSDI, OpenVAF for the Verilog-A model, and the IHP SG13G2 PDK under `$PDK_ROOT`.
-- Magic, KLayout and netgen, for the layout, DRC and LVS.
+- Magic, KLayout and netgen, for the layout, DRC and LVS, and xschem for the symbol's test.
 - Python 3 with numpy, scipy, pytest, matplotlib and the `klayout` module. The Makefile installs them in a virtual environment in `build/venv`.
 
 ## Use
 
 | Command | What it does |
 | --- | --- |
-| `make` | the drawn core's layout if it is missing, then the typical temperature sweep with its fit figures and the sweep table |
-| `make layout` | the GDS of the drawn core in `build/layout/` |
+| `make` | the layouts if they are missing, then the typical temperature sweep with its fit figures and the sweep table |
+| `make layout` | the GDS of every leaf cell and of the macro, and the macro's LEF, in `build/layout/` |
 | `make test` | pytest, `make rules` on the GDS, `signoff run` on each configuration in `signoff/` with the pending list, then `make datasheet` |
 | `make model-sweep` | the Verilog-A model alone from -40 to 125 °C in 0.5 °C steps, with each corner's parameters from the last full run, in `build/model/` |
 | `make datasheet` | the model sweeps, the datasheet decks (supply step, branch currents, power-down levels, supply change at three temperatures), the plots in `doc/plots/` and the generated tables of `doc/datasheet.md`, from the last full run |
-| `make mismatch` | `tempsweep` with 300 fixed-seed mismatch runs at the slow corner, recorded in `doc/records/mismatch.md` (outside CI) |
+| `make mismatch` | `tempsweep` with 300 fixed-seed mismatch runs at each of the slow and fast corners, recorded in `doc/records/mismatch.md` (outside CI) |
+| `make mismatch-blocks` | `tempsweep` at the fast corner over 100 fixed seeds with the mismatch of one block, or of one group of the core's devices, at a time, recorded in `doc/records/mismatch_blocks.md` (outside CI) |
 | `make crossings` | every bench at the crossings of the specification's ranges that sign-off does not run, written to `doc/crossings.md` (outside CI) |
 | `make pictures` | the layout pictures in `doc/` |
 | `make monitor-coefficients` | the monitor's ss, tt and ff curves at 1.2 V from the `monitor` bench at the three sign-off corners, written to `tsense/monitor_coefficients.py` (run again after any change in the monitor's path) |
@@ -229,14 +248,15 @@ Every target that runs a configuration builds the layouts it reads first. `.ci/r
 | --- | --- |
 | `cells/` | one hand-written SPICE subcircuit per block, and the top cell `tsense` |
 | `benches/` | the ngspice decks, one per row of the specification or of the project's own, and the datasheet's decks |
-| `layout/` | one Magic script per drawn cell and their shared procedures, the EXTBlock step and the picture script |
+| `layout/` | one Magic script per drawn cell and for the macro, their shared procedures, the EXTBlock step and the picture script |
+| `xschem/` | the macro's symbol and its xschemrc |
 | `tsense/` | Python product code: the two-point fit, the process index with its generated corner curves, the loop-gain bench, the start-up and enable timing, the layout rule measurement, the model bench with its parameter fitting, the datasheet's tables, and the pieces these share (table reading, the run folder, the benches' supply network) |
 | `model/` | the Verilog-A model of the sensor |
 | `datasheet/` | the configuration of the decks behind the datasheet's own tables |
 | `tests/` | pytest tests, with their own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations, the copies of the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners and the script that writes their table |
-| `doc/` | the datasheet with its plots, the design review table, the design-failure notes, the crossing table, the mismatch record and the layout pictures |
+| `doc/` | the datasheet with its plots, the design review table, the design-failure notes, the crossing table, the mismatch records and the layout pictures |
 
 ## Design notes
 

@@ -127,3 +127,7 @@ With `out_stage` extracted in `signoff/tsense.toml`, the `settle` deck found no 
 ## The macro's vdd feed dropped 1.6 mV
 
 The first drawing of the macro fed the power-down header, which carries the whole supply current, through one via of each level: Metal4 strap to Metal3, Metal3 to Metal2 and Metal2 to the header's Metal1, then along the 0.16 µm Metal1 of its well tie. On the macro extracted with its wire resistance, the largest drop from the vdd pin to a device terminal was 1.57 mV at the fast corner and 85 °C in monitor mode, against 1 mV (`supply_drop` bench of `signoff/tsense_straps.toml`). The kit's extraction rules give each via about 9 Ω, so the chain of single vias and the narrow tie alone made up most of it. The power-down cell now has a Metal2 strap over its well tie with a via on each of the header's source columns (1.17 mV), and the macro lands the vdd feed on it with two Metal2 vias and a 0.6 µm Metal3 run with eight Metal3 vias to the strap (0.51 mV, vss 0.39 mV).
+
+## A monitor draw without the top cell's wire loads
+
+Once the estimated wire loads left the top cell's netlist, the `monitor` bench's mismatch draw 22 at typical found no operating point at 85 °C, the first point of its sweep ("Transient op failed, timestep too small"), so `monitor_tt` gave no value in `signoff/tsense.toml`. The same draw converged with the earlier netlist and its loads, and with the shunt on every node at 100 GΩ instead of 1 TΩ (ngspice on that draw's deck, each way). The bench now sets 100 GΩ itself, as the monitor's own configuration does. Its figures are voltages, which 4 pA into a node cannot move.
