@@ -181,6 +181,7 @@ The output stage's filter covers that cell with a Metal5 plate on vss, and its d
 | startup | 347 | The six pull-up units in two rows in one well, the kick, hold and sense devices in the NMOS row. |
 | powerdown | 134 | The header as one eight-finger device in the vdd well with the inverter, the `vg` and `iptat` clamps in a `vdds` well of their own, the NMOS clamps on the header's `enb` gate strip. |
 | monitor | 393 | MNm's four fingers split 1 + 2 + 1 around its replica's two, with the follower's halves at the ends (one centroid), the follower's sink beside, the mode logic in a vdd well of its own. |
+| tsense, the macro | 26572 (198.3 x 134.0 µm) | The output stage in the west with the core and the three small cells under its filter, the OTA and the mirror in a column to the east, a Metal2 channel between them and one along the top, the vss strap along the bottom and west edges and the vdd strap along the top. |
 
 ![ptat_core](doc/layout_ptat_core.png)
 
@@ -196,7 +197,7 @@ The output stage's filter covers that cell with a Metal5 plate on vss, and its d
 
 ![monitor](doc/layout_monitor.png)
 
-The pictures are made by `make pictures` (`layout/picture.py`). Each cell has a configuration of kind analog, named after it, that judges DRC in the kit's KLayout deck, LVS, and its rows on the extracted cell with every other block on its netlist: `fit_error` for the core, `mirror_rin` for the mirror, `core_loop` for the OTA, `settle` for the output stage, `startup` (and the fitted error at typical) for the start-up, `startup` with en tied to the rail, `clamp_leakage`, `idd_off` and `enable` for the power-down cell, and `settle`, the monitor rows and `mode_change` for the monitor. In `signoff/tsense.toml` every leaf has its `layout` key with `parasitics = "c"`, so every row of the sensor runs with every leaf extracted. Benches that probe a device by name (`leakage`, `monitor`, the model bench and the datasheet's `currents` deck) run through `python3 -m tsense.deck`, because the extraction renumbers a drawn cell's devices. It finds each probed device among them by its model, length and nets, and sums a multi-finger device over its fingers.
+The pictures are made by `make pictures` (`layout/picture.py`). Each cell has a configuration of kind analog, named after it, that judges DRC in the kit's KLayout deck, LVS, and its rows on the extracted cell with every other block on its netlist: `fit_error` for the core, `mirror_rin` for the mirror, `core_loop` for the OTA, `settle` for the output stage, `startup` (and the fitted error at typical) for the start-up, `startup` with en tied to the rail, `clamp_leakage`, `idd_off` and `enable` for the power-down cell, and `settle`, the monitor rows and `mode_change` for the monitor. In `signoff/tsense.toml` every leaf has its `layout` key with `parasitics = "c"`, so every row of the sensor runs with every leaf extracted. Benches that probe a device by name (`leakage`, `monitor`, the model bench and the datasheet's `currents` deck) run through `python3 -m tsense.deck`, because the extraction renumbers a drawn cell's devices. It finds each probed device among them by its model, length and nets, and sums a multi-finger device over its fingers. The macro's configuration, `signoff/tsense_macro.toml`, lists every cell with a layout on `tsense` alone, so its rows run on the macro's flat extraction, where devices carry their instance paths in their names. Its decks therefore probe no device, and every deck judges a dead core from the supply current at its own source (design review W3). Magic writes the macro's LEF, which that configuration checks, and `tests/test_symbol.py` has xschem netlist a testbench that uses `xschem/tsense.sym` and checks the instance line against the netlist's port order.
 
 `make rules` runs the project's own measurement of two of the kit's rules on the GDS just written (`python3 -m tsense.rules`): every part of an N+ area outside a well lies within 20 µm of a contacted substrate tie (LU.b), and the wide-metal spacing on Metal1 to Metal5 and TopMetal2. It prints its counts and fails on a violation, a missing or unreadable file, an empty cell, or a missing Activ or Metal1 layer. The kit's deck does not flag two wide lines side by side, which `signoff/pending` lists as a `tool:` row, so our script measures those pairs with shielding off.
 
