@@ -29,11 +29,127 @@ The datasheet (Pins) gives where each level comes from.
 | low | either | power-down | pulled to vss | 0.38 nA |
 
 
-@@RESULTS@@
+## Results
+
+The tables below are `spec/table.md` from `make test` (which runs `signoff run` on each configuration in `signoff/`) in a fresh clone of commit 34a080b with an empty HOME, run with `bash .ci/run` on 2026-12-25. It passed in 10 min 19 s. The datasheet's tables and plots (`doc/datasheet.md`, `doc/plots/`) come from the same run.
+
+The macro's configuration, `signoff/tsense_macro.toml`, judges DRC in the kit's KLayout deck, LVS against `cells/tsense.spice`, the LEF that Magic writes, and its rows on the whole macro extracted flat (capacitance only), wires between the blocks included: the locked `fit_error` and the project's own `settle`, `psrr`, `noise` and `enable`. Its planted slip, the OTA's supply left out of the top layout, was caught on `fit_error`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| two-point fitted error, -20 to 85 degC, with the whole macro drawn and extracted | at most 2 | 0.045404 | degC | fast | 0.0080138 | 0.045404 | met |
+| error 1 us after the 2 pF load, held 0.3 V away, is switched on | at most 0.1 | 0.0088632 | degC | tt | 0.0077905 | 0.0088632 | met |
+| least attenuation of a ripple at the vdd pin to vout, 1 kHz to 100 MHz | at least 30 | 37.858 | dB | tt | 37.858 | 39.307 | met |
+| output noise into 2 pF, 1 Hz to 1 GHz, in degC rms through the corner's slope (an estimate from .noise) | at most 0.3 | 0.26313 | degC | fast | 0.22348 | 0.26313 | met |
+| output within 0.1 degC of its final value after en rises, following 1 us and 1 ms in power-down | at most 50 | 25.144 | us | slow | 18.542 | 25.144 | met |
+
+`signoff/tsense_straps.toml` extracts the same macro with its wire resistance and judges the largest drop from the vdd and vss pins to any device terminal on those nets, in temperature and monitor mode, at the fast corner and 85 °C. The macro's other rows stay on the capacitance-only extraction, because with every wire's resistance their transient decks run for many minutes.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| largest drop from the vdd and vss pins to any point of their nets, in temperature and monitor mode, at the fast corner and 85 degC | at most 1 | 0.50758 | mV | fast | 0.50758 | 0.50758 | met |
+
+In the sensor's configuration, `signoff/tsense.toml`, every leaf cell is simulated from its extracted layout (capacitance only) in every row, and the top cell from its netlist, which carries no wiring between the blocks (the macro's rows above have it). Only the mirror's rows still read "on the schematic", because their peer, the conventional FVF mirror, is a netlist that is never drawn. The model rows compare the Verilog-A model with the extracted sensor. The rows from `fit_error_fine` on are the project's own, beyond the specification: the fitted error with the parabola cancelled, the fast corner's mismatch, the copy error at every corner, noise, pin-referred supply rejection, the 30 µA budget, the power-down current, the follower cascode's loop, the enable time, the clamps' leakage, and for the process monitor the leakage of its clamps and switches, the 38 µA of monitor mode, the process index at typical in 40 mismatch runs and at the slow and fast corners, the monitor's headroom, its settling into the 2 pF load, the mode-change time and the model's agreement in monitor mode.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| two-point fitted error, -20 to 85 degC | at most 2 | 0.0080296 | degC | tt | 0.0080296 | 0.0080296 | met |
+| two-point fitted error, -20 to 85 degC, extracted core; the main function at every corner | at most 2 | 0.045391 | degC | fast | 0.0080296 | 0.045391 | met |
+| every one of 40 fixed-seed mismatch runs | at most 2 | 0.27482 | degC | slow sample 22 | 0.004241 | 0.27482 | met |
+| modified FVF mirror input resistance at its design current | at most 1000 | 641.78 | ohm | slow temp=27 | 365.44 | 641.78 | met on the schematic |
+| the same mirror without its feedback device shows the higher input resistance | at least 1 | 47.171 |  | slow temp=27 | 47.171 | 70.447 | met on the schematic |
+| systematic copy error, worst over -20 to 85 degC | at most 1 | 0.078868 | % | slow | 0.078868 | 0.078868 | met |
+| output change from 1.08 to 1.32 V | at most 0.5 | 0.26746 | degC | slow temp=27 | 0.069388 | 0.26746 | met |
+| error 1 us after the 2 pF load, held 0.3 V away, is switched on | at most 0.1 | 0.0090328 | degC | tt | 0.007901 | 0.0090328 | met |
+| idd | at most 60 | 29.576 | uA | tt | 29.576 | 29.576 | met |
+| phase margin of the core's OTA loop | at least 45 | 62.74 | deg | fast | 62.74 | 67.598 | met |
+| phase margin of the mirror's feedback loop | at least 45 | 54.039 | deg | fast | 54.039 | 61.196 | met |
+| output within 0.1 degC of its final value after the supply ramps up, fast and slow ramps | at most 100 | 27.821 | us | slow | 20.015 | 27.821 | met |
+| Verilog-A model against the extracted transistors | at most 0.4 | 0.11117 | degC | tt | 0.10221 | 0.11117 | met |
+| fit_error_stretch | at most 1.5 | 0.045391 | degC | fast | 0.0080296 | 0.045391 | met (stretch) |
+| operation at 1.0 V | at most 2 | 0.82634 | degC | slow vdd=1.0 | 0.27459 | 0.82634 | met (stretch) |
+| two-point fitted error, -20 to 85 degC, with the parabola cancelled in Rout, at every corner | at most 0.2 | 0.045391 | degC | fast | 0.0080296 | 0.045391 | met |
+| every one of 40 fixed-seed mismatch runs at the fast corner | at most 1 | 0.25552 | degC | fast sample 34 | 0.028186 | 0.25552 | met |
+| systematic copy error, worst over -20 to 85 degC, at every corner | at most 1 | 0.14515 | % | fast | 0.078868 | 0.14515 | met |
+| output noise into 2 pF, 1 Hz to 1 GHz, in degC rms through the corner's slope (an estimate from .noise) | at most 0.3 | 0.26332 | degC | fast | 0.22363 | 0.26332 | met |
+| least attenuation of a ripple at the vdd pin to vout, 1 kHz to 100 MHz | at least 30 | 36.476 | dB | fast | 36.476 | 39.542 | met |
+| supply current in temperature mode | at most 30 | 29.576 | uA | tt | 29.576 | 29.576 | met |
+| supply current with en low, averaged from 1.1 to 1.3 ms after en falls | at most 10 | 0.37866 | nA | tt | 0.37866 | 0.37866 | met |
+| phase margin of the output stage's regulated cascode loop | at least 45 | 86.765 | deg | slow | 86.765 | 87.494 | met |
+| output within 0.1 degC of its final value after en rises, following 1 us and 1 ms in power-down | at most 50 | 25.128 | us | slow | 18.564 | 25.128 | met |
+| worst power-down clamp leakage with en high, against the current of the net it clamps | at most 0.01 | 0.0068012 | % | fast | 5.8459e-05 | 0.0068012 | met |
+| worst leakage of the monitor's clamps and of the open mode switch, in either mode, against the current of its net | at most 0.01 | 0.0078628 | % | fast | 2.7787e-07 | 0.0078628 | met |
+| supply current in monitor mode | at most 38 | 34.34 | uA | tt | 34.34 | 34.34 | met |
+| process index magnitude at typical, every one of 40 fixed-seed mismatch runs | at most 0.3 | 0.19983 |  | tt sample 15 | 0.0028249 | 0.19983 | met |
+| process index at the slow corner | at most -0.7 | -0.95665 |  | slow | -0.95665 | -0.95665 | met |
+| process index at the fast corner | at least 0.7 | 0.95718 |  | fast | 0.95718 | 0.95718 | met |
+| what the monitor feed's cascode keeps over its saturation voltage, with the replica and MNm below it | at least 0 | 153.87 | mV | slow | 153.87 | 622.43 | met |
+| monitor mode: error 1 us after the 2 pF load, held 0.3 V away (at vss at least), is switched on, in degC through the corner's slope | at most 0.1 | 0.014101 | degC | fast | 0.00018273 | 0.014101 | met |
+| output within 0.1 degC of its final value after pm rises and after it falls | at most 5 | 1.897 | us | fast | 1.3985 | 1.897 | met |
+| Verilog-A model against the transistors in monitor mode, -20 to 85 degC | at most 2 | 0.03917 | mV | slow | 0.017951 | 0.03917 | met |
+
+Each drawn cell has a configuration of kind analog that judges zero DRC errors in the kit's KLayout deck, an LVS match and its rows on the extracted cell, with the other blocks on their netlists. Every one ends SIGNOFF PASS, and only SIGNOFF PASS is signed off.
+
+`signoff/ota.toml`, the OTA:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| phase margin of the core's OTA loop, with the OTA drawn and extracted | at least 45 | 62.657 | deg | fast | 62.657 | 67.549 | met |
+
+`signoff/out_stage.toml`, the output stage:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| error 1 us after the 2 pF load, held 0.3 V away, is switched on, with the output stage drawn and extracted | at most 0.1 | 0.0089564 | degC | tt | 0.0079164 | 0.0089564 | met |
+
+`signoff/startup.toml`, the start-up:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| output within 0.1 degC of its final value after the supply ramps up, fast and slow ramps, with the start-up drawn and extracted | at most 100 | 27.776 | us | slow | 20.192 | 27.776 | met |
+| two-point fitted error, -20 to 85 degC, with the start-up drawn and extracted | at most 2 | 0.0080063 | degC | tt | 0.0080063 | 0.0080063 | met |
+
+`signoff/powerdown.toml`, the power-down cell:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| output within 0.1 degC of its final value after the supply ramps up with en tied to the rail, fast and slow ramps, with the power-down cell drawn and extracted | at most 100 | 27.676 | us | slow | 20.155 | 27.676 | met |
+| worst power-down clamp leakage with en high, against the current of the net it clamps | at most 0.01 | 0.0068013 | % | fast | 5.8459e-05 | 0.0068013 | met |
+| supply current with en low, averaged from 1.1 to 1.3 ms after en falls | at most 10 | 0.38718 | nA | tt | 0.38718 | 0.38718 | met |
+| output within 0.1 degC of its final value after en rises, following 1 us and 1 ms in power-down | at most 50 | 25.015 | us | slow | 18.648 | 25.015 | met |
+
+`signoff/monitor.toml`, the process monitor:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| error 1 us after the 2 pF load, held 0.3 V away, is switched on, with the process monitor drawn and extracted | at most 0.1 | 0.0076282 | degC | tt | 0.0066467 | 0.0076282 | met |
+| process index magnitude at typical, every one of 40 fixed-seed mismatch runs | at most 0.3 | 0.1516 |  | tt sample 7 | 0.00020344 | 0.1516 | met |
+| process index at the slow corner | at most -0.7 | -0.95663 |  | slow | -0.95663 | -0.95663 | met |
+| process index at the fast corner | at least 0.7 | 0.9572 |  | fast | 0.9572 | 0.9572 | met |
+| what the monitor feed's cascode keeps over its saturation voltage, with the replica and MNm below it | at least 0 | 153.88 | mV | slow | 153.88 | 622.44 | met |
+| monitor mode: error 1 us after the 2 pF load, held 0.3 V away (at vss at least), is switched on, in degC through the corner's slope | at most 0.1 | 0.01416 | degC | fast | 0.0001652 | 0.01416 | met |
+| output within 0.1 degC of its final value after pm rises and after it falls | at most 5 | 1.9037 | us | fast | 1.4026 | 1.9037 | met |
+| worst leakage of the monitor's clamps and of the open mode switch, in either mode, against the current of its net | at most 0.01 | 0.0078623 | % | fast | 2.7785e-07 | 0.0078623 | met |
+
+`signoff/ptat_core.toml`, the core:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| two-point fitted error, -20 to 85 degC, with the delta-VBE core drawn and extracted | at most 2 | 0.04536 | degC | fast | 0.0080017 | 0.04536 | met |
+
+`signoff/fvf_mirror.toml`, the mirror:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| modified FVF mirror input resistance at its design current, drawn and extracted | at most 1000 | 641.78 | ohm | slow temp=27 | 365.45 | 641.78 | met |
+
+`signoff run --release` on each of the ten configurations, run in the same clone right after CI, also ended in SIGNOFF PASS. `signoff/pending` holds one `tool:` row about the kit's DRC deck, which is not a row of the specification, and the OTA's share of the output noise (11.5 % against the 5 % of the plan, design-failure notes).
+
+Outside CI, `make crossings` was not run again on this version, so `doc/crossings.md` still holds the crossings of commit 82cf7d0 (the second version, every row met there), and `make monitor-coefficients` was not run again either, so the monitor's curves are still those of commit 82cf7d0. `make mismatch` ran 300 mismatch draws at each of the slow and fast corners at commit 7552518: the worst fitted error was 0.814 °C at slow and 0.395 °C at fast, both from draw 286, with no draw failing (`doc/records/mismatch.md`). `make mismatch-blocks` at the same commit found the fast corner's spread in the core's MNd and MNc (datasheet, Mismatch, and `doc/records/mismatch_blocks.md`).
 
 ## Design
 
-A delta-VBE core (npn13G2 at 1:8 with an rppd resistor and a five-transistor OTA) sets a current proportional to absolute temperature. A modified flipped-voltage-follower (FVF) mirror copies it at a gain of two into an output resistor of the same rppd film, whose short units cancel the output's curvature, a 20 pF capacitor on that node filters the noise and the rail's ripple, and a source follower drives the ADC's 2 pF sampling capacitor. The mirror's feedback device M5 divides the mirror's input resistance by its intrinsic gain, so the core's output node sees about 470 Ω at typical where a conventional FVF mirror of the same devices shows 28 kΩ (the `mirror_rin` bench in the run below). A power-down cell switches the sensor's own rail `vdds` with a PMOS header and clamps the bias nets. The monitor cell holds the process monitor's own branch and follower and the mode switch, two CMOS switches that put either follower's source on `vout`.
+A delta-VBE core (npn13G2 at 1:8 with an rppd resistor and a five-transistor OTA) sets a current proportional to absolute temperature. A modified flipped-voltage-follower (FVF) mirror copies it at a gain of two into an output resistor of the same rppd film, whose short units cancel the output's curvature, a 20 pF capacitor on that node filters the noise and the rail's ripple, and a source follower drives the ADC's 2 pF sampling capacitor. The mirror's feedback device M5 divides the mirror's input resistance by its intrinsic gain, so the core's output node sees about 470 Ω at typical where a conventional FVF mirror of the same devices shows 28 kΩ (the `mirror_rin` bench of the run under Results). A power-down cell switches the sensor's own rail `vdds` with a PMOS header and clamps the bias nets. The monitor cell holds the process monitor's own branch and follower and the mode switch, two CMOS switches that put either follower's source on `vout`.
 
 ```
                   en -->+-----------+  enb, vdds (header), clamps on vg vbn iptat vout
@@ -57,108 +173,6 @@ A delta-VBE core (npn13G2 at 1:8 with an rppd resistor and a five-transistor OTA
                                                   | mode switch       |
                                                   +-------------------+
 ```
-
-## Results
-
-The tables below are `spec/table.md` from `make test` (which runs `signoff run` on each configuration in `signoff/`) in a fresh clone of commit cf9cd1d with an empty HOME, run with `bash .ci/run` on 2026-12-25. It passed in 8 min 37 s. The datasheet's tables and plots (`doc/datasheet.md`, `doc/plots/`) come from the same run.
-
-In the sensor's configuration, `signoff/tsense.toml`, every leaf cell is simulated from its extracted layout (capacitance only) in every row, and the top cell from its netlist with estimated wire loads between the blocks. Only the mirror's rows still read "on the schematic", because their peer, the conventional FVF mirror, is a netlist that is never drawn. The model rows compare the Verilog-A model with the extracted sensor. The rows from `fit_error_fine` on are the project's own, beyond the specification: the fitted error with the parabola cancelled, the fast corner's mismatch, the copy error at every corner, noise, pin-referred supply rejection, the 30 µA budget, the power-down current, the follower cascode's loop, the enable time, the clamps' leakage, and for the process monitor the leakage of its clamps and switches, the 38 µA of monitor mode, the process index at typical in 40 mismatch runs and at the slow and fast corners, the monitor's headroom, its settling into the 2 pF load, the mode-change time and the model's agreement in monitor mode.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| two-point fitted error, -20 to 85 degC | at most 2 | 0.0080205 | degC | tt | 0.0080205 | 0.0080205 | met |
-| two-point fitted error, -20 to 85 degC, extracted core; the main function at every corner | at most 2 | 0.045391 | degC | fast | 0.0080205 | 0.045391 | met |
-| every one of 40 fixed-seed mismatch runs | at most 2 | 0.27483 | degC | slow sample 22 | 0.0042305 | 0.27483 | met |
-| modified FVF mirror input resistance at its design current | at most 1000 | 641.78 | ohm | slow temp=27 | 365.44 | 641.78 | met on the schematic |
-| the same mirror without its feedback device shows the higher input resistance | at least 1 | 47.171 |  | slow temp=27 | 47.171 | 70.447 | met on the schematic |
-| systematic copy error, worst over -20 to 85 degC | at most 1 | 0.078867 | % | slow | 0.078867 | 0.078867 | met |
-| output change from 1.08 to 1.32 V | at most 0.5 | 0.26746 | degC | slow temp=27 | 0.069388 | 0.26746 | met |
-| error 1 us after the 2 pF load, held 0.3 V away, is switched on | at most 0.1 | 0.0089461 | degC | tt | 0.007855 | 0.0089461 | met |
-| idd | at most 60 | 29.576 | uA | tt | 29.576 | 29.576 | met |
-| phase margin of the core's OTA loop | at least 45 | 62.876 | deg | fast | 62.876 | 67.689 | met |
-| phase margin of the mirror's feedback loop | at least 45 | 54.054 | deg | fast | 54.054 | 61.214 | met |
-| output within 0.1 degC of its final value after the supply ramps up, fast and slow ramps | at most 100 | 27.815 | us | slow | 19.999 | 27.815 | met |
-| Verilog-A model against the extracted transistors | at most 0.4 | 0.11116 | degC | tt | 0.10222 | 0.11116 | met |
-| fit_error_stretch | at most 1.5 | 0.045391 | degC | fast | 0.0080205 | 0.045391 | met (stretch) |
-| operation at 1.0 V | at most 2 | 0.82634 | degC | slow vdd=1.0 | 0.27459 | 0.82634 | met (stretch) |
-| two-point fitted error, -20 to 85 degC, with the parabola cancelled in Rout, at every corner | at most 0.2 | 0.045391 | degC | fast | 0.0080205 | 0.045391 | met |
-| every one of 40 fixed-seed mismatch runs at the fast corner | at most 1 | 0.25553 | degC | fast sample 34 | 0.028185 | 0.25553 | met |
-| systematic copy error, worst over -20 to 85 degC, at every corner | at most 1 | 0.14515 | % | fast | 0.078867 | 0.14515 | met |
-| output noise into 2 pF, 1 Hz to 1 GHz, in degC rms through the corner's slope (an estimate from .noise) | at most 0.3 | 0.26314 | degC | fast | 0.22351 | 0.26314 | met |
-| least attenuation of a ripple at the vdd pin to vout, 1 kHz to 100 MHz | at least 30 | 36.257 | dB | fast | 36.257 | 40.719 | met |
-| supply current in temperature mode | at most 30 | 29.576 | uA | tt | 29.576 | 29.576 | met |
-| supply current with en low, averaged from 1.1 to 1.3 ms after en falls | at most 10 | 0.37866 | nA | tt | 0.37866 | 0.37866 | met |
-| phase margin of the output stage's regulated cascode loop | at least 45 | 86.765 | deg | slow | 86.765 | 87.49 | met |
-| output within 0.1 degC of its final value after en rises, following 1 us and 1 ms in power-down | at most 50 | 25.12 | us | slow | 18.557 | 25.12 | met |
-| worst power-down clamp leakage with en high, against the current of the net it clamps | at most 0.01 | 0.0068012 | % | fast | 5.8459e-05 | 0.0068012 | met |
-| worst leakage of the monitor's clamps and of the open mode switch, in either mode, against the current of its net | at most 0.01 | 0.0078628 | % | fast | 2.7787e-07 | 0.0078628 | met |
-| supply current in monitor mode | at most 38 | 34.34 | uA | tt | 34.34 | 34.34 | met |
-| process index magnitude at typical, every one of 40 fixed-seed mismatch runs | at most 0.3 | 0.19989 |  | tt sample 15 | 0.0028692 | 0.19989 | met |
-| process index at the slow corner | at most -0.7 | -0.95661 |  | slow | -0.95661 | -0.95661 | met |
-| process index at the fast corner | at least 0.7 | 0.95724 |  | fast | 0.95724 | 0.95724 | met |
-| what the monitor feed's cascode keeps over its saturation voltage, with the replica and MNm below it | at least 0 | 153.9 | mV | slow | 153.9 | 622.46 | met |
-| monitor mode: error 1 us after the 2 pF load, held 0.3 V away (at vss at least), is switched on, in degC through the corner's slope | at most 0.1 | 0.014102 | degC | fast | 0.00018309 | 0.014102 | met |
-| output within 0.1 degC of its final value after pm rises and after it falls | at most 5 | 1.8872 | us | fast | 1.3906 | 1.8872 | met |
-| Verilog-A model against the transistors in monitor mode, -20 to 85 degC | at most 2 | 0.03917 | mV | slow | 0.017952 | 0.03917 | met |
-
-Each drawn cell has a configuration of kind analog that judges zero DRC errors in the kit's KLayout deck, an LVS match and its rows on the extracted cell, with the other blocks on their netlists. Every one ends SIGNOFF PASS, and only SIGNOFF PASS is signed off.
-
-`signoff/ota.toml`, the OTA:
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| phase margin of the core's OTA loop, with the OTA drawn and extracted | at least 45 | 62.796 | deg | fast | 62.796 | 67.642 | met |
-
-`signoff/out_stage.toml`, the output stage:
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| error 1 us after the 2 pF load, held 0.3 V away, is switched on, with the output stage drawn and extracted | at most 0.1 | 0.0089801 | degC | tt | 0.0078485 | 0.0089801 | met |
-
-`signoff/startup.toml`, the start-up:
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| output within 0.1 degC of its final value after the supply ramps up, fast and slow ramps, with the start-up drawn and extracted | at most 100 | 27.771 | us | slow | 20.179 | 27.771 | met |
-| two-point fitted error, -20 to 85 degC, with the start-up drawn and extracted | at most 2 | 0.0080069 | degC | tt | 0.0080069 | 0.0080069 | met |
-
-`signoff/powerdown.toml`, the power-down cell:
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| output within 0.1 degC of its final value after the supply ramps up with en tied to the rail, fast and slow ramps, with the power-down cell drawn and extracted | at most 100 | 27.671 | us | slow | 20.142 | 27.671 | met |
-| worst power-down clamp leakage with en high, against the current of the net it clamps | at most 0.01 | 0.0068013 | % | fast | 5.8459e-05 | 0.0068013 | met |
-| supply current with en low, averaged from 1.1 to 1.3 ms after en falls | at most 10 | 0.38717 | nA | tt | 0.38717 | 0.38717 | met |
-| output within 0.1 degC of its final value after en rises, following 1 us and 1 ms in power-down | at most 50 | 25.008 | us | slow | 18.64 | 25.008 | met |
-
-`signoff/monitor.toml`, the process monitor:
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| error 1 us after the 2 pF load, held 0.3 V away, is switched on, with the process monitor drawn and extracted | at most 0.1 | 0.0076267 | degC | tt | 0.0065644 | 0.0076267 | met |
-| process index magnitude at typical, every one of 40 fixed-seed mismatch runs | at most 0.3 | 0.1516 |  | tt sample 7 | 0.00020351 | 0.1516 | met |
-| process index at the slow corner | at most -0.7 | -0.95663 |  | slow | -0.95663 | -0.95663 | met |
-| process index at the fast corner | at least 0.7 | 0.9572 |  | fast | 0.9572 | 0.9572 | met |
-| what the monitor feed's cascode keeps over its saturation voltage, with the replica and MNm below it | at least 0 | 153.88 | mV | slow | 153.88 | 622.44 | met |
-| monitor mode: error 1 us after the 2 pF load, held 0.3 V away (at vss at least), is switched on, in degC through the corner's slope | at most 0.1 | 0.014159 | degC | fast | 0.00016539 | 0.014159 | met |
-| output within 0.1 degC of its final value after pm rises and after it falls | at most 5 | 1.895 | us | fast | 1.396 | 1.895 | met |
-| worst leakage of the monitor's clamps and of the open mode switch, in either mode, against the current of its net | at most 0.01 | 0.0078623 | % | fast | 2.7785e-07 | 0.0078623 | met |
-
-`signoff/ptat_core.toml`, the core:
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| two-point fitted error, -20 to 85 degC, with the delta-VBE core drawn and extracted | at most 2 | 0.045376 | degC | fast | 0.0080214 | 0.045376 | met |
-
-`signoff/fvf_mirror.toml`, the mirror:
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| modified FVF mirror input resistance at its design current, drawn and extracted | at most 1000 | 641.78 | ohm | slow temp=27 | 365.45 | 641.78 | met |
-
-`signoff run --release` on each of the eight configurations, run in the same clone right after CI, also ended in SIGNOFF PASS. `signoff/pending` holds one `tool:` row about the kit's DRC deck, which is not a row of the specification, the OTA's share of the output noise (11.5 % against the 5 % of the plan, design-failure notes), and the macro, whose locked limits file is in `signoff/` but has no configuration yet.
-
-Outside CI, `make crossings` was not run again on this version, so `doc/crossings.md` still holds the crossings of commit 82cf7d0 (the second version, every row met there). `make mismatch` ran 300 mismatch draws at the slow corner on the second version (`doc/records/mismatch.md`, commit aa8b1cd). With the curvature cancelled and every leaf extracted, the 40-run mismatch rows above read their worst at the slow and fast corners.
 
 ## Model and datasheet
 
@@ -212,10 +226,10 @@ Each fault is a patch in `tests/faults/` that sign-off applies to a copy of the 
 | nk_clamp_on_vss | tsense | the drawn output stage's `nk` clamp with its source strapped to the substrate tie in place of the follower's source | `clamp_leakage` at the fast corner, because the clamp then leaks with about 0.8 V across it into vss |
 | monitor_feed_on_vk | tsense, monitor | the drawn monitor's PTAT feed MPa with its gate bar strapped to the `vk` track in place of `vg` | `monitor_tt`, because the feed then runs many times its 2 µA, MNm's gate-source voltage rises by about 110 mV at typical, and the index reads about -2 |
 | vout_clamp_on_en | powerdown | the drawn power-down cell's vout clamp with its gate dropped onto the `en` track in place of `enb` | `clamp_leakage`, because the clamp is then on while the sensor runs and pulls its net down with several times the follower sink's current |
-| ota_supply_left_out | tsense_macro | the top layout leaves out the OTA's vdds feed, so the OTA has no supply | `fit_error` on the whole macro extracted, at the fast corner, where the core then runs without its loop |
+| ota_supply_left_out | tsense_macro | the top layout leaves out the OTA's vdds feed, so the OTA has no supply | `fit_error` on the whole macro extracted, which misses its limit at the fast corner while typical and slow stay under it |
 | core_ties_left_out | ptat_core | the substrate ties around the HBT array left out of the layout script | `make rules`, which reports LU.b violations at the HBTs |
 
-All six were caught in the run of the results above (the faults checks passed in `signoff/tsense.toml` and in the configurations of the core, the start-up, the power-down cell and the monitor). In `signoff/tsense.toml`, `startup_sense_gate` gave 21.5 °C on `function_tt`, `follower_feed_on_vk` 2.0 to 6.4 °C on `model` against its 0.4 °C limit, `nk_clamp_on_vss` 0.11 % at the fast corner on `clamp_leakage` against 0.01 %, and `monitor_feed_on_vk` an index magnitude of 1.75 to 2.12 in the 40 mismatch runs of `monitor_tt` against 0.3. In their cells' configurations, `vout_clamp_on_en` gave 557 to 650 % on `clamp_leakage`, `startup_sense_gate` 21.5 °C and `monitor_feed_on_vk` 1.80 to 2.17.
+All seven were caught in the run of the results above (the faults checks passed in `signoff/tsense.toml`, in the macro's configuration and in the configurations of the core, the start-up, the power-down cell and the monitor). In the macro's configuration, `ota_supply_left_out` gave 3.26 °C on `fit_error` at the fast corner against 2 °C, and 0.32 °C or less at typical and slow. In `signoff/tsense.toml`, `startup_sense_gate` gave 21.5 °C on `function_tt`, `follower_feed_on_vk` 2.0 to 6.4 °C on `model` against its 0.4 °C limit, `nk_clamp_on_vss` 0.11 % at the fast corner on `clamp_leakage` against 0.01 %, and `monitor_feed_on_vk` an index magnitude of 1.75 to 2.12 in the 40 mismatch runs of `monitor_tt` against 0.3. In their cells' configurations, `vout_clamp_on_en` gave 557 to 650 % on `clamp_leakage`, `startup_sense_gate` 21.5 °C and `monitor_feed_on_vk` 1.80 to 2.17.
 
 ## Tools
 
