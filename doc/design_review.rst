@@ -160,7 +160,7 @@ The plan was reviewed before design work, and again later by a second reading of
    * - W3
      - ``signoff/tsense_macro.toml`` at every corner. The decks judged a dead core from ``@q.x1.xcore.xq1.qnpn13g2[ic]``. In the flat extraction of the drawn macro that device is named with its instance path, and sign-off rewrites node paths but not device probes, so the run would give no value.
      - medium
-     - Every deck judges a dead core from the supply current at its own source, which no extraction renames: below 5 µA it prints an error. A running sensor draws about 20 µA or more at every corner, a dead one under 1 µA (``tests/test_dead_core.py`` reads the threshold in every guarded deck). The decks of the macro's rows (``tempsweep``, ``settle``, ``psrr``, ``noise`` and ``enable``) probe no device at all. Device probes stay only where a deck measures a device (``currents``, ``leakage``, ``monitor``, ``idd_off`` and the model's block deck), and those run only in configurations where each leaf is extracted on its own, through ``tsense.deck``.
+     - Every deck judges a dead core from the supply current at its own source, which no extraction renames: below 5 µA it prints an error. A running sensor drew 21 µA or more at every corner and in 40 mismatch draws at typical (mismatch at slow was not run for this), a dead one under 1 µA (each changed deck at the three corners, live and on a copy of the top cell held dead, before commit 2b402cc; ``tests/test_dead_core.py`` reads the threshold in every guarded deck). The decks of the macro's rows (``tempsweep``, ``settle``, ``psrr``, ``noise`` and ``enable``) probe no device at all. Device probes stay only where a deck measures a device (``currents``, ``leakage``, ``monitor``, ``idd_off`` and the model's block deck), and those run only in configurations where each leaf is extracted on its own, through ``tsense.deck``.
      - The ``fit_error``, ``settle``, ``psrr``, ``noise`` and ``enable`` rows of ``signoff/tsense_macro.toml``, and its planted top-layout slip ``ota_supply_left_out``, which the macro's ``fit_error`` row catches.
    * - W4
      - ``ota.toml``, ``out_stage.toml``, ``powerdown.toml`` and ``startup.toml``. ``settle.sp``, ``supply.sp`` and ``startup.sp`` included only the top cell, and the loop bench edited subcircuits that the handed netlist lacks when only the OTA is listed.

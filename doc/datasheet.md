@@ -534,7 +534,7 @@ The macro `tsense` is 198.3 by 134.0 µm, 26,572 µm² (sign-off's area figure),
 
 ![tsense macro](layout_tsense.png)
 
-The output stage's 20 pF filter covers the whole of that cell with a Metal5 plate on vss, and its devices take only one corner of it. The free silicon under the plate holds the core in a band along the bottom and the start-up, monitor and power-down cells on the west side, all wired on Metal1 to Metal4, so the plate also shields them. The OTA and the mirror carry capacitors of their own and stand in a column to the east. The nets between the blocks run on Metal2 in two channels, one between the filter and that column and one along the top, and reach each cell's ports on Metal3 or Metal4. The vss strap runs along the bottom and west edges on Metal3 and also ties the filter's plate along its edge, and the vdd strap runs along the top edge on Metal4. On the macro extracted with its wire resistance, the largest drop from the vdd or vss pin to any device terminal of those nets is 0.51 mV at the fast corner and 85 °C (`supply_drop` row of `signoff/tsense_straps.toml`), against 1 mV.
+The output stage's 20 pF filter covers the whole of that cell with a Metal5 plate on vss, and its devices take only one corner of it. The free silicon under the plate holds the core in a band along the bottom and the start-up, monitor and power-down cells on the west side, all wired on Metal1 to Metal4, so the plate also shields them. The OTA and the mirror carry capacitors of their own and stand in a column to the east. The nets between the blocks run on Metal2 in two channels, one between the filter and that column and one along the top, and reach each cell's ports on Metal3 or Metal4. The vss strap runs along the bottom and west edges on Metal3 and also ties the filter's plate along its edge, and the vdd strap runs along the top edge on Metal4. On the macro extracted with its wire resistance, the largest drop from the vdd or vss pin to any device terminal of those nets is 0.51 mV at the fast corner and 85 °C (`supply_drop` row of `signoff/tsense_straps.toml` in the run named under Electrical characteristics), against 1 mV.
 
 The macro passes the kit's DRC deck, LVS against `cells/tsense.spice` and sign-off's LEF check in `signoff/tsense_macro.toml`, and the project's LU.b measurement over the whole macro (`make rules`). Its own rows there run on the flat extraction, wires between the blocks included (README, Results).
 

@@ -126,8 +126,12 @@ With `out_stage` extracted in `signoff/tsense.toml`, the `settle` deck found no 
 
 ## The macro's vdd feed dropped 1.6 mV
 
-The first drawing of the macro fed the power-down header, which carries the whole supply current, through one via of each level: Metal4 strap to Metal3, Metal3 to Metal2 and Metal2 to the header's Metal1, then along the 0.16 µm Metal1 of its well tie. On the macro extracted with its wire resistance, the largest drop from the vdd pin to a device terminal was 1.57 mV at the fast corner and 85 °C in monitor mode, against 1 mV (`supply_drop` bench of `signoff/tsense_straps.toml`). The kit's extraction rules give each via about 9 Ω, so the chain of single vias and the narrow tie alone made up most of it. The power-down cell now has a Metal2 strap over its well tie with a via on each of the header's source columns (1.17 mV), and the macro lands the vdd feed on it with two Metal2 vias and a 0.6 µm Metal3 run with eight Metal3 vias to the strap (0.51 mV, vss 0.39 mV).
+The first drawing of the macro fed the power-down header, which carries the whole supply current, through one via of each level: Metal4 strap to Metal3, Metal3 to Metal2 and Metal2 to the header's Metal1, then along the 0.16 µm Metal1 of its well tie. On the macro extracted with its wire resistance, the largest drop from the vdd pin to a device terminal was 1.57 mV at the fast corner and 85 °C in monitor mode, against 1 mV (`supply_drop` bench of `signoff/tsense_straps.toml`, run on the drawing before commit 4699902). The kit's extraction rules give each via about 9 Ω, so the chain of single vias and the narrow tie alone made up most of it. The power-down cell now has a Metal2 strap over its well tie with a via on each of the header's source columns (1.17 mV in the same bench), and the macro lands the vdd feed on it with two Metal2 vias and a 0.6 µm Metal3 run with eight Metal3 vias to the strap. At commit 4699902 and in the clean-clone CI run of 34a080b the bench reads 0.51 mV on vdd and 0.39 mV on vss.
 
 ## A monitor draw without the top cell's wire loads
 
-Once the estimated wire loads left the top cell's netlist, the `monitor` bench's mismatch draw 22 at typical found no operating point at 85 °C, the first point of its sweep ("Transient op failed, timestep too small"), so `monitor_tt` gave no value in `signoff/tsense.toml`. The same draw converged with the earlier netlist and its loads, and with the shunt on every node at 100 GΩ instead of 1 TΩ (ngspice on that draw's deck, each way). The bench now sets 100 GΩ itself, as the monitor's own configuration does. Its figures are voltages, which 4 pA into a node cannot move.
+Once the estimated wire loads left the top cell's netlist, the `monitor` bench's mismatch draw 22 at typical found no operating point at 85 °C, the first point of its sweep ("Transient op failed, timestep too small"), so `monitor_tt` gave no value in `signoff/tsense.toml` (`signoff sim` of the monitor bench at typical with 22 draws, at commit 4699902 with this change's deck edits not yet committed). The same draw converged with the earlier netlist and its loads, and with the shunt on every node at 100 GΩ instead of 1 TΩ (ngspice on that draw's deck, each way). With the bench's own shunt, `signoff/tsense.toml` passed in full at that state and in the clean-clone CI run of 34a080b. The bench now sets 100 GΩ itself, as the monitor's own configuration does. Its figures are voltages, which 4 pA into a node cannot move.
+
+## Drawing the macro
+
+The first drawing of the top layout had 20 errors in the kit's DRC deck, all at ports, although LVS matched. Several via stacks landed a few tenths of a micron beside a via that the leaf cell already had on the same net, so two via squares overlapped (V1.a and M2.c1) or stood too close (V2.b). Others put a 0.6 µm Metal2 landing between two of the power-down cell's straps (M2.b) or a Metal1 landing next to another net's via (M1.b). Each port is now reached from the leaf's own Metal2 or Metal3 where it has one, the stacks between straps have their landings along x, and the monitor has a `vg` tab where the macro's wire comes down. The DRC check has passed since (`signoff run signoff/tsense_macro.toml --only drc` before commit 4699902, and the clean-clone CI run of 34a080b).
