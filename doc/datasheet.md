@@ -1,6 +1,6 @@
 # tsense datasheet
 
-tsense is an on-die temperature sensor for the image sensor on IHP SG13G2. With en high it puts out a voltage proportional to absolute temperature, about 0.30 V at -20 °C and 0.44 V at 85 °C, for the column ADC to sample on its 2 pF capacitor. With en and pm high it puts out the process monitor instead, a voltage set by the NMOS threshold, from which the firmware computes a process index. With en low it is powered down and holds its output at vss. It then draws 0.38 nA at typical and 27 °C (`idd_off` row), and its leakage rises about 3.6 %/K, to about 18 nA at the fast corner and 85 °C by the model's `ioff` and `tcioff` (Behavioural model). It runs from the 1.2 V logic rail and has no trim or digital interface beyond the two mode pins.
+tsense is an on-die temperature sensor for the image sensor on IHP SG13G2. With en high it puts out a voltage proportional to absolute temperature, about 0.30 V at -20 °C and 0.44 V at 85 °C, for the column ADC to sample on its 2 pF capacitor. With en and pm high it puts out the process monitor instead, a voltage set by the NMOS threshold, from which the firmware computes a process index. With en low it is powered down and holds its output at vss. It then draws 0.38 nA at typical and 27 °C (`idd_off` row), and its leakage rises about 3.6 %/K, to about 18 nA at the fast corner and 85 °C by the model's `ioff` and `tcioff` (Behavioural model), both from the clean-clone CI run of commit 34a080b. It runs from the 1.2 V logic rail and has no trim or digital interface beyond the two mode pins.
 
 ## Using the output
 
